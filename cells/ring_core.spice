@@ -1,0 +1,24 @@
+* Even ring of four preset-able starved inverters held in quadrature by two latches
+.include ipi_inverter.spice
+.include cross_latch.spice
+.subckt ring_core n1 n2 n3 n4 preset1 preset2 preset3 preset4 nodeset guard guard2 pbias nbias vdd vss
+
+* STAGES
+Xs1 n4 n1 preset1 nodeset pbias nbias vdd vss ipi_inverter
+Xs2 n1 n2 preset2 nodeset pbias nbias vdd vss ipi_inverter
+Xs3 n2 n3 preset3 nodeset pbias nbias vdd vss ipi_inverter
+Xs4 n3 n4 preset4 nodeset pbias nbias vdd vss ipi_inverter
+
+* LATCHES
+XlA n1 n3 guard guard2 pbias nbias vdd vss cross_latch
+XlB n2 n4 guard guard2 pbias nbias vdd vss cross_latch
+
+* WIRE LOAD ESTIMATE
+* A 20 um tile side of Metal2 at about 0.1 fF/um each way, plus the latch diagonal.
+Xw1 n1 vss cparasitic c=4f
+Xw2 n2 vss cparasitic c=4f
+Xw3 n3 vss cparasitic c=4f
+Xw4 n4 vss cparasitic c=4f
+Xwp pbias vss cparasitic c=10f
+Xwn nbias vss cparasitic c=10f
+.ends ring_core

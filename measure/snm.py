@@ -1,0 +1,142 @@
+import re
+import sys
+
+import numpy as np
+
+from . import MeasureError, run
+from .edges import crossings
+from .wavefile import read, read_info
+
+CONDITIONS = ("rsnm_h", "rsnm_l", "wsnm")
+GRID = 4001
+SCAN = 128
+RESOLUTION = 1e-6  # V
+
+
+def curve(inputs, outputs, name="curve"):
+    """A transfer curve as (inputs, outputs) sorted by input, checked to fall."""
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    order = np.argsort(inputs, kind="stable")
+    inputs, outputs = inputs[order], outputs[order]
+    if inputs.size < 3 or (np.diff(inputs) <= 0).any():
+        raise MeasureError(f"{name}: sweep needs at least three distinct points")
+    if outputs[0] <= outputs[-1]:
+        raise MeasureError(f"{name}: output does not fall over the sweep")
+    return inputs, outputs
+
+
+def load_curve(path):
+    data = read(path)
+    if len(data) != 2:
+        raise MeasureError(f"{path}: {len(data)} columns, expected the forced node and the read node")
+    return curve(*data.values(), name=str(path))
+
+
+def states(curve_a, curve_b, vdd, lobe, noise):
+    """Stable states (x, y) and the number of all fixed points, with noise adverse to lobe."""
+    shift = noise if lobe == 1 else -noise
+    margin = 0.01 * vdd
+    x = np.linspace(curve_b[1].min() - margin, curve_b[1].max() + margin, GRID)
+    y = np.interp(x + shift, *curve_a)
+    mismatch = np.interp(y - shift, *curve_b) - x
+
+    # The composite rises, so a stable point (slope below 1) is where the
+    # mismatch falls through zero and an unstable one where it rises.
+    stable = crossings(x, mismatch, 0.0, "fall")
+    unstable = crossings(x, mismatch, 0.0, "rise")
+    return stable, np.interp(stable + shift, *curve_a), stable.size + unstable.size
+
+
+def lobe_exists(curve_a, curve_b, vdd, lobe, noise):
+    x, y, count = states(curve_a, curve_b, vdd, lobe, noise)
+    side = y - x if lobe == 1 else x - y
+    return bool(np.any((side > 0) & ((count > 1) | (side > vdd / 2))))
+
+
+def signed_snm(curve_a, curve_b, vdd, lobe, label="latch"):
+    """Signed static noise margin of one lobe in mV.
+
+    Copy A of the stage gives y = fA(x) and copy B gives x = fB(y). A static
+    noise voltage Vn is placed in series with both half-circuit inputs in the
+    sense adverse to the lobe. Lobe 1 is the state x low, y high, with
+    y = fA(x + Vn) and x = fB(y - Vn). Lobe 2 is x high, y low, with
+    y = fA(x - Vn) and x = fB(y + Vn).
+
+    The lobe exists at a given Vn where the composite map from x to x has a
+    stable fixed point (slope below 1) on the lobe's side of the diagonal
+    (y > x for lobe 1) that is either one of several fixed points or lies
+    more than vdd/2 from the diagonal in y - x. A lone tie point near x = y
+    is therefore no lobe.
+
+    The signed margin is the Vn at which the lobe disappears. It is positive
+    where the state exists without noise, and negative by the helping Vn
+    needed for it to appear otherwise. Because a lone state close to the
+    diagonal does not count, the lobe can also vanish under a large helping
+    Vn. The boundary is therefore taken as the largest Vn in [-vdd, vdd] at
+    which the lobe exists, found by a scan and then bisection. Where no
+    boundary lies inside, the end is reported and a note goes to stderr.
+    """
+    scan = np.linspace(-vdd, vdd, SCAN + 1)
+    found = [lobe_exists(curve_a, curve_b, vdd, lobe, noise) for noise in scan]
+    if not any(found):
+        print(f"{label}: lobe {lobe} absent for every Vn, reported as -vdd", file=sys.stderr)
+        return -1e3 * vdd
+    if found[-1]:
+        print(f"{label}: lobe {lobe} survives Vn = +vdd, reported as +vdd", file=sys.stderr)
+        return 1e3 * vdd
+
+    last = len(found) - 1 - found[::-1].index(True)
+    low, high = scan[last], scan[last + 1]
+    while high - low > RESOLUTION:
+        middle = (low + high) / 2
+        if lobe_exists(curve_a, curve_b, vdd, lobe, middle):
+            low = middle
+        else:
+            high = middle
+    return 500 * (low + high)
+
+
+def margin(rsnm_h, rsnm_l, wsnm):
+    """Distance to the nearest boundary, negative unless the write and one read hold."""
+    size = min(abs(rsnm_h), abs(rsnm_l), abs(wsnm))
+    return size if wsnm > 0 and max(rsnm_h, rsnm_l) > 0 else -size
+
+
+def code_figures(directory, code, vdd, old_lobe):
+    figures = {}
+    for condition in CONDITIONS:
+        stem = f"snm_{condition}_c{code}"
+        curve_a = load_curve(directory / f"{stem}_a.dat")
+        curve_b = load_curve(directory / f"{stem}_b.dat")
+        if condition == "wsnm":
+            figures["wsnm_mv"] = -signed_snm(curve_a, curve_b, vdd, old_lobe, stem)
+        else:
+            lobes = [signed_snm(curve_a, curve_b, vdd, lobe, stem) for lobe in (1, 2)]
+            figures[f"{condition}_mv"] = min(lobes)
+    figures["margin_mv"] = margin(figures["rsnm_h_mv"], figures["rsnm_l_mv"], figures["wsnm_mv"])
+    return figures
+
+
+def measure(directory):
+    path = directory / "info.txt"
+    info = read_info(path, ("vdd", "write_old_lobe"))
+    vdd, old_lobe = info["vdd"], info["write_old_lobe"]
+    if vdd <= 0:
+        raise MeasureError(f"{path}: vdd must be positive")
+    if old_lobe not in (1, 2):
+        raise MeasureError(f"{path}: write_old_lobe must be 1 or 2")
+    keys = sorted((int(match[1]), key) for key in info if (match := re.fullmatch(r"code(\d+)", key)))
+    codes = [info[key] for _, key in keys]
+    if not codes or any(code != int(code) or code < 0 for code in codes):
+        raise MeasureError(f"{path}: expected whole code numbers as code0, code1, ...")
+
+    results = {}
+    for code in map(int, codes):
+        results[code] = code_figures(directory, code, vdd, int(old_lobe))
+        print(f"code {code}: " + ", ".join(f"{key} {value:.2f}" for key, value in results[code].items()), file=sys.stderr)
+    worst = min(results, key=lambda code: results[code]["margin_mv"])
+    return [(key, f"{value:.2f}") for key, value in results[worst].items()] + [("worst_code", str(worst))]
+
+
+if __name__ == "__main__":
+    sys.exit(run("measure.snm", measure))

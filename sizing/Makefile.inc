@@ -1,0 +1,6 @@
+# SIZING TABLES
+PDK_ROOT ?= /opt/pdk
+
+.PHONY: tables
+tables:
+	PDK_ROOT=$(PDK_ROOT) python3 sizing/make_tables.py --out sizing/tables --scratch build/sizing
