@@ -1,7 +1,16 @@
 * Runs each of the 16 preset states and writes preset_NN.dat and info.txt
 * A run is checked every ring period and stops three periods after all four nodes reach full swing.
 * A run with static nodes stops after 20 periods, any other after 40.
+* Where the trim search found no running code, info.txt says freq_mhz 0 and the measure fails the run.
 .control
+if $freq = 0
+  echo "vdd $vddv" > info.txt
+  echo "release_ns 1.0" >> info.txt
+  echo "freq_mhz 0" >> info.txt
+  echo "code $code" >> info.txt
+  echo "preset loop: no code oscillates, so no preset state is run"
+  quit
+end
 let tmp = 1/$freq
 set period = "$&tmp"
 let tmp = 1n + 40/$freq

@@ -38,8 +38,8 @@ xdut iref trim0 trim1 trim2 trim3 preset1 preset2 preset3 preset4 nodeset guard 
 + ph0 ph90 ph180 ph270 st_clk vdd 0 edequa
 
 * SAMPLER LOADS
-* An nmos gate whose charge over a full swing is 20 fF at tt.
-xl0 0 ph0 0 0 sg13_lv_nmos w=1.6u l=1u as=0.48p ad=0.48p ps=3.8u pd=3.8u
-xl1 0 ph90 0 0 sg13_lv_nmos w=1.6u l=1u as=0.48p ad=0.48p ps=3.8u pd=3.8u
-xl2 0 ph180 0 0 sg13_lv_nmos w=1.6u l=1u as=0.48p ad=0.48p ps=3.8u pd=3.8u
-xl3 0 ph270 0 0 sg13_lv_nmos w=1.6u l=1u as=0.48p ad=0.48p ps=3.8u pd=3.8u
+* An nmos switch gate whose charge over a full swing is 20 fF at tt.
+xl0 0 ph0 0 0 sg13_lv_nmos w=11.8u l=0.13u as=3.5p ad=3.5p ps=24.2u pd=24.2u
+xl1 0 ph90 0 0 sg13_lv_nmos w=11.8u l=0.13u as=3.5p ad=3.5p ps=24.2u pd=24.2u
+xl2 0 ph180 0 0 sg13_lv_nmos w=11.8u l=0.13u as=3.5p ad=3.5p ps=24.2u pd=24.2u
+xl3 0 ph270 0 0 sg13_lv_nmos w=11.8u l=0.13u as=3.5p ad=3.5p ps=24.2u pd=24.2u

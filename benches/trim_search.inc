@@ -1,6 +1,7 @@
 * Binary trim search for the ring benches
 * Expects the variable vddv; leaves the code in variable code and its frequency (Hz) in freq.
 * The ring starts from 1100, one of its own running states, so each step needs only a few cycles.
+* A code too slow for five edges in 14 ns leaves its measures at 0 and counts as too slow.
 .control
 let tmp = $vddv/2
 set vhalf = "$&tmp"
@@ -34,9 +35,14 @@ while $pass < 6
   alter vt2 dc=$&b2
   alter vt3 dc=$&b3
   tran 10p 14n
-  meas tran tsa when v(xdut.n1)=$vhalf rise=3
-  meas tran tsb when v(xdut.n1)=$vhalf rise=6
-  let fnow = 3/(tsb - tsa)
+  let tsa = 0
+  let tsb = 0
+  meas tran tsa when v(xdut.n1)=$vhalf rise=2
+  meas tran tsb when v(xdut.n1)=$vhalf rise=5
+  let fnow = 0
+  if tsb > tsa
+    let fnow = 3/(tsb - tsa)
+  end
   let enow = abs(fnow - 500e6)
   echo "trim search: code $try freq $&fnow"
   if enow < $err

@@ -17,10 +17,21 @@ Xb2 pbias vdd trim2 iref vss vdd dac_leg4
 Xb3 pbias vdd trim3 iref vss vdd dac_leg8
 
 * BIAS DIODES
-* Same length as the starving devices, so the ring current is a width ratio of the diode current.
-XMdp pbias pbias vdd vdd sg13_lv_pmos w=0.75u l=0.3u as=0.23p ad=0.23p ps=2.1u pd=2.1u
-XMcp nbias pbias vdd vdd sg13_lv_pmos w=0.75u l=0.3u as=0.23p ad=0.23p ps=2.1u pd=2.1u
-XMdn nbias nbias vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* Each diode sits under a copy of the inverter's enable at the same width ratio, so the ring
+* current stays 5.5 diode currents although the enable drops some millivolts.
+* The diodes run at about 10 uA/um (P) and 30 uA/um (N), so pbias keeps the DAC sinks
+* out of triode at 0.9 V, ss, -20 C.
+XMdpe dpe vss vdd vdd sg13_lv_pmos w=2.1u l=0.13u as=0.63p ad=0.63p ps=4.8u pd=4.8u
+XMdp pbias pbias dpe vdd sg13_lv_pmos w=2.8u l=0.3u as=0.84p ad=0.84p ps=6.2u pd=6.2u
+XMcpe cpe vss vdd vdd sg13_lv_pmos w=2.1u l=0.13u as=0.63p ad=0.63p ps=4.8u pd=4.8u
+XMcp nbias pbias cpe vdd sg13_lv_pmos w=2.8u l=0.3u as=0.84p ad=0.84p ps=6.2u pd=6.2u
+XMdn nbias nbias dne vss sg13_lv_nmos w=1u l=0.3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMdne dne vdd vss vss sg13_lv_nmos w=1.05u l=0.13u as=0.32p ad=0.32p ps=2.7u pd=2.7u
+
+* BIAS DECOUPLING
+* About 1.5 pF each holds the gates of the starving devices against the ring's edges.
+XMcapp vdd pbias vdd vdd sg13_lv_pmos w=10u l=10u as=3p ad=3p ps=20.6u pd=20.6u
+XMcapn vss nbias vss vss sg13_lv_nmos w=10u l=10u as=3p ad=3p ps=20.6u pd=20.6u
 .ends bias_dac
 
 * One steered leg of n units: the unit sinks always run, the bit picks sum or dump.

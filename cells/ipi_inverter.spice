@@ -1,26 +1,28 @@
 * Initial-voltage preset-able inverter: starved inverter, unstarved preset driver, local nodeset inverter
 .subckt ipi_inverter in out preset nodeset pbias nbias vdd vss
-+ wsp=6u wsn=2.4u
++ wsp=15.4u wsn=5.5u
 
 * LOCAL NODESET AND PRESET INVERTERS
-XMnsp nsb nodeset vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u   ; minimum logic, static
+XMnsp nsb nodeset vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XMnsn nsb nodeset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMprp prb preset vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XMprn prb preset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * STARVED INVERTER
-* Enables sit at the rails and are wide, so they drop a few mV at the starved current.
-XMpen xp1 nsb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=0.9p ad=0.9p ps=7.8u pd=7.8u       ; under 20 mV at 0.9 V, ss
-XMpsw xp2 in xp1 vdd sg13_lv_pmos w=3u l=0.2u as=0.9p ad=0.9p ps=6.6u pd=6.6u               ; 0.6 um2 for trip-point matching
-XMpst out pbias xp2 vdd sg13_lv_pmos w={wsp} l=0.3u ng=2 as={wsp*0.15u} ad={wsp*0.15u} ps={wsp+1.2u} pd={wsp+1.2u}  ; next to the output
-XMnst out nbias xn2 vss sg13_lv_nmos w={wsn} l=0.3u ng=2 as={wsn*0.15u} ad={wsn*0.15u} ps={wsn+1.2u} pd={wsn+1.2u}
-XMnsw xn2 in xn1 vss sg13_lv_nmos w=2u l=0.2u as=0.6p ad=0.6p ps=4.6u pd=4.6u               ; 0.4 um2 for trip-point matching
-XMnen xn1 nodeset vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.45p ad=0.45p ps=4.8u pd=4.8u
+* The starving devices sit at the rails and the switches at the output. A starving device
+* between switch and output swings its own gate-source charge every edge, which capped the ring near 400 MHz.
+XMpen xp1 nsb vdd vdd sg13_lv_pmos w=11.5u l=0.13u ng=4 as=2.1p ad=1.7p ps=17u pd=13u                ; replicated in the pbias diode
+XMpst xp2 pbias xp1 vdd sg13_lv_pmos w={wsp} l=0.3u ng=4 as={wsp*0.11u} ad={wsp*0.11u} ps={wsp/2+2u} pd={wsp/2+2u}  ; 5.5 times the pbias diode
+XMpsw out in xp2 vdd sg13_lv_pmos w=4u l=0.15u ng=2 as=0.8p ad=0.6p ps=6.4u pd=4.6u                   ; 0.6 um2 for trip-point matching
+XMnsw out in xn2 vss sg13_lv_nmos w=2.6u l=0.15u ng=2 as=0.52p ad=0.39p ps=4.6u pd=3.2u               ; 0.39 um2
+XMnst xn2 nbias xn1 vss sg13_lv_nmos w={wsn} l=0.3u ng=2 as={wsn*0.2u} ad={wsn*0.15u} ps={wsn+2u} pd={wsn+1.2u}  ; 5.5 times the nbias diode
+XMnen xn1 nodeset vss vss sg13_lv_nmos w=5.75u l=0.13u ng=2 as=1.15p ad=0.86p ps=8.3u pd=6.4u           ; replicated in the nbias diode
 
 * PRESET DRIVER
-* Unstarved tri-state inverter of prb, so it beats the latch half with both guard legs on.
-XMpd1 xd1 prb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMpd2 out nodeset xd1 vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMnd2 out nsb xd2 vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMnd1 xd2 prb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* Unstarved tri-state inverter of prb. It must hold the node against the latch half with
+* both guard legs on at every corner.
+XMpd1 xd1 prb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.2p ad=0.9p ps=8.4u pd=6.6u
+XMpd2 out nodeset xd1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XMnd2 out nsb xd2 vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.45p ad=0.45p ps=3.9u pd=3.9u
+XMnd1 xd2 prb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.6p ad=0.45p ps=5.2u pd=3.9u
 .ends ipi_inverter

@@ -1,0 +1,32 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
+include rtl/Makefile.inc
+include sizing/Makefile.inc
+
+.PHONY: all check demo signoff pending clean
+
+all: rtl
+
+# TESTS
+check: rtl
+	$(PYTHON) -m pytest -q tests
+
+# RING AT TYPICAL
+# The quadrature bench runs the whole IP at tt and leaves its phases in the run folder.
+demo:
+	rm -rf build/demo
+	$(SIGNOFF) sim signoff/edequa.toml quadrature --corner tt --out build/demo
+	$(PYTHON) benches/plot_phases.py build/demo doc/phases_tt.png
+
+# SIGN-OFF
+signoff: rtl
+	@for config in $(RUNS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+Edequa quadrature: phase spacing of the four buffered phases at the searched trim code
+.include $ROOT/cells/edequa.spice
+.include $ROOT/benches/ring_bench.inc
+.param release=1n guard_steps=0
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+op
+let tmp = v(vdd)
+set vddv = "$&tmp"
+destroy all
+.endc
+.include $ROOT/benches/trim_search.inc
+
+* PHASES
+* From the running state 1100 the ring settles within a few cycles, so 10 ns are left out
+* and the next 16 cycles are measured.
+.control
+alter vp1 dc=$vddv
+alter vp2 dc=$vddv
+alter vp3 dc=0
+alter vp4 dc=0
+let tmp = 11n + 16/$freq
+set tstop = "$&tmp"
+save xdut.n1 xdut.n2 xdut.n3 xdut.n4 ph0 ph90 ph180 ph270
+tran 5p $tstop
+let n1 = v(xdut.n1)
+let n2 = v(xdut.n2)
+let n3 = v(xdut.n3)
+let n4 = v(xdut.n4)
+let ph0 = v(ph0)
+let ph90 = v(ph90)
+let ph180 = v(ph180)
+let ph270 = v(ph270)
+wrdata phases.dat ph0 ph90 ph180 ph270 n1 n2 n3 n4
+echo "vdd $vddv" > info.txt
+echo "settle_ns 11" >> info.txt
+.endc
+.end

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and by exploratory runs on a representative sizing outside the project. A second pass read the plan against the specification again and reported three more cases. Each case below held for the plan. The table keeps the failing case, its severity, the fix and the test or run that covers it. Where the cover is not built yet, the part is named and the item stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-1
+     - serious
+     - Latch and inverters starved from one bias make every static fight one of two starved currents. A symmetric latch leaves a band of a few percent around a ratio of 1, which closes at 1.32 V, ff.
+     - Asymmetric latch. The ring starts where WSNM and one RSNM are positive. The margin is the distance to the nearest diagram boundary.
+     - snm bench at all five corners (own row snm_margin_all_corners). The design margin diagram with the full-ring overlay is not built yet.
+   * - DR-2
+     - serious
+     - A largest-square SNM is never negative, so a closed eye prints 0 mV and passes.
+     - Every SNM is signed.
+     - Known-answer tests of measure/snm.py on open, closed, surviving-write and swapped curves (tests/test_measure_snm.py). The planted copy with one latch leg removed is not built yet.
+   * - DR-3
+     - serious
+     - The quadrature budget left out the trip-point mismatch of the devices that decide a crossing.
+     - First buffer stage about 1 um2, switches about 1 um2 per stage, node 60 to 85 fF.
+     - phase_buffer bench with 12 samples (own row phase_buffer_delay_sigma) and the quadrature rows with 12 samples at every corner.
+   * - DR-4
+     - serious
+     - The drain charge of a large starving device between rail and switch escapes current control.
+     - The plan put the starving device next to the output. That placement swung the device's gate-source charge every edge and capped the ring near 400 MHz (doc/failures/starving-device-position.md), so the starving devices now sit at the rails and the switches at the output.
+     - trim bench prints f15_over_f0 at every corner.
+   * - DR-5
+     - serious
+     - The current needed for 500 MHz is not C V / t, so a tt-centred code leaves the slow corner at the top of the range.
+     - The mirror ratio is set from measured currents at every corner.
+     - trim bench at all five corners and at ss, 0.9 V, -20 C with 0.8 V (doc/trim.md).
+   * - DR-6
+     - serious
+     - The self-test can end after a 1 us run, and a count read without st_done can pass while 6.7% short.
+     - Two-flop crossings both ways. The bench runs until st_done and prints no count without it.
+     - selftest bench prints done_ns at every corner. The logic bench with swept clk_ref phase is not built yet.
+   * - DR-7
+     - serious
+     - guard_twice_halts passes on a dead ring, which starts no state.
+     - Every state is classified as started or halted, and a state that is neither voids the run.
+     - measure/startup.py with its tests; own rows guard_start_ss_27c and guard_twice_halted_states. The planted copy with iref open is not built yet.
+   * - DR-8
+     - minor
+     - Tiles placed by translation give unequal ring wires.
+     - Tiles mirrored on a square outline.
+     - Layout not built yet.
+   * - DR-9
+     - minor
+     - The CI load was estimated near 24 minutes on 8 cores before faults, extraction and the flow.
+     - Table of measured CPU seconds, early stop of each preset run, binary trim search.
+     - doc/cpu.md
+   * - DR-10
+     - serious
+     - One fixed guard step may not both start at ff_cold and halt with two steps at ss, 27 C.
+     - The step is sized from the SNM stage at ff_cold and ss with 27 C, codes 0, trim_default and 15.
+     - snm bench with guard steps 0, 1 and 2 (doc/guard_step.md) and the guard bench.
+   * - DR-11
+     - serious
+     - adc_bridge defaults pass an unknown level that Icarus takes as an extra edge.
+     - in_low = in_high = vdd/2 on every adc_bridge.
+     - tests/test_selftest_cosim.py feeds ideal 500 MHz and 20 MHz sources through the bridges and counts exactly 100 at 0.9 V and 1.32 V.
+   * - DR-12
+     - serious
+     - The symmetric presets 0000, 1111, 1010 and 0101 leave on noise alone, so the injected level decides the start-up row.
+     - Node noise from 4kT gamma gm over the trrandom step, recorded at 0, 0.3, 1 and 3 times that level.
+     - startup bench at ss_cold and ss_hot with noise_scale 0, 0.3, 1 and 3 (own row startup_cycles_noise).
+   * - DR-13
+     - serious
+     - Frequency is not proportional to current near a latch fight, so one code step can exceed 10%.
+     - The trim bench prints the largest step between adjacent codes.
+     - trim bench at all five corners.
+   * - DR-14
+     - medium
+     - A quadrature run at a fixed code measures another operating point.
+     - Every ring bench finds its own code by a binary search in its .control block.
+     - benches/trim_search.inc in the startup, guard and quadrature benches.
+   * - DR-15
+     - medium
+     - A narrow series enable capped the ring near 350 MHz at ss, 0.9 V, -20 C.
+     - Wide enables, copied into the bias diodes at the same width ratio.
+     - trim bench at ss_cold. The stage bench is not built yet.
+   * - DR-16
+     - medium
+     - A stage's delay depends on its input edge, so a model built on an arbitrary edge passes by chance.
+     - The stage bench drives the stage with a copy of its own output.
+     - Model bench, not built yet.
+   * - DR-17
+     - minor
+     - Swing judged on the buffered phases hides a weak ring, and the prescaler would draw power in mission mode.
+     - Swing on n1 to n4, order on the phases; prescaler clock gated by st_start.
+     - startup bench prints min_swing_pct from the ring nodes. The logic bench check of the gate is not built yet.
+   * - R2-1
+     - serious
+     - With the guard step on, the ring runs slower and a healthy part counts well below 95, so the self-test fails it.
+     - A separate verdict for guarded runs, selected by st_guard.
+     - selftest bench prints pass_guarded (own row selftest_guarded_pass) and the RTL tests hold the guarded window.
+   * - R2-2
+     - serious
+     - The guard legs strengthen the latch pull-up too, so a part whose Lp > In margin has gone still starts from 1010 and 0101 at test.
+     - A second test mode that weakens the latch pull-up by a fixed step, with the 1010 and 0101 starts screened in it.
+     - Not built yet (signoff/pending: screen_pullup_mode).
+   * - R2-3
+     - serious
+     - The power budget left out the latch fight, which alone could pass 600 uW with Ln/Ip = 0.7.
+     - Ln/Ip lowered to about 0.2 and the guard step resized with it (doc/failures/latch-ratio-power.md).
+     - trim bench power_uw at tt.
