@@ -18,7 +18,7 @@ check: rtl
 # The quadrature bench runs the whole IP at tt and leaves its phases in the run folder.
 demo:
 	rm -rf build/demo
-	$(SIGNOFF) sim signoff/edequa.toml quadrature --corner tt --out build/demo
+	$(SIGNOFF) sim signoff/edequa.toml quadrature --corner tt --samples 0 --out build/demo
 	$(PYTHON) benches/plot_phases.py build/demo doc/phases_tt.png
 
 # SIGN-OFF

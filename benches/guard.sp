@@ -38,6 +38,27 @@ if $steps > 1.5
   alter vg2 dc=$vddv
 end
 echo "guard steps $steps"
+
+* GUARDED FREQUENCY
+* The guard slows the ring, so the preset runs are timed from its frequency with the guard on,
+* measured from 1100 as in the search. A ring that does not run keeps the searched frequency.
+if $steps > 0.5
+  alter vp1 dc=$vddv
+  alter vp2 dc=$vddv
+  alter vp3 dc=0
+  alter vp4 dc=0
+  tran 10p 20n
+  let tsa = 0
+  let tsb = 0
+  meas tran tsa when v(xdut.n1)=$vhalf rise=2
+  meas tran tsb when v(xdut.n1)=$vhalf rise=5
+  if tsb > tsa
+    let tmp = 3/(tsb - tsa)
+    set freq = "$&tmp"
+  end
+  echo "guard steps $steps: preset runs timed at $freq Hz"
+  destroy all
+end
 .endc
 .include $ROOT/benches/preset_loop.inc
 .end

@@ -3,21 +3,23 @@
 * ivlng sets every logic input to zero before the logic starts, so a reset held
 * low from time zero is never seen as an edge. The including deck must start
 * st_rst_n high and then pulse it low.
-.subckt selftest_cosim st_clk clk_ref st_start st_rst_n
+.subckt selftest_cosim st_clk clk_ref st_start st_rst_n st_guard
 + count0 count1 count2 count3 count4 count5 count6 count7 done pass vdd vss
 
 * INPUT BRIDGES
 * Both thresholds are placed at mid-supply. Separate levels would pass an
 * unknown state during every edge, which Icarus takes as an extra rising edge.
-ain [%vd(st_clk vss) %vd(clk_ref vss) %vd(st_start vss) %vd(st_rst_n vss)]
-+ [d_st_clk d_clk_ref d_st_start d_st_rst_n] selftest_in
+ain [%vd(st_clk vss) %vd(clk_ref vss) %vd(st_start vss) %vd(st_rst_n vss)
++ %vd(st_guard vss)]
++ [d_st_clk d_clk_ref d_st_start d_st_rst_n d_st_guard] selftest_in
 .model selftest_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
 
 * LOGIC
 * Every model delay defaults to 1 ns, half a ring period, so each is set here.
-* ivlng returns the count bus most significant bit first.
-alogic [d_st_clk d_clk_ref d_st_start d_st_rst_n]
+* ivlng takes the ports in their order in the module and returns the count bus
+* most significant bit first.
+alogic [d_st_clk d_clk_ref d_st_start d_st_rst_n d_st_guard]
 + [d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0
 + d_done d_pass] selftest_logic
 .model selftest_logic d_cosim simulation="ivlng" delay=10p

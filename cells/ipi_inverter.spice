@@ -9,8 +9,9 @@ XMprp prb preset vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u p
 XMprn prb preset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * STARVED INVERTER
-* The starving devices sit at the rails and the switches at the output. A starving device
-* between switch and output swings its own gate-source charge every edge, which capped the ring near 400 MHz.
+* The starving devices sit behind the enables at the rails and the switches at the output.
+* A starving device between switch and output swings its own gate-source charge every edge,
+* which capped the ring near 400 MHz.
 XMpen xp1 nsb vdd vdd sg13_lv_pmos w=11.5u l=0.13u ng=4 as=2.1p ad=1.7p ps=17u pd=13u                ; replicated in the pbias diode
 XMpst xp2 pbias xp1 vdd sg13_lv_pmos w={wsp} l=0.3u ng=4 as={wsp*0.11u} ad={wsp*0.11u} ps={wsp/2+2u} pd={wsp/2+2u}  ; 5.5 times the pbias diode
 XMpsw out in xp2 vdd sg13_lv_pmos w=4u l=0.15u ng=2 as=0.8p ad=0.6p ps=6.4u pd=4.6u                   ; 0.6 um2 for trip-point matching

@@ -1,11 +1,15 @@
 // Ring frequency self-test against the reference clock.
 `timescale 1ns / 1ps
 
-module edequa_selftest (
+module edequa_selftest #(
+    // A guarded part only has to show a running ring. 20 counts is 100 MHz.
+    parameter logic [7:0] GUARDED_COUNT_MIN = 8'd20
+) (
     input  logic       st_clk,    // ph0 after its tap cell
     input  logic       clk_ref,   // 20 MHz bench reference
     input  logic       st_start,
     input  logic       st_rst_n,
+    input  logic       st_guard,  // guard pin, selects the guarded verdict
     output logic [7:0] st_count,
     output logic       st_done,
     output logic       st_pass
@@ -84,16 +88,19 @@ module edequa_selftest (
     logic [1:0] start_sync;
     logic [1:0] settled_sync;
     logic [1:0] gate_return;
+    logic [1:0] guard_sync;
 
     always_ff @(posedge clk_ref or negedge st_rst_n) begin
         if (!st_rst_n) begin
             start_sync   <= '0;
             settled_sync <= '0;
             gate_return  <= '0;
+            guard_sync   <= '0;
         end else begin
             start_sync   <= {start_sync[0], st_start};
             settled_sync <= {settled_sync[0], settled};
             gate_return  <= {gate_return[0], gate_sync[1]};
+            guard_sync   <= {guard_sync[0], st_guard};
         end
     end
 
@@ -112,7 +119,10 @@ module edequa_selftest (
 
     // The count is read here only after the returned gate has been low for a
     // full reference period, so the bus is static and needs no synchroniser.
-    assign in_range = (count >= COUNT_MIN) && (count <= COUNT_MAX);
+    // The guard step slows a healthy ring well below the trimmed window, so a
+    // guarded run is judged only on a running ring.
+    assign in_range = guard_sync[1] ? (count >= GUARDED_COUNT_MIN)
+                                    : (count >= COUNT_MIN) && (count <= COUNT_MAX);
 
     always_ff @(posedge clk_ref or negedge st_rst_n) begin
         if (!st_rst_n) begin

@@ -3,8 +3,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
+
+from measure import MeasureError, VoidRun
+from measure.selftest import (count_at, first_rise, logic_level, read_result_trace,
+                              self_test_result, unknown_stretches, value_at)
 
 ROOT = Path(__file__).resolve().parents[1]
 HARNESS = ROOT / "benches" / "selftest_cosim.inc"
@@ -29,75 +32,6 @@ def require_tool(name):
     return path
 
 
-# TRACE READING
-
-def read_trace(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no ngspice trace at {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path}: empty trace")
-
-    header = [name.strip() for name in lines[0].split()]
-    expected = ["time"] + [f"v({name})" for name in TRACE_COLUMNS]
-    if header != expected:
-        raise ValueError(f"{path}: columns {header}, expected {expected}")
-
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable sample ({error})") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(expected):
-        raise ValueError(f"{path}: ragged or short trace")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: time runs backwards")
-
-    trace = {"time": data[:, 0]}
-    for column, name in enumerate(TRACE_COLUMNS, start=1):
-        trace[name] = data[:, column]
-    return trace
-
-
-def first_rise(trace, name, level):
-    time = trace["time"]
-    values = trace[name]
-    above = values > level
-    rising = np.flatnonzero(~above[:-1] & above[1:])
-    if rising.size == 0:
-        return None
-    index = rising[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def logic_level(value, vdd):
-    if value < 0.2 * vdd:
-        return 0
-    if value > 0.8 * vdd:
-        return 1
-    raise ValueError(f"level {value:.3f} V is neither 0 nor 1 at vdd {vdd} V")
-
-
-def value_at(trace, name, when):
-    return np.interp(when, trace["time"], trace[name])
-
-
-def count_at(trace, when, vdd):
-    return sum(logic_level(value_at(trace, name, when), vdd) << bit
-               for bit, name in enumerate(COUNT_BITS))
-
-
-def unknown_stretches(trace, vdd):
-    # dac_bridge drives out_undef (vdd/2) for an unknown bit. A bit passing
-    # through mid-supply on a 10 ps edge never holds there for two samples.
-    stretches = 0
-    for name in ["done", "pass"] + COUNT_BITS:
-        middle = np.abs(trace[name] - vdd / 2) < 0.01 * vdd
-        stretches += int(np.count_nonzero(middle[:-1] & middle[1:]))
-    return stretches
-
-
 # CO-SIMULATION
 
 @pytest.fixture(scope="module")
@@ -115,7 +49,7 @@ def build_root(tmp_path_factory):
     return root
 
 
-def write_deck(folder, build_root, vdd, clock_hz):
+def write_deck(folder, build_root, vdd, clock_hz, guard=False, stop_time=STOP_TIME):
     vvp = Path(build_root) / "build" / "rtl" / "edequa_selftest.vvp"
     if not vvp.is_file():
         raise FileNotFoundError(f"compiled self-test missing at {vvp}")
@@ -129,6 +63,7 @@ def write_deck(folder, build_root, vdd, clock_hz):
     # edges, which would leave the count to the order of simulator events.
     clock_period = 1 / clock_hz
     reference_period = 1 / REFERENCE_HZ
+    guard_level = "{vdd}" if guard else "0"
     deck = f"""Self-test co-simulation, ideal {clock_hz / 1e6:g} MHz ring clock at {vdd} V
 .param vdd={vdd}
 .include selftest_cosim.inc
@@ -138,13 +73,14 @@ vclock st_clk 0 pulse(0 {{vdd}} 0.37n {EDGE} {EDGE} {clock_period / 2 - EDGE:.6e
 vreference clk_ref 0 pulse(0 {{vdd}} 0 {EDGE} {EDGE} {reference_period / 2 - EDGE:.6e} {reference_period:.6e})
 vreset st_rst_n 0 pwl(0 {{vdd}} {RESET_FALL} {{vdd}} {RESET_FALL + EDGE} 0 {RESET_RISE} 0 {RESET_RISE + EDGE} {{vdd}})
 vstart st_start 0 pwl(0 0 {START_RISE} 0 {START_RISE + EDGE} {{vdd}})
+vguard st_guard 0 {guard_level}
 
-xselftest st_clk clk_ref st_start st_rst_n
+xselftest st_clk clk_ref st_start st_rst_n st_guard
 + {' '.join(COUNT_BITS)} done pass vdd 0 selftest_cosim
 
 .control
 set num_threads=1
-tran 50p {STOP_TIME}
+tran 50p {stop_time}
 set wr_singlescale
 set wr_vecnames
 wrdata trace.txt {' '.join(f'v({name})' for name in TRACE_COLUMNS)}
@@ -157,9 +93,9 @@ quit
     return path
 
 
-def run_cosim(folder, build_root, vdd, clock_hz):
+def run_cosim(folder, build_root, vdd, clock_hz, guard=False, stop_time=STOP_TIME):
     ngspice = require_tool("ngspice")
-    deck = write_deck(folder, build_root, vdd, clock_hz)
+    deck = write_deck(folder, build_root, vdd, clock_hz, guard, stop_time)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([ngspice, "-b", deck.name], cwd=folder,
                             capture_output=True, text=True, env=environment)
@@ -167,23 +103,13 @@ def run_cosim(folder, build_root, vdd, clock_hz):
     (folder / "ngspice.log").write_text(log)
     if result.returncode != 0 or "d_cosim failed" in log:
         raise RuntimeError(f"ngspice failed in {folder}:\n{log[-2000:]}")
-    return read_trace(folder / "trace.txt")
+    return read_result_trace(folder / "trace.txt")
 
 
 def check_run(trace, vdd):
-    level = vdd / 2
-    start = first_rise(trace, "st_start", level)
-    done = first_rise(trace, "done", level)
-    assert start is not None
-    assert done is not None, "st_done never rose"
-    end = trace["time"][-1]
-    assert unknown_stretches(trace, vdd) == 0
-
-    # Count must not move once done is up.
-    settled = done + 1e-9
-    count = count_at(trace, settled, vdd)
-    assert count_at(trace, end, vdd) == count
-    return done - start, count, logic_level(value_at(trace, "pass", end), vdd)
+    result = self_test_result(trace, vdd)
+    assert count_at(trace, trace["time"][-1], vdd) == result.count
+    return result.done_ns * 1e-9, result.count, result.passed
 
 
 @pytest.mark.parametrize("vdd", [0.9, 1.32])
@@ -211,6 +137,27 @@ def test_count_at_400mhz_fails(tmp_path, build_root):
     assert 0.95e-6 < duration < 1.25e-6
 
 
+# GUARDED VERDICT
+
+# 250 MHz counts 50: a pass with the guard pin high and a fail with it low.
+# A guard input lost or swapped in the bridges turns one of the two around.
+@pytest.mark.parametrize("guard, verdict", [(True, 1), (False, 0)])
+def test_guarded_verdict_at_250mhz(tmp_path, build_root, guard, verdict):
+    trace = run_cosim(tmp_path, build_root, 1.2, 250e6, guard=guard)
+    duration, count, passed = check_run(trace, 1.2)
+    assert count == 50
+    assert passed == verdict
+    assert 0.95e-6 < duration < 1.25e-6
+
+
+def test_guarded_slow_ring_fails(tmp_path, build_root):
+    # 80 MHz counts 16, under the running threshold of 20.
+    trace = run_cosim(tmp_path, build_root, 0.9, 80e6, guard=True, stop_time=1.6e-6)
+    duration, count, passed = check_run(trace, 0.9)
+    assert count == 16
+    assert passed == 0
+
+
 # HARNESS AND READER
 
 def test_harness_settings():
@@ -222,33 +169,57 @@ def test_harness_settings():
     assert "delay=10p" in harness
     assert "t_rise=10p t_fall=10p" in harness
     assert "out_low=0 out_high={vdd}" in harness
+    assert "d_st_rst_n d_st_guard]" in harness
 
 
 def test_reader_known_trace():
-    trace = read_trace(CASES / "selftest_trace_known.txt")
-    assert first_rise(trace, "st_start", 0.45) == pytest.approx(20.025e-9)
-    assert first_rise(trace, "done", 0.45) == pytest.approx(1.1e-6 + 5e-12)
+    trace = read_result_trace(CASES / "selftest_trace_known.txt")
+    assert first_rise(trace, "st_start", 0.9) == pytest.approx(20.025e-9)
+    assert first_rise(trace, "done", 0.9) == pytest.approx(1.1e-6 + 5e-12)
     # 0b01100100 reads as 38 if the bus is taken in the wrong order.
     assert count_at(trace, 1.2e-6, 0.9) == 100
     assert count_at(trace, 0.5e-6, 0.9) == 0
     assert unknown_stretches(trace, 0.9) == 0
 
+    result = self_test_result(trace, 0.9)
+    assert result.count == 100
+    assert result.passed == 1
+    assert result.done_ns == pytest.approx(1079.98, abs=0.01)
+
 
 def test_reader_flags_unknown_level():
-    trace = read_trace(CASES / "selftest_trace_unknown.txt")
+    trace = read_result_trace(CASES / "selftest_trace_unknown.txt")
     assert unknown_stretches(trace, 0.9) > 0
-    with pytest.raises(ValueError, match="neither 0 nor 1"):
+    with pytest.raises(MeasureError, match="neither 0 nor 1"):
         count_at(trace, 1.2e-6, 0.9)
+    with pytest.raises(MeasureError, match="unknown"):
+        self_test_result(trace, 0.9)
+
+
+def test_reader_without_done_gives_no_count():
+    trace = read_result_trace(CASES / "selftest_trace_known.txt")
+    late = trace["time"] < 1.1e-6
+    cut = {name: values[late] for name, values in trace.items()}
+    with pytest.raises(VoidRun, match="st_done never rose"):
+        self_test_result(cut, 0.9)
+
+
+def test_logic_level_edges():
+    assert logic_level(0.17, 0.9) == 0
+    assert logic_level(0.73, 0.9) == 1
+    with pytest.raises(MeasureError):
+        logic_level(0.45, 0.9)
+    assert value_at({"time": [0.0, 1.0], "x": [0.0, 0.9]}, "x", 0.5) == pytest.approx(0.45)
 
 
 def test_reader_rejects_garbled_trace():
-    with pytest.raises(ValueError, match="unreadable sample"):
-        read_trace(CASES / "selftest_trace_garbled.txt")
+    with pytest.raises(MeasureError, match="not a number"):
+        read_result_trace(CASES / "selftest_trace_garbled.txt")
 
 
 def test_reader_rejects_missing_trace(tmp_path):
-    with pytest.raises(FileNotFoundError, match="no ngspice trace"):
-        read_trace(tmp_path / "trace.txt")
+    with pytest.raises(MeasureError, match="missing"):
+        read_result_trace(tmp_path / "trace.txt")
 
 
 def test_missing_vvp_fails(tmp_path):

@@ -53,3 +53,64 @@ def test_bench_catches_missing_reset(tmp_path):
     assert status != 0
     assert unknown == 8
     assert not_cleared > 0
+
+
+# GUARDED VERDICT
+
+VERDICT_BENCH = CASES / "selftest_verdict_tb.sv"
+
+
+@pytest.fixture(scope="module")
+def verdict_image(tmp_path_factory):
+    iverilog = require_tool("iverilog")
+    image = tmp_path_factory.mktemp("verdict") / "selftest_verdict_tb.vvp"
+    build = subprocess.run(
+        [iverilog, "-g2012", "-Wall", "-s", "selftest_verdict_tb", "-o", str(image),
+         str(RTL), str(VERDICT_BENCH)],
+        capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    return image
+
+
+def run_verdict(image, plusargs):
+    vvp = require_tool("vvp")
+    result = subprocess.run([vvp, "-n", str(image), *plusargs],
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    summary = re.search(r"done=([01xz]) count=(\d+) pass=([01xz])", log)
+    if result.returncode != 0 or summary is None:
+        raise RuntimeError(f"verdict bench failed:\n{log}")
+    done, count, passed = summary.groups()
+    return done, int(count), passed
+
+
+# The window is 95 to 105 counts with the guard pin low, and at least 20 with it high.
+@pytest.mark.parametrize("clock_mhz, guard, counts, verdict", [
+    (500, 0, (100,), "1"),
+    (500, 1, (100,), "1"),
+    (400, 0, (80,), "0"),
+    (400, 1, (80,), "1"),
+    (625, 0, (125,), "0"),
+    (625, 1, (125,), "1"),
+    (100, 1, (20,), "1"),
+    (100, 0, (20,), "0"),
+    (1000 / 11, 1, (18, 19), "0"),
+])
+def test_verdict(verdict_image, clock_mhz, guard, counts, verdict):
+    half_period_ns = 500 / clock_mhz
+    done, count, passed = run_verdict(
+        verdict_image, [f"+half_period_ns={half_period_ns:.4f}", f"+guard={guard}"])
+    assert done == "1"
+    assert count in counts
+    assert passed == verdict
+
+
+def test_guarded_stopped_ring_fails(verdict_image):
+    # No ring clock: the watchdog ends the run with st_done and a fail.
+    done, count, passed = run_verdict(verdict_image, ["+half_period_ns=0", "+guard=1"])
+    assert (done, count, passed) == ("1", 0, "0")
+
+
+def test_verdict_bench_needs_its_plusargs(verdict_image):
+    with pytest.raises(RuntimeError, match="no \\+guard"):
+        run_verdict(verdict_image, ["+half_period_ns=1"])

@@ -8,6 +8,7 @@ module selftest_reset_tb;
     logic       clk_ref  = 1'b0;
     logic       st_start = 1'b0;
     logic       st_rst_n = 1'b1;
+    logic       st_guard = 1'b0;
     logic [7:0] st_count;
     logic       st_done;
     logic       st_pass;

@@ -1,0 +1,247 @@
+import fcntl
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import MeasureError
+from measure.selftest import TRIM_COLUMNS, measure, ring_frequency
+from measure.wavefile import read, time_axis
+
+ROOT = Path(__file__).resolve().parents[1]
+VVP = ROOT / "build" / "rtl" / "edequa_selftest.vvp"
+HARNESS = ROOT / "benches" / "selftest_cosim.inc"
+
+TARGET_HZ = 500e6
+TRIM_STEPS = 4
+TRIM_STOP = "14n"
+RELEASE = "1n"
+STOP_TIME = "1.3u"
+
+# A guarded ring that halts never settles, and the logic then ends the run by
+# its own 48-period watchdog at about 2.45 us. The guarded run is long enough
+# for that verdict.
+GUARDED_STOP_TIME = "2.6u"
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                        r"unable to open|d_cosim.*(fail|error)|no such command|undefined parameter",
+                        re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# LOGIC BUILD
+
+def build_logic():
+    make = shutil.which("make")
+    iverilog = shutil.which("iverilog")
+    if make is None or iverilog is None:
+        raise BenchError("make and iverilog are needed to build the self-test logic")
+
+    # Corners may run at once, so one build at a time.
+    VVP.parent.mkdir(parents=True, exist_ok=True)
+    with open(VVP.parent / ".build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = subprocess.run([make, "-f", "rtl/Makefile.inc", f"IVERILOG={iverilog}", "rtl"],
+                                cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not VVP.is_file():
+        raise BenchError(f"building {VVP.relative_to(ROOT)} failed:\n{result.stdout}{result.stderr}")
+
+
+# DECKS
+
+def deck_head(title, header, netlist):
+    return f"""{title}
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/cells/edequa.spice"
+.include "{ROOT}/benches/ring_bench.inc"
+.param release={RELEASE}
+"""
+
+
+def pin_settings(code, vdd, guard):
+    bits = [vdd * ((code >> bit) & 1) for bit in range(4)]
+    lines = [f"alter vt{bit} dc={level}" for bit, level in enumerate(bits)]
+
+    # Preset 1100 is one of the ring's own running states.
+    lines += [f"alter vp1 dc={vdd}", f"alter vp2 dc={vdd}", "alter vp3 dc=0", "alter vp4 dc=0"]
+    lines.append(f"alter vg dc={vdd if guard else 0}")
+    return "\n".join(lines)
+
+
+def trim_deck(code, vdd, header, netlist):
+    return deck_head(f"Edequa self-test trim step at code {code}", header, netlist) + f"""
+.control
+{pin_settings(code, vdd, guard=False)}
+save v(xdut.n1)
+tran 10p {TRIM_STOP}
+set wr_singlescale
+set wr_vecnames
+wrdata trim_trace.txt v(xdut.n1)
+quit
+.endc
+.end
+"""
+
+
+def selftest_deck(code, vdd, guard, header, netlist):
+    stop_time = GUARDED_STOP_TIME if guard else STOP_TIME
+    title = f"Edequa self-test at code {code}, guard {'on' if guard else 'off'}"
+    outputs = " ".join(f"count{bit}" for bit in range(8))
+    return deck_head(title, header, netlist) + f""".include selftest_cosim.inc
+
+* SELF-TEST PINS
+* The reference has 200 ps edges, and every pin comes through 1 kOhm.
+vclk_ref clk_refs 0 pulse(0 {{vdd}} 0 200p 200p 24.8n 50n)
+rclk_ref clk_refs clk_ref 1k
+vreset resets 0 pwl(0 {{vdd}} 4n {{vdd}} 4.2n 0 10n 0 10.2n {{vdd}})
+rreset resets st_rst_n 1k
+vstart starts 0 pwl(0 0 20n 0 20.2n {{vdd}})
+rstart starts st_start 1k
+
+* LOGIC
+* A kit buffer stands in for the input gate of the synthesised logic on st_clk.
+xclock_load clock_load st_clk vdd 0 sg13g2_buf_1
+xselftest st_clk clk_ref st_start st_rst_n guard {outputs} done pass vdd 0 selftest_cosim
+
+.control
+{pin_settings(code, vdd, guard)}
+save v(st_start) v(st_clk) v(done) v(pass) {' '.join(f'v(count{bit})' for bit in range(8))}
+
+* STOP AT ST_DONE
+* The run goes on for 2 ns after st_done so that st_pass, which rises with it, has settled.
+stop when v(done) > {vdd / 2}
+tran 10p {stop_time}
+let last = length(time) - 1
+if v(done)[last] > {vdd / 2}
+  let resume_until = time[last] + 2n
+  delete all
+  stop when time > $&resume_until
+  resume
+end
+
+set wr_singlescale
+set wr_vecnames
+wrdata selftest_trace.txt v(st_start) v(st_clk) v(done) v(pass) {' '.join(f'v(count{bit})' for bit in range(8))}
+quit
+.endc
+.end
+"""
+
+
+# SIMULATION
+
+def simulate(folder, deck, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / "info.txt").write_text(f"vdd {vdd}\n")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise BenchError("ngspice is not on PATH")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = [match.group(0).strip() for match in ERROR_LINE.finditer(log)]
+    if result.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed in {folder.name} ({reason}); see {folder / 'run.log'}")
+    note(f"{folder.name}: {cpu:.1f} CPU seconds")
+    return cpu
+
+
+def trim_frequency(code, vdd, directory, header, netlist):
+    folder = directory / f"trim_code_{code:02d}"
+    simulate(folder, trim_deck(code, vdd, header, netlist), vdd)
+    path = folder / "trim_trace.txt"
+    data = read(path, TRIM_COLUMNS)
+    frequency = ring_frequency(time_axis(path, data), data["xdut.n1"], vdd)
+    note(f"trim search: code {code} at {frequency / 1e6:.1f} MHz")
+    return frequency
+
+
+def trim_search(vdd, directory, header, netlist):
+    """Binary search over the 16 codes in four runs, then the measured code nearest the target."""
+    low, high = 0, 15
+    measured = {}
+    for _ in range(TRIM_STEPS):
+        code = (low + high + 1) // 2
+        measured[code] = trim_frequency(code, vdd, directory, header, netlist)
+        if measured[code] < TARGET_HZ:
+            low = code
+        else:
+            high = code - 1
+    if not any(measured.values()):
+        raise BenchError("the ring did not run at any code of the trim search")
+    code = min(measured, key=lambda key: abs(measured[key] - TARGET_HZ))
+    return code, measured[code]
+
+
+def self_test(code, vdd, guard, directory, header, netlist):
+    folder = directory / ("selftest_guarded" if guard else "selftest")
+    folder.mkdir(parents=True, exist_ok=True)
+    harness = HARNESS.read_text()
+    if "$ROOT" not in harness:
+        raise BenchError(f"{HARNESS.name} no longer names $ROOT/build/rtl")
+    (folder / "selftest_cosim.inc").write_text(harness.replace("$ROOT", str(ROOT)))
+    simulate(folder, selftest_deck(code, vdd, guard, header, netlist), vdd)
+    return dict(measure(folder))
+
+
+def main():
+    try:
+        directory = Path(setting("SIGNOFF_DIR"))
+        header = setting("SIGNOFF_HEADER")
+        netlist = setting("SIGNOFF_NETLIST")
+        vdd = float(setting("SIGNOFF_VDD"))
+        build_logic()
+
+        code, frequency = trim_search(vdd, directory, header, netlist)
+        print(f"code = {code}")
+        print(f"trim_freq_mhz = {frequency / 1e6:.1f}", flush=True)
+
+        figures = self_test(code, vdd, False, directory, header, netlist)
+        print(f"count = {figures['count']}")
+        print(f"done_ns = {figures['done_ns']}")
+        print(f"pass = {figures['pass']}")
+        print(f"clock_mhz = {figures['clock_mhz']}", flush=True)
+
+        figures = self_test(code, vdd, True, directory, header, netlist)
+        print(f"count_guarded = {figures['count']}")
+        print(f"done_guarded_ns = {figures['done_ns']}")
+        print(f"pass_guarded = {figures['pass']}")
+        print(f"clock_guarded_mhz = {figures['clock_mhz']}")
+    except MeasureError as error:
+        note(f"selftest: {error}")
+        return error.status
+    except BenchError as error:
+        note(f"selftest: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,124 @@
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import MeasureError
+from measure.edges import crossings
+from measure.trim import CODES, measure, whole_periods
+from measure.wavefile import read, time_axis
+
+ROOT = Path(__file__).resolve().parents[1]
+RELEASE_NS = 1.0
+STOP_NS = 14.0
+LONG_STOP_NS = 30.0
+
+# Lines of the ngspice log that void the run. A transient that gives up early
+# also leaves a short data file, which measure.trim rejects.
+FAILURE = re.compile(r"^\s*error\b|simulation interrupted|simulation aborted|timestep too small|singular matrix", re.I | re.M)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; run the bench through signoff")
+    return value
+
+
+def deck(header, netlist, vdd, codes, stop_ns):
+    lines = [
+        "Edequa trim sweep over the DAC codes",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'edequa.spice'}",
+        f".include {ROOT / 'benches' / 'ring_bench.inc'}",
+        f".param release={RELEASE_NS}n",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* PRESET 1100",
+        f"alter vp1 dc={vdd}",
+        f"alter vp2 dc={vdd}",
+        "alter vp3 dc=0",
+        "alter vp4 dc=0",
+    ]
+    for code in codes:
+        bits = [vdd if code >> bit & 1 else 0 for bit in range(4)]
+        lines += [
+            "",
+            f"* CODE {code}",
+            *(f"alter vt{bit} dc={level}" for bit, level in enumerate(bits)),
+            "save xdut.n1 vdd#branch",
+            f"tran 10p {stop_ns}n",
+            "let n1 = v(xdut.n1)",
+            "let i_vdd = i(vdd)",
+            f"wrdata code_{code:02d}.dat n1 i_vdd",
+            f'echo "code {code}: done"',
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ngspice(directory, name, text):
+    (directory / f"{name}.sp").write_text(text)
+    with open(directory / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (directory / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}; see {directory / name}.log")
+    failure = FAILURE.search(log_text)
+    if failure:
+        raise MeasureError(f"ngspice reported '{failure.group(0).strip()}'; see {directory / name}.log")
+
+
+def too_short(directory, vdd, code):
+    """True where n1 crossed vdd/2 after release but too few times for a frequency in the short window."""
+    path = directory / f"code_{code:02d}.dat"
+    data = read(path, ("time", "n1"))
+    t = time_axis(path, data)
+    release = RELEASE_NS * 1e-9
+    if whole_periods(t, data["n1"], vdd, release) is not None:
+        return False
+    return (crossings(t, data["n1"], vdd / 2, "rise") > release).any()
+
+
+def simulate(directory, vdd):
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    (directory / "info.txt").write_text(f"vdd {vdd}\nrelease_ns {RELEASE_NS}\nstop_ns {STOP_NS}\n")
+    for old in directory.glob("code_*.dat"):
+        old.unlink()
+    ngspice(directory, "run", deck(header, netlist, vdd, range(CODES), STOP_NS))
+
+    # SLOW CODES
+    # A code that runs below about 300 MHz shows too few periods in the short window,
+    # so it is run again for longer rather than counted as dead.
+    slow = [code for code in range(CODES) if too_short(directory, vdd, code)]
+    if slow:
+        print(f"codes {' '.join(map(str, slow))}: run again to {LONG_STOP_NS} ns", file=sys.stderr)
+        ngspice(directory, "slow", deck(header, netlist, vdd, slow, LONG_STOP_NS))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice: {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)
+
+
+def main():
+    try:
+        directory = Path(environment("SIGNOFF_DIR"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        simulate(directory, vdd)
+        figures = measure(directory)
+    except (MeasureError, ValueError, OSError) as error:
+        print(f"benches.trim: error: {error}", file=sys.stderr)
+        return 2
+    for key, text in figures:
+        print(f"{key} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+import sys
+
+import numpy as np
+
+from . import MeasureError, run
+from .edges import crossings
+from .wavefile import read, read_info, time_axis
+
+TARGET = 500e6  # Hz
+CODES = 16
+SETTLE_EDGES = 1  # rising n1 edges dropped after release
+MIN_PERIODS = 2
+
+
+def whole_periods(t, v, vdd, release):
+    """Rising n1 crossings of vdd/2 that bound the whole periods after settling, or None."""
+    edges = crossings(t, v, vdd / 2, "rise")
+    edges = edges[edges > release][SETTLE_EDGES:]
+    if edges.size < MIN_PERIODS + 1:
+        return None
+    return edges
+
+
+def frequency(edges):
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def mean_power(t, current, vdd, start, stop):
+    """vdd times the mean supply current from start to stop, with current drawn from the supply positive."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"power window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
+    charge = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)
+    return vdd * charge / (stop - start)
+
+
+def best_code(freqs, target=TARGET):
+    """Code with the frequency nearest target, the lower code on a tie; dead codes (0 Hz) never win."""
+    freqs = np.asarray(freqs, dtype=float)
+    running = np.flatnonzero(freqs > 0)
+    if running.size == 0:
+        raise MeasureError("no code oscillates")
+    errors = np.abs(freqs[running] - target)
+    return int(running[np.argmin(errors)])
+
+
+def largest_step(freqs):
+    """Largest frequency step between adjacent codes in % of the lower of the two, or None with a dead code."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.size < 2 or (freqs <= 0).any():
+        return None
+    low = np.minimum(freqs[:-1], freqs[1:])
+    return float(np.max(np.abs(np.diff(freqs)) / low) * 100)
+
+
+def code_point(path, vdd, release, stop):
+    """Frequency (Hz) and power (W) of one code's run; frequency 0 where the ring does not oscillate."""
+    data = read(path, ("time", "n1", "i_vdd"))
+    t = time_axis(path, data)
+    if t[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run ends at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
+    edges = whole_periods(t, data["n1"], vdd, release)
+    if edges is None:
+        swing = np.ptp(data["n1"][t > release])
+        return 0.0, None, f"fewer than {SETTLE_EDGES + MIN_PERIODS + 1} rising n1 edges after release, n1 swing {swing:.3f} V"
+    power = mean_power(t, -data["i_vdd"], vdd, edges[0], edges[-1])
+    if power <= 0:
+        raise MeasureError(f"{path}: the supply delivers no power ({power * 1e6:.1f} uW)")
+    return frequency(edges), power, None
+
+
+def measure(directory):
+    info = read_info(directory / "info.txt", ("vdd", "release_ns", "stop_ns"))
+    vdd, release, stop = info["vdd"], info["release_ns"] * 1e-9, info["stop_ns"] * 1e-9
+    if vdd <= 0 or not 0 < release < stop:
+        raise MeasureError(f"{directory / 'info.txt'}: needs vdd > 0 and 0 < release_ns < stop_ns")
+
+    freqs, powers = [], []
+    for code in range(CODES):
+        freq, power, note = code_point(directory / f"code_{code:02d}.dat", vdd, release, stop)
+        if note:
+            print(f"code {code:2d}: does not oscillate, {note}", file=sys.stderr)
+        else:
+            print(f"code {code:2d}: {freq / 1e6:8.2f} MHz {power * 1e6:8.1f} uW", file=sys.stderr)
+        freqs.append(freq)
+        powers.append(power)
+
+    # FIGURES
+    best = best_code(freqs)
+    figures = [
+        ("freq_error_pct", f"{abs(freqs[best] - TARGET) / TARGET * 100:.3f}"),
+        ("code", str(best)),
+        ("freq_mhz", f"{freqs[best] / 1e6:.2f}"),
+        ("power_uw", f"{powers[best] * 1e6:.1f}"),
+    ]
+    step = largest_step(freqs)
+    if step is None:
+        print("largest_step_pct not printed: a dead code leaves its step unbounded", file=sys.stderr)
+    else:
+        figures.append(("largest_step_pct", f"{step:.2f}"))
+    if freqs[0] > 0 and freqs[-1] > 0:
+        figures.append(("f15_over_f0", f"{freqs[-1] / freqs[0]:.3f}"))
+    else:
+        print("f15_over_f0 not printed: code 0 or 15 does not oscillate", file=sys.stderr)
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(run("measure.trim", measure))
