@@ -219,21 +219,21 @@ def main():
         vdd = float(setting("SIGNOFF_VDD"))
         build_logic()
 
+        guard_steps = int(float(os.environ.get("SIGNOFF_GUARD_STEPS", "0")))
+        if guard_steps not in (0, 1):
+            raise BenchError(f"the self-test runs with 0 or 1 guard steps, not {guard_steps}")
+
         code, frequency = trim_search(vdd, directory, header, netlist)
         print(f"code = {code}")
         print(f"trim_freq_mhz = {frequency / 1e6:.1f}", flush=True)
 
-        figures = self_test(code, vdd, False, directory, header, netlist)
-        print(f"count = {figures['count']}")
-        print(f"done_ns = {figures['done_ns']}")
-        print(f"pass = {figures['pass']}")
-        print(f"clock_mhz = {figures['clock_mhz']}", flush=True)
-
-        figures = self_test(code, vdd, True, directory, header, netlist)
-        print(f"count_guarded = {figures['count']}")
-        print(f"done_guarded_ns = {figures['done_ns']}")
-        print(f"pass_guarded = {figures['pass']}")
-        print(f"clock_guarded_mhz = {figures['clock_mhz']}")
+        # The guarded run is judged on its own verdict and prints under its own names.
+        figures = self_test(code, vdd, guard_steps == 1, directory, header, netlist)
+        suffix = "_guarded" if guard_steps else ""
+        print(f"count{suffix} = {figures['count']}")
+        print(f"done{suffix}_ns = {figures['done_ns']}")
+        print(f"pass{suffix} = {figures['pass']}")
+        print(f"clock{suffix}_mhz = {figures['clock_mhz']}")
     except MeasureError as error:
         note(f"selftest: {error}")
         return error.status

@@ -7,8 +7,8 @@ Edequa SNM stage: latch A with the inverters of n1 and n3, half-circuit transfer
 .csparam trimdef={trim_default}
 
 * STAGE
-* x is n1 and y is n3. The stage-2 and stage-4 inverters are there as the switch-gate load
-* of the next stage, and each buffer drives its sampler gate and tap cell as in the ring.
+* x is n1 and y is n3. The next stages, buffers and wire loads draw no current at DC,
+* so the stage holds only the two driving inverters and the latch.
 .subckt snm_stage x y inx iny preset nodeset guard guard2 pbias nbias vdd vss
 Xs1 inx x preset nodeset pbias nbias vdd vss ipi_inverter
 Xs3 iny y preset nodeset pbias nbias vdd vss ipi_inverter
@@ -20,16 +20,6 @@ Xlatch x y guard guard2 pbias nbias vdd vss cross_latch
 Xlatch x y guard guard2 pbias nbias vdd vss cross_latch
 + wln={pulldown_scale*latch_wln} wgp={guard_scale*latch_wgp} wgn={guard_scale*latch_wgn}
 .endif
-Xs2 x nx preset nodeset pbias nbias vdd vss ipi_inverter
-Xs4 y ny preset nodeset pbias nbias vdd vss ipi_inverter
-Xbx x phx vdd vss phase_buffer
-Xby y phy vdd vss phase_buffer
-xlx 0 phx 0 0 sg13_lv_nmos w=11.8u l=0.13u as=3.5p ad=3.5p ps=24.2u pd=24.2u
-xly 0 phy 0 0 sg13_lv_nmos w=11.8u l=0.13u as=3.5p ad=3.5p ps=24.2u pd=24.2u
-Xtx tapx phx vdd vss sg13g2_buf_1
-Xty tapy phy vdd vss sg13g2_buf_1
-Xwx x vss cparasitic c=4f
-Xwy y vss cparasitic c=4f
 .ends snm_stage
 
 * SUPPLY AND REFERENCE
@@ -64,8 +54,6 @@ rin3 in3s in3 1k
 
 * BIAS
 Xdac iref trim0 trim1 trim2 trim3 pbias nbias vdd 0 bias_dac
-Xwp pbias 0 cparasitic c=10f
-Xwn nbias 0 cparasitic c=10f
 
 * LOOP BROKEN IN TWO COPIES
 * Copy A is forced on x and gives y = fA(x), copy B is forced on y and gives x = fB(y).
