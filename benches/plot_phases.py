@@ -25,18 +25,21 @@ def main(folder, output):
     t = time_axis(path, data) * 1e9
     shown = t >= t[-1] - 6.0
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))
     for name in NODES:
         top.plot(t[shown], data[name][shown], label=name)
-    for name in PHASES:
-        bottom.plot(t[shown], data[name][shown], label=name)
+    # Phases are stacked one supply apart, so each edge can be told from its neighbours.
+    step = 1.25 * info["vdd"]
+    for index, name in enumerate(PHASES):
+        bottom.plot(t[shown], data[name][shown] + step * (len(PHASES) - 1 - index), label=name)
+    bottom.set_yticks([step * index for index in range(len(PHASES))], labels=PHASES[::-1])
     top.set_ylabel("ring node (V)")
-    bottom.set_ylabel("phase output (V)")
+    bottom.set_ylabel(f"phase output, {info['vdd']:.2f} V each")
     bottom.set_xlabel("time (ns)")
     top.set_title(f"Edequa at tt, {info['vdd']:.2f} V, schematic")
+    top.legend(loc="upper right", ncol=4, fontsize=8)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-        axis.legend(loc="upper right", ncol=4, fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

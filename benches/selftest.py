@@ -17,7 +17,10 @@ HARNESS = ROOT / "benches" / "selftest_cosim.inc"
 
 TARGET_HZ = 500e6
 TRIM_STEPS = 4
-TRIM_STOP = "14n"
+
+# The bias settles within about 50 ns of release, so each search run is timed from 60 ns.
+TRIM_STOP = "80n"
+TRIM_SETTLED = 60e-9
 RELEASE = "1n"
 STOP_TIME = "1.3u"
 
@@ -178,7 +181,7 @@ def trim_frequency(code, vdd, directory, header, netlist):
     simulate(folder, trim_deck(code, vdd, header, netlist), vdd)
     path = folder / "trim_trace.txt"
     data = read(path, TRIM_COLUMNS)
-    frequency = ring_frequency(time_axis(path, data), data["xdut.n1"], vdd)
+    frequency = ring_frequency(time_axis(path, data), data["xdut.n1"], vdd, TRIM_SETTLED)
     note(f"trim search: code {code} at {frequency / 1e6:.1f} MHz")
     return frequency
 

@@ -7,13 +7,18 @@ from pathlib import Path
 
 from measure import MeasureError
 from measure.edges import crossings
-from measure.trim import CODES, measure, whole_periods
+from measure.trim import CODES, best_code, code_point, measure, settled_candidates, whole_periods
 from measure.wavefile import read, time_axis
 
 ROOT = Path(__file__).resolve().parents[1]
 RELEASE_NS = 1.0
 STOP_NS = 14.0
 LONG_STOP_NS = 30.0
+
+# The bias settles within about 50 ns of release (tt, schematic), so the candidate
+# codes are measured from 60 ns on.
+SETTLE_NS = 60.0
+SETTLED_STOP_NS = 80.0
 
 # Lines of the ngspice log that void the run. A transient that gives up early
 # also leaves a short data file, which measure.trim rejects.
@@ -27,7 +32,7 @@ def environment(name):
     return value
 
 
-def deck(header, netlist, vdd, codes, stop_ns):
+def deck(header, netlist, vdd, codes, stop_ns, prefix="code"):
     lines = [
         "Edequa trim sweep over the DAC codes",
         f".include {header}",
@@ -56,7 +61,7 @@ def deck(header, netlist, vdd, codes, stop_ns):
             f"tran 10p {stop_ns}n",
             "let n1 = v(xdut.n1)",
             "let i_vdd = i(vdd)",
-            f"wrdata code_{code:02d}.dat n1 i_vdd",
+            f"wrdata {prefix}_{code:02d}.dat n1 i_vdd",
             f'echo "code {code}: done"',
             "destroy all",
         ]
@@ -90,7 +95,7 @@ def too_short(directory, vdd, code):
 def simulate(directory, vdd):
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     (directory / "info.txt").write_text(f"vdd {vdd}\nrelease_ns {RELEASE_NS}\nstop_ns {STOP_NS}\n")
-    for old in directory.glob("code_*.dat"):
+    for old in [*directory.glob("code_*.dat"), *directory.glob("settled_code_*.dat")]:
         old.unlink()
     ngspice(directory, "run", deck(header, netlist, vdd, range(CODES), STOP_NS))
 
@@ -101,6 +106,13 @@ def simulate(directory, vdd):
     if slow:
         print(f"codes {' '.join(map(str, slow))}: run again to {LONG_STOP_NS} ns", file=sys.stderr)
         ngspice(directory, "slow", deck(header, netlist, vdd, slow, LONG_STOP_NS))
+
+    # SETTLED CANDIDATES
+    freqs = [code_point(directory / f"code_{code:02d}.dat", vdd, RELEASE_NS * 1e-9, STOP_NS * 1e-9)[0]
+             for code in range(CODES)]
+    candidates = settled_candidates(best_code(freqs))
+    (directory / "settled.txt").write_text(f"settle_ns {SETTLE_NS}\nstop_ns {SETTLED_STOP_NS}\n")
+    ngspice(directory, "settled", deck(header, netlist, vdd, candidates, SETTLED_STOP_NS, "settled_code"))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice: {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)

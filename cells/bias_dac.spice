@@ -18,15 +18,15 @@ Xb3 pbias vdd trim3 iref vss vdd dac_leg8
 
 * BIAS DIODES
 * Each diode sits under a copy of the inverter's enable at the same width ratio, so the ring
-* current stays 5.5 diode currents although the enable drops some millivolts.
+* current stays 5.3 diode currents although the enable drops some millivolts.
 * The diodes run at about 10 uA/um (P) and 30 uA/um (N), so pbias keeps the DAC sinks
 * out of triode at 0.9 V, ss, -20 C.
-XMdpe dpe vss vdd vdd sg13_lv_pmos w=2.1u l=0.13u as=0.63p ad=0.63p ps=4.8u pd=4.8u
-XMdp pbias pbias dpe vdd sg13_lv_pmos w=2.8u l=0.3u as=0.84p ad=0.84p ps=6.2u pd=6.2u
-XMcpe cpe vss vdd vdd sg13_lv_pmos w=2.1u l=0.13u as=0.63p ad=0.63p ps=4.8u pd=4.8u
-XMcp nbias pbias cpe vdd sg13_lv_pmos w=2.8u l=0.3u as=0.84p ad=0.84p ps=6.2u pd=6.2u
-XMdn nbias nbias dne vss sg13_lv_nmos w=1u l=0.3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMdne dne vdd vss vss sg13_lv_nmos w=1.05u l=0.13u as=0.32p ad=0.32p ps=2.7u pd=2.7u
+XMdpe dpe vss vdd vdd sg13_lv_pmos w=3.4u l=0.13u as=1.02p ad=1.02p ps=7.4u pd=7.4u
+XMdp pbias pbias dpe vdd sg13_lv_pmos w=2.92u l=0.3u as=0.88p ad=0.88p ps=6.4u pd=6.4u
+XMcpe cpe vss vdd vdd sg13_lv_pmos w=3.4u l=0.13u as=1.02p ad=1.02p ps=7.4u pd=7.4u
+XMcp nbias pbias cpe vdd sg13_lv_pmos w=2.92u l=0.3u as=0.88p ad=0.88p ps=6.4u pd=6.4u
+XMdn nbias nbias dne vss sg13_lv_nmos w=1.04u l=0.3u as=0.31p ad=0.31p ps=2.7u pd=2.7u
+XMdne dne vdd vss vss sg13_lv_nmos w=1.51u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 
 * BIAS DECOUPLING
 * About 1.5 pF each holds the gates of the starving devices against the ring's edges.

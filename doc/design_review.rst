@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading and hand calculation, and by
      - serious
      - One fixed guard step may not both start at ff_cold and halt with two steps at ss, 27 C.
      - The step is sized from the SNM stage at ff_cold and ss with 27 C, codes 0, trim_default and 15.
-     - snm bench with guard steps 0, 1 and 2 (doc/guard_step.md) and the guard bench.
+     - benches/guard_step.py on the snm bench, and the guard bench (doc/guard_step.md). No fixed step fits both rows in the first cut: the WSNM margin is 1.72 steps at ff_cold and above 4 steps at ss with 27 C. guard_twice_halts is on signoff/pending.
    * - DR-11
      - serious
      - adc_bridge defaults pass an unknown level that Icarus takes as an extra edge.
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reading and hand calculation, and by
      - serious
      - With the guard step on, the ring runs slower and a healthy part counts well below 95, so the self-test fails it.
      - A separate verdict for guarded runs, selected by st_guard.
-     - selftest bench prints pass_guarded (own row selftest_guarded_pass) and the RTL tests hold the guarded window.
+     - selftest bench with guard_steps = 1 prints pass_guarded at ss_cold with 27 C (own row selftest_guarded_pass), and tests/test_selftest_rtl.py checks the guarded bound at 18 to 20 counts and the stopped ring.
    * - R2-2
      - serious
      - The guard legs strengthen the latch pull-up too, so a part whose Lp > In margin has gone still starts from 1010 and 0101 at test.

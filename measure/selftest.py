@@ -26,9 +26,10 @@ class SelfTestResult:
     done_ns: float
 
 
-def ring_frequency(time, node, vdd):
-    """Ring frequency (Hz) from rising mid-supply crossings, or 0 where the ring made too few edges."""
+def ring_frequency(time, node, vdd, since=0.0):
+    """Ring frequency (Hz) from rising mid-supply crossings after since, or 0 where the ring made too few edges."""
     rises = crossings(time, node, vdd / 2, "rise")
+    rises = rises[rises > since]
     if rises.size < LAST_RISE:
         return 0.0
     return (LAST_RISE - FIRST_RISE) / (rises[LAST_RISE - 1] - rises[FIRST_RISE - 1])

@@ -71,6 +71,28 @@ def code_point(path, vdd, release, stop):
     return frequency(edges), power, None
 
 
+def settled_candidates(best):
+    """Codes run again after the bias has settled: the sweep's best and its neighbours."""
+    return [code for code in (best - 1, best, best + 1) if 0 <= code < CODES]
+
+
+def settled_points(directory, vdd, codes):
+    """Frequency and power of each candidate code in its long run, measured after settle_ns."""
+    info = read_info(directory / "settled.txt", ("settle_ns", "stop_ns"))
+    settle, stop = info["settle_ns"] * 1e-9, info["stop_ns"] * 1e-9
+    if not 0 < settle < stop:
+        raise MeasureError(f"{directory / 'settled.txt'}: needs 0 < settle_ns < stop_ns")
+    points = {}
+    for code in codes:
+        freq, power, note = code_point(directory / f"settled_code_{code:02d}.dat", vdd, settle, stop)
+        if note:
+            print(f"code {code:2d} settled: does not oscillate, {note}", file=sys.stderr)
+        else:
+            print(f"code {code:2d} settled: {freq / 1e6:8.2f} MHz {power * 1e6:8.1f} uW", file=sys.stderr)
+        points[code] = (freq, power)
+    return points
+
+
 def measure(directory):
     info = read_info(directory / "info.txt", ("vdd", "release_ns", "stop_ns"))
     vdd, release, stop = info["vdd"], info["release_ns"] * 1e-9, info["stop_ns"] * 1e-9
@@ -87,13 +109,18 @@ def measure(directory):
         freqs.append(freq)
         powers.append(power)
 
-    # FIGURES
-    best = best_code(freqs)
+    # SETTLED BEST CODE
+    # The bias settles for some tens of nanoseconds after release, so the sweep reads the
+    # ring a few percent slow. The best code and its figures come from the long runs.
+    candidates = settled_candidates(best_code(freqs))
+    points = settled_points(directory, vdd, candidates)
+    best = candidates[best_code([points[code][0] for code in candidates])]
+    freq, power = points[best]
     figures = [
-        ("freq_error_pct", f"{abs(freqs[best] - TARGET) / TARGET * 100:.3f}"),
+        ("freq_error_pct", f"{abs(freq - TARGET) / TARGET * 100:.3f}"),
         ("code", str(best)),
-        ("freq_mhz", f"{freqs[best] / 1e6:.2f}"),
-        ("power_uw", f"{powers[best] * 1e6:.1f}"),
+        ("freq_mhz", f"{freq / 1e6:.2f}"),
+        ("power_uw", f"{power * 1e6:.1f}"),
     ]
     step = largest_step(freqs)
     if step is None:

@@ -36,6 +36,16 @@ def test_ring_frequency_skips_first_rise():
     assert ring_frequency(time, node, VDD) == pytest.approx(400e6, rel=1e-3)
 
 
+def test_ring_frequency_after_settling():
+    # 450 MHz up to 60 ns, then 520 MHz: only the rises after 60 ns count.
+    time = np.arange(0, 80e-9, STEP)
+    phase = np.where(time < 60e-9, 450e6 * time, 27 + 520e6 * (time - 60e-9))
+    node = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+    assert ring_frequency(time, node, VDD, 60e-9) == pytest.approx(520e6, rel=1e-3)
+    assert ring_frequency(time, node, VDD) == pytest.approx(450e6, rel=1e-3)
+    assert ring_frequency(time, node, VDD, 75e-9) == 0.0
+
+
 def test_ring_frequency_too_few_edges():
     time = np.arange(0, 14e-9, STEP)
     # Five rises fit in 14 ns at 400 MHz, four at 300 MHz.

@@ -7,12 +7,15 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, run
-from measure.trim import best_code, frequency, largest_step, measure, mean_power, whole_periods
+from measure.trim import (best_code, frequency, largest_step, measure, mean_power, settled_candidates,
+                          whole_periods)
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 RELEASE = 1e-9
 STOP = 14e-9
+SETTLE = 20e-9
+SETTLED_STOP = 30e-9
 STEP = 2e-12
 
 
@@ -30,14 +33,27 @@ def supply_current(t, freq, mean):
     return -(mean + 0.8 * mean * np.sin(2 * np.pi * freq * (t - RELEASE) + 0.3))
 
 
-def write_run(directory, freqs, powers, stop=STOP, static=()):
-    directory.mkdir(exist_ok=True)
-    (directory / "info.txt").write_text(f"vdd {VDD}\nrelease_ns {RELEASE * 1e9}\nstop_ns {stop * 1e9}\n")
+def write_codes(directory, prefix, freqs, powers, stop, static=(), codes=None):
     t = np.arange(0, stop + STEP / 2, STEP)
     for code, (freq, power) in enumerate(zip(freqs, powers)):
+        if codes is not None and code not in codes:
+            continue
         n1 = np.full(t.size, VDD) if code in static else n1_wave(t, freq)
         columns = np.column_stack([t, n1, supply_current(t, freq, power / VDD)])
-        np.savetxt(directory / f"code_{code:02d}.dat", columns, fmt="%.10e", header="time n1 i_vdd", comments="")
+        np.savetxt(directory / f"{prefix}_{code:02d}.dat", columns, fmt="%.10e", header="time n1 i_vdd", comments="")
+
+
+def write_run(directory, freqs, powers, stop=STOP, static=(), settled=None):
+    """A sweep, and long runs of the codes next to its best at settled (default: the sweep's figures)."""
+    directory.mkdir(exist_ok=True)
+    (directory / "info.txt").write_text(f"vdd {VDD}\nrelease_ns {RELEASE * 1e9}\nstop_ns {stop * 1e9}\n")
+    write_codes(directory, "code", freqs, powers, stop, static)
+    (directory / "settled.txt").write_text(f"settle_ns {SETTLE * 1e9}\nstop_ns {SETTLED_STOP * 1e9}\n")
+    running = [freq if code not in static else 0 for code, freq in enumerate(freqs)]
+    if any(running):
+        candidates = settled_candidates(best_code(running))
+        settled_freqs, settled_powers = settled if settled is not None else (freqs, powers)
+        write_codes(directory, "settled_code", settled_freqs, settled_powers, SETTLED_STOP, static, candidates)
     return directory
 
 
@@ -129,6 +145,40 @@ def test_run_known(tmp_path, capsys):
     assert float(values["power_uw"]) == pytest.approx(POWERS[best] * 1e6, rel=2e-3)
     assert float(values["largest_step_pct"]) == pytest.approx(17e6 / 330e6 * 100, rel=2e-3)
     assert float(values["f15_over_f0"]) == pytest.approx(585 / 330, rel=2e-3)
+
+
+# SETTLED CANDIDATES
+def test_settled_candidates_at_the_ends():
+    assert settled_candidates(0) == [0, 1]
+    assert settled_candidates(7) == [6, 7, 8]
+    assert settled_candidates(15) == [14, 15]
+
+
+def test_settled_runs_pick_the_code(tmp_path, capsys):
+    # The sweep reads 3% slow, so its best code (10 at 500 MHz) is one too high once settled.
+    settled = (FREQS * 1.03, POWERS * 1.1)
+    status, values, err = figures(write_run(tmp_path / "run", FREQS, POWERS, settled=settled), capsys)
+    assert status == 0, err
+    sweep_best = int(np.argmin(np.abs(FREQS - 500e6)))
+    best = min((sweep_best - 1, sweep_best, sweep_best + 1), key=lambda code: abs(FREQS[code] * 1.03 - 500e6))
+    assert best != sweep_best
+    assert values["code"] == str(best)
+    assert float(values["freq_mhz"]) == pytest.approx(FREQS[best] * 1.03 / 1e6, rel=1e-3)
+    assert float(values["power_uw"]) == pytest.approx(POWERS[best] * 1.1e6, rel=2e-3)
+    assert float(values["largest_step_pct"]) == pytest.approx(17e6 / 330e6 * 100, rel=2e-3)
+
+
+def test_settled_run_missing(tmp_path, capsys):
+    directory = write_run(tmp_path / "run", FREQS, POWERS)
+    best = int(np.argmin(np.abs(FREQS - 500e6)))
+    (directory / f"settled_code_{best + 1:02d}.dat").unlink()
+    assert figures(directory, capsys)[0] == 2
+
+
+def test_settled_info_missing(tmp_path, capsys):
+    directory = write_run(tmp_path / "run", FREQS, POWERS)
+    (directory / "settled.txt").unlink()
+    assert figures(directory, capsys)[0] == 2
 
 
 def test_dead_code(tmp_path, capsys):

@@ -4,6 +4,10 @@ The trim bench sweeps the bias DAC over all 16 codes on the whole IP. It runs ce
 
 The frequency comes from the rising crossings of n1 at vdd/2. The first rising edge after release is dropped as settling, and at least two whole periods must follow. The power is vdd times the mean supply current over the same whole periods, so it includes the buffers, tap cells, 20 fF sampler loads, the DAC and the reference current. A code that runs below about 300 MHz has too few periods by 14 ns, so it is run again to 30 ns in a second ngspice process. A code that still has fewer than four rising n1 edges after release is taken as not oscillating. It gets frequency 0 and a line on stderr, and it can never be the best code.
 
+The ring speeds up for some tens of nanoseconds after release while the bias settles. The 1.5 pF decoupling on pbias and nbias, against the diodes' 1/gm, gives time constants of several nanoseconds, and we have not traced which node sets the rest. In a self-test trace at tt (schematic, commit 679a61b) the ring ran at 503.5 MHz just after release, 510.4 MHz at 20 ns and 514.8 MHz from 100 ns on. The sweep therefore reads the ring about 2% slow. After the sweep, the sweep's best code and its two neighbours are run again to 80 ns in a third ngspice process and timed from 60 ns, and the best code, its frequency and its power come from those runs. largest_step_pct and f15_over_f0 still come from the sweep.
+
+The ring benches (startup, guard, quadrature) search the code inside their own decks from 14 ns runs, so they land about one code below the trim bench's choice and run 2 to 4% above 500 MHz. Their rows do not depend on the exact frequency.
+
 The bench lists ring_core, bias_dac, phase_buffer and sg13g2_buf_1 under cell in signoff/edequa.toml, so $SIGNOFF_NETLIST holds every block of the top level. With ring_core alone it held only ring_core and its children.
 
 ```
@@ -24,7 +28,7 @@ largest_step_pct is not printed when any code does not oscillate, and f15_over_f
 
 ## Results
 
-All figures below are from the schematic, on the cells of commit 6568566, with nominal devices (no mismatch). Each column is one run of `signoff sim signoff/edequa.toml trim --corner CORNER`, and the last column is `--corner ss_cold --at vdd=0.8`.
+All figures below are from the schematic, on the cells of commit 6568566, with nominal devices (no mismatch), and from the sweep alone, before the settled runs were added. The whole signoff run in the README gives the settled figures on the current cells. Each column is one run of `signoff sim signoff/edequa.toml trim --corner CORNER`, and the last column is `--corner ss_cold --at vdd=0.8`.
 
 Frequency in MHz against code:
 
@@ -68,7 +72,7 @@ We propose trim_default = 2, the code that gives 503.7 MHz at tt.
 
 ## Landing in codes 1 to 14
 
-Every corner of the specification lands between codes 1 and 14 (design review finding DR-5). Interpolated in DAC units (14 + code), 500 MHz needs 16.3 units at ff_hot and 24.7 units at ss_cold, against the 15 to 28 units of codes 1 to 14. That leaves 8.7% below ff_hot and 13.6% above ss_cold. Centring both would lower the mirror ratio (ring starving width over diode width, now 5.5) by about 2%, which is well under one code step, so we leave it.
+Every corner of the specification lands between codes 1 and 14 (design review finding DR-5). Interpolated in DAC units (14 + code), 500 MHz needs 16.3 units at ff_hot and 24.7 units at ss_cold, against the 15 to 28 units of codes 1 to 14. That leaves 8.7% below ff_hot and 13.6% above ss_cold. Centring both would lower the mirror ratio (ring starving width over diode width, then 5.5) by about 2%, which is well under one code step, so we left it. The settled runs later showed the ring 2 to 3% faster than the sweep, and the wider enables added about 1%, which put tt on code 1 and ff_hot near code 0. The diodes were then widened by 4% (ratio 5.3), which brought tt back to code 2 at 501.9 MHz (settled, schematic, `signoff sim signoff/edequa.toml trim --corner tt` before commit). The whole signoff run in the README gives every corner's code.
 
 At ss_cold with 0.8 V the ring reaches only 383 MHz at code 15. Raising the mirror ratio does not close this. Exploratory runs at that condition with the starving widths scaled in a scratch copy of the netlist (not the project's cells, codes 0, 7 and 15 only, schematic) gave 433 MHz at code 15 with 1.5 times the ratio (8.3) and 459 MHz with 2 times (11). Any rise of more than about 9% takes ff_hot below code 1. The DAC also compresses at 0.8 V. An exploratory operating point at ss_cold, 0.8 V (schematic) put 11.8 uA in the pbias diode at code 0 and 20.2 uA at code 15, with pbias at 0.07 V, and the nbias copy went from 10.6 to 16.5 uA, a range of 1.55 against 2.07. The supply range of the specification starts at 0.9 V, and the only row at 0.8 V is the stretch start-up row, so this is recorded and not mended here.
 

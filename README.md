@@ -1,0 +1,87 @@
+# Edequa
+
+Edequa is a four-phase 500 MHz clock generator, hard IP on IHP SG13G2, for the quadrature sampler of a wake-up receiver in a wearable patch that runs from a sagging cell. It works from one supply of 0.9 to 1.32 V over -20 to 85 C and is built on sg13_lv devices.
+
+An even ring of four current-starved inverters is held in quadrature by two cross-coupled latches. An even ring can also latch up and never start, so the latches are sized by static-noise-margin design: the stage's read and write margins are measured on a separate bench, and the latch is deliberately asymmetric so that the ring leaves every static state. A 4-bit current-steering DAC sets the starving current from a 10 uA reference, and four buffers drive the phases into 20 fF of sampler gate. A guard pin strengthens both latches by a fixed step, and a self-test counts ring cycles against a 20 MHz reference, so a tester can screen each part.
+
+```
+   iref  trim[3:0]
+     |      |
+  +--v------v--+  pbias, nbias   +----------------------------+  n1,n4,n3,n2   4 x phase_buffer   ph0 ph90 ph180 ph270
+  |  bias_dac  |---------------->|  ring_core                 |--------------->  (20 fF each)  ------> sampler
+  +------------+                 |  4 ipi_inverter            |                      |
+  preset[4:1], nodeset --------->|  2 cross_latch, guard legs |                4 x sg13g2_buf_1 (one live)
+  guard, guard2 ---------------->+----------------------------+                      | st_clk
+                                                                   clk_ref -> edequa_selftest -> st_count[7:0], st_done, st_pass
+```
+
+![Ring nodes and buffered phases at tt](doc/phases_tt.png)
+
+The plot is the ring at tt, 1.2 V, 27 C on the schematic, from `make demo` (the quadrature bench with nominal devices).
+
+## Results
+
+All figures are from the schematic with estimated wire loads. Nothing is drawn or extracted yet. Each figure comes from RUN_NAME unless the row says otherwise, and the limit is the specification's.
+
+RESULTS_TABLE
+
+The rows that are not met, and the parts that are not built, are listed in signoff/pending with their figures (`make pending`).
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.9 to 1.32 V |
+| iref | input | reference current, 10 uA into the IP |
+| trim0 to trim3 | input | DAC code, 2 gives 500 MHz at tt |
+| preset1 to preset4 | input | level of n1 to n4 while nodeset is low |
+| nodeset | input | low presets the ring, high runs it |
+| guard | input | adds one guard step to both latches |
+| guard2 | input | adds a second step, for characterisation of the screen |
+| ph0, ph90, ph180, ph270 | output | buffered phases |
+| st_clk | output | ph0 after its tap cell, to the self-test |
+
+These are the pins of the analog top level, cells/edequa.spice. The self-test logic adds clk_ref, st_start, st_rst_n and st_guard (tied to guard by the tester), and gives st_count[7:0], st_done and st_pass. Its sequence and verdicts are in doc/selftest.md, and the trim DAC's code table in doc/trim.md.
+
+## Production screen
+
+The tester presets the ring, releases it and runs the self-test twice. With the guard off the part passes at 95 to 105 counts, which is 475 to 525 MHz at the part's trim code. With guard and st_guard high the latches are one step stronger, and the part passes when the ring runs above 100 MHz (20 counts). Twice the step must halt the ring at ss, 0.9 V, 27 C, so a part whose write margin is gone fails the guarded run. In the first cut no fixed step meets both guard rows (doc/guard_step.md).
+
+A second screen mode is planned and not built. The guard legs strengthen the latch pull-up as well, so a part whose pull-up margin over the inverter pull-down (the only margin that starts the ring from 1010 and 0101) has gone still starts at test. The mode will weaken the latch pull-up by a fixed step, and the starts from 1010 and 0101 are screened in it.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | hand-written SPICE subcircuits, one block a file (ipi_inverter, cross_latch, ring_core, bias_dac, phase_buffer, edequa) |
+| rtl/ | the self-test logic in SystemVerilog |
+| benches/ | ngspice decks and the command benches (trim, selftest), and the guard-step sweep |
+| measure/ | the waveform measurements that the benches call, with their tests in tests/ |
+| sizing/ | the gm/ID and delay tables of the kit's devices (`make tables`), generated |
+| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| doc/ | design notes, the design review, and a note on each design failure in doc/failures/ |
+
+## Use
+
+```
+make check      # the project's tests: measurement code, self-test logic in Icarus and d_cosim
+make demo       # the ring at tt, and doc/phases_tt.png
+make signoff    # signoff run on each configuration in signoff/
+make pending    # rows not yet met and parts not yet built
+```
+
+The benches and `.ci/run` need ngspice with the kit's OSDI models, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT and the Python packages pytest, numpy and matplotlib. `.ci/run` installs the Python packages and make, then runs `make check`, `signoff run` on every configuration and prints signoff/pending.
+
+## Sign-off
+
+The project needs signoff, the sign-off tool installed on the build machines, which runs the benches at the specification's corners and holds every figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand on signoff/pending the verdict is SIGNOFF OPEN. One bench at one corner runs with
+
+```
+signoff sim signoff/edequa.toml startup --corner tt
+```
+
+CPU time per bench and the time of a whole run are in doc/cpu.md.
+
+## Reference
+
+Y. Hirakawa, A. Motomura, K. Ota, N. Mimura and K. Nakamura, "A Universal Test Structure for the Direct Measurement of the Design Margin of Even-Stage Ring Oscillators with CMOS Latch", Kyushu Institute of Technology. Section 2 (Design Margin Diagram for ESRO) and section 3.2 (Initial-voltage Preset-able Inverter) are the basis of the SNM stage and the preset driver.

@@ -1,0 +1,64 @@
+# Self-test
+
+The self-test counts ring cycles against the 20 MHz reference, so a tester can screen each part with one digital pin. After st_start the logic lets 20 ring cycles pass, then counts st_clk divided by 4 over 16 periods of clk_ref. A healthy part trimmed to 500 MHz counts 100. The logic is rtl/edequa_selftest.sv.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| st_clk | input | ph0 after its tap cell |
+| clk_ref | input | 20 MHz reference |
+| st_start | input | starts the sequence, and gates the prescaler clock while low |
+| st_rst_n | input | asynchronous reset, active low |
+| st_guard | input | the guard pin, which selects the guarded verdict |
+| st_count[7:0] | output | count, saturating at 255 |
+| st_done | output | the count and verdict are valid |
+| st_pass | output | verdict |
+
+## Verdict
+
+| st_guard | st_pass is high for |
+|---|---|
+| low | 95 to 105 counts |
+| high | 20 counts or more (100 MHz) |
+
+The guard step slows a healthy ring well below 475 MHz, so with the guard on the window of the trimmed part would fail every good die. A guarded run only has to show that the ring started, so its verdict is a low bound. The guard pin is taken through two clk_ref flops like st_start.
+
+A ring that never settles, or never returns the counting gate, is ended by a watchdog after 48 clk_ref periods (2.4 us) with st_done high and st_pass low.
+
+## Crossings
+
+- The end of the settle count crosses into the clk_ref domain through two flops.
+- The counting gate is made in the clk_ref domain and crosses back into the divided ring clock through two flops, and its return crosses into clk_ref again. The count is read one full clk_ref period after the returned gate falls, so the bus is static.
+- st_start enters the ring domain through a latch that is transparent while st_clk is low, so the gated clock has no glitch.
+
+## Bench
+
+The selftest bench runs the whole IP on transistors with the logic in d_cosim under Icarus. The logic is built from source by `make rtl` in the bench itself. Every adc_bridge switches at vdd/2 and every bridge delay is 10 ps, because the default 1 ns is half a ring period.
+
+1. A binary search over the trim code in four runs from preset 1100, with the guard off, picks the code nearest 500 MHz. Each run lasts 80 ns and is timed from 60 ns, after the bias has settled.
+2. The self-test then runs at that code from reset until st_done, and 2 ns past it. The count is read 1 ns after st_done rises, and must still hold at the end of the trace.
+
+With the bench parameter guard_steps = 1 the second run has guard and st_guard high and prints its figures with the suffix _guarded. The own row selftest_guarded_pass judges that run at slow, 0.9 V, 27 C, the condition where twice the step must halt the ring.
+
+| Figure | Meaning |
+|---|---|
+| code, trim_freq_mhz | code chosen by the search, and its frequency in the search run |
+| count, count_guarded | st_count after st_done |
+| pass, pass_guarded | st_pass after st_done |
+| done_ns, done_guarded_ns | time from st_start to st_done |
+| clock_mhz, clock_guarded_mhz | mean st_clk frequency from st_start to st_done |
+
+The bench fails, and prints no count, when st_done never rises, an output stays at the bridge's unknown level, or the count moves after st_done.
+
+## Results
+
+Schematic, from `signoff sim signoff/edequa.toml selftest --corner tt` on commit 679a61b. That version ran the unguarded and the guarded self-test in one command, and the guarded run had not finished when the bench's 20 minutes ran out, so it gave no figure. The guarded run is now a run of its own, and the bench has 30 minutes.
+
+| Run | code | count | pass | done_ns | clock_mhz | CPU s |
+|---|---:|---:|---:|---:|---:|---:|
+| tt, guard off | 2 | 103 | 1 | 1130.0 | 514.8 | 707 |
+
+That version searched in 14 ns runs, which gave 503.3 MHz at code 2, while the whole sequence ran at 514.8 MHz. Those runs were timed just after the release, before the bias had settled, so they read the ring about 2% slow. The count of 103 is still inside the window, and the search now times its runs from 60 ns.
+
+The other corners are in the whole signoff run (README, results).
