@@ -72,7 +72,7 @@ We propose trim_default = 2, the code that gives 503.7 MHz at tt.
 
 ## Landing in codes 1 to 14
 
-Every corner of the specification lands between codes 1 and 14 (design review finding DR-5). Interpolated in DAC units (14 + code), 500 MHz needs 16.3 units at ff_hot and 24.7 units at ss_cold, against the 15 to 28 units of codes 1 to 14. That leaves 8.7% below ff_hot and 13.6% above ss_cold. Centring both would lower the mirror ratio (ring starving width over diode width, then 5.5) by about 2%, which is well under one code step, so we left it. The settled runs later showed the ring 2 to 3% faster than the sweep, and the wider enables added about 1%, which put tt on code 1 and ff_hot near code 0. The diodes were then widened by 4% (ratio 5.3), which brought tt back to code 2 at 501.9 MHz (settled, schematic, `signoff sim signoff/edequa.toml trim --corner tt` before commit). The whole signoff run in the README gives every corner's code.
+Every corner of the specification lands between codes 1 and 14 (design review finding DR-5). Interpolated in DAC units (14 + code), 500 MHz needs 16.3 units at ff_hot and 24.7 units at ss_cold, against the 15 to 28 units of codes 1 to 14. That leaves 8.7% below ff_hot and 13.6% above ss_cold. Centring both would lower the mirror ratio (ring starving width over diode width, then 5.5) by about 2%, which is well under one code step, so we left it. The settled runs later showed the ring 2 to 3% faster than the sweep, and the wider enables added about 1%, which put tt on code 1 and ff_hot near code 0. The diodes were then widened by 4% (ratio 5.3), which brought tt back to code 2 at 501.9 MHz (settled, schematic, `signoff sim signoff/edequa.toml trim --corner tt` on commit af69a94). The whole signoff run in the README gives every corner's code.
 
 At ss_cold with 0.8 V the ring reaches only 383 MHz at code 15. Raising the mirror ratio does not close this. Exploratory runs at that condition with the starving widths scaled in a scratch copy of the netlist (not the project's cells, codes 0, 7 and 15 only, schematic) gave 433 MHz at code 15 with 1.5 times the ratio (8.3) and 459 MHz with 2 times (11). Any rise of more than about 9% takes ff_hot below code 1. The DAC also compresses at 0.8 V. An exploratory operating point at ss_cold, 0.8 V (schematic) put 11.8 uA in the pbias diode at code 0 and 20.2 uA at code 15, with pbias at 0.07 V, and the nbias copy went from 10.6 to 16.5 uA, a range of 1.55 against 2.07. The supply range of the specification starts at 0.9 V, and the only row at 0.8 V is the stretch start-up row, so this is recorded and not mended here.
 
