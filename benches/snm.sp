@@ -1,7 +1,7 @@
 Edequa SNM stage: latch A with the inverters of n1 and n3, half-circuit transfer curves
 .include $ROOT/cells/ipi_inverter.spice
 .include $ROOT/cells/cross_latch.spice
-.param trim_default=2 guard_steps=0
+.param trim_default=3 guard_steps=0
 .param pulldown_scale=1 guard_scale=1 latch_wln=0 latch_wgp=0 latch_wgn=0
 .csparam vddv={vdd}
 .csparam trimdef={trim_default}

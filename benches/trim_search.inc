@@ -1,7 +1,7 @@
 * Binary trim search for the ring benches
 * Expects the variable vddv; leaves the code in variable code and its frequency (Hz) in freq.
 * The ring starts from 1100, one of its own running states, so each step needs only a few cycles.
-* A code too slow for five edges in 14 ns leaves its measures at 0 and counts as too slow.
+* A code too slow for four edges in 14 ns (about 300 MHz) leaves its measures at 0 and counts as too slow.
 .control
 let tmp = $vddv/2
 set vhalf = "$&tmp"
@@ -38,10 +38,10 @@ while $pass < 6
   let tsa = 0
   let tsb = 0
   meas tran tsa when v(xdut.n1)=$vhalf rise=2
-  meas tran tsb when v(xdut.n1)=$vhalf rise=5
+  meas tran tsb when v(xdut.n1)=$vhalf rise=4
   let fnow = 0
   if tsb > tsa
-    let fnow = 3/(tsb - tsa)
+    let fnow = 2/(tsb - tsa)
   end
   let enow = abs(fnow - 500e6)
   echo "trim search: code $try freq $&fnow"

@@ -1,6 +1,6 @@
 * Cross-coupled starved latch with guard legs on each pull-up and pull-down
 .subckt cross_latch a b guard guard2 pbias nbias vdd vss
-+ wlp=16.8u wln=0.78u wgp=4.6u wgn=2.4u
++ wlp=28u wln=0.78u wgp=4.6u wgn=2.4u
 
 * GUARD ENABLES
 XMgi1p gb guard vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
@@ -14,10 +14,11 @@ Xhb b a gb g2b guard guard2 pbias nbias vdd vss latch_half wlp={wlp} wln={wln} w
 .ends cross_latch
 
 .subckt latch_half out in gb g2b guard guard2 pbias nbias vdd vss
-+ wlp=16.8u wln=0.78u wgp=4.6u wgn=2.4u
++ wlp=28u wln=0.78u wgp=4.6u wgn=2.4u
 
 * PULL-UP
-* Lp/In about 1.3, so the latch breaks the 1010 and 0101 ties. Each guard leg adds about 0.3 In.
+* Lp/In about 2.3 at tt, so the latch breaks the 1010 and 0101 ties down to 0.9 V slow at every code.
+* At 1.4 the ties held at ss with code 15. Each guard leg adds about 0.3 In.
 XMpst pu pbias vdd vdd sg13_lv_pmos w={wlp} l=0.3u ng=4 as={wlp*0.11u} ad={wlp*0.11u} ps={wlp/2+2u} pd={wlp/2+2u}
 XMpgs1 pg1 pbias vdd vdd sg13_lv_pmos w={wgp} l=0.3u as={wgp*0.3u} ad={wgp*0.3u} ps={2*wgp+0.6u} pd={2*wgp+0.6u}
 XMpg1 pu gb pg1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.6p ps=6.4u pd=4.6u
