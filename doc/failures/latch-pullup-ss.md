@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With the latch pull-up at 16.8 um (Lp/In about 1.4 at tt) the SNM stage gave RSNM(L) of only 6.5 mV at ss_hot with trim_default, and -vdd (no stable state) at code 15 on both slow corners. Under mismatch 12 of 60 samples at the slow corners had a negative margin, and with no injected noise the ring neither started nor halted from 0101 and 1010 at ss_hot (whole signoff run on commit 20f8741, schematic).
+With the latch pull-up at 16.8 um (Lp/In about 1.4 at tt) the whole signoff run on commit 877aff1 (schematic) gave a nominal SNM margin, set by RSNM(L), of only 6.5 mV at ss_hot. Under mismatch 12 of 60 samples at the slow corners had a negative margin, and with no injected noise the ring neither started nor halted from 0101 and 1010 at ss_hot. On commit 20f8741 (wider enables, diodes 4% wider) the SNM stage had no stable state at all under RSNM(L) with code 15 on both slow corners (nominal, schematic).
 
 ## Cause
 
