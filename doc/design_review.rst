@@ -81,12 +81,12 @@ The plan was reviewed before design work by reading and hand calculation, and by
      - medium
      - A quadrature run at a fixed code measures another operating point.
      - Every ring bench finds its own code by a binary search in its .control block.
-     - benches/trim_search.inc in the startup, guard and quadrature benches.
+     - benches/trim_search.inc in the startup, guard and quadrature benches. Its 14 ns runs read the ring about 2% slow before the bias settles, so these benches can run one code above the trim bench's choice, 2 to 4% above 500 MHz (doc/trim.md).
    * - DR-15
      - medium
      - A narrow series enable capped the ring near 350 MHz at ss, 0.9 V, -20 C.
-     - Wide enables, copied into the bias diodes at the same width ratio.
-     - trim bench at ss_cold. The stage bench is not built yet.
+     - Enables wide enough to drop under 20 mV at the edge (18 um P, 8 um N), copied into the bias diodes at the same width ratio.
+     - The quadrature bench prints the peak enable drop of stage 1 (own row enable_drop, 12 samples at every corner), and the trim bench runs at ss_cold. The stage bench is not built yet.
    * - DR-16
      - medium
      - A stage's delay depends on its input edge, so a model built on an arbitrary edge passes by chance.

@@ -21,9 +21,33 @@ The plot is the ring at tt, 1.2 V, 27 C on the schematic, from `make demo` (the 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads. Nothing is drawn or extracted yet. Each figure comes from RUN_NAME unless the row says otherwise, and the limit is the specification's.
+Every figure below is from the schematic with junction areas and estimated wire loads, from the whole run `signoff run signoff/edequa.toml` on commit dabacac. Nothing is drawn or extracted yet, so no row is signed off on extracted transistors. The limits are the specification's, and the last six rows are the project's own.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Start from all 16 preset states, tt | 16 | 16 | met |
+| Start from all 16 preset states, every corner | 16 | 16 at all five corners | met |
+| Cycles to full swing from the worst preset, 0.9 V, slow | 20 | 4.54 (ss_cold), 2.78 (ss_hot) | met |
+| Trim error at the best code | 5% | 0.02% (tt, code 3) to 2.10% (ss_cold, code 10) | met |
+| Power at tt, 1.2 V, 27 C, 500 MHz, buffers and loads | 600 uW | 545.1 uW | met |
+| Untrimmed quadrature error, 12 mismatch samples, every corner | 3 deg | 5.95 deg (ss_cold) | not met |
+| SNM margin sigma over mean, 0.9 V, slow, 30 samples | 0.2 | 0.184 (ss_cold) | met |
+| SNM margin, worst of 30 samples, 0.9 V, slow | 0 mV | 29.4 mV (ss_cold) | met |
+| Start with one guard step, every corner | 16 | 16 at all five corners | met |
+| States that start with two guard steps, ss, 0.9 V, 27 C | 0 | 16 | not met |
+| Self-test count at the best code, every corner | 95 to 105 | 99 to 101 | met |
+| Model frequency against the transistors | 8% | model not built | open |
+| Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | open |
+| Start at 0.8 V, slow, -20 C (stretch) | 16 | 16 | met |
+| Untrimmed quadrature error (stretch) | 1 deg | 5.95 deg | not met |
+| SNM margin, nominal, every corner | 0 mV | 42.7 mV (ss_hot) to 284.5 mV | met |
+| Cycles to full swing with node noise at 0, 0.3 and 3 times its estimate, slow | 20 | 15.97 (ss_cold, no noise) | met |
+| Guarded self-test verdict, ss, 0.9 V, 27 C | pass | pass, 91 counts (457 MHz) | met |
+| Peak enable drop, 12 samples, every corner | 20 mV | 16.7 mV (ss_hot) | met |
+| Phase buffer delay sigma, 12 samples, slow | 1.5 ps | 3.99 ps | not met |
+| States halted with two guard steps, ss, 0.9 V, 27 C | 16 | 0 | not met |
+
+The trim codes are 3 at tt, 10 at ss_cold, 7 at ss_hot and 4 at both fast corners, all inside codes 1 to 14. The largest step between adjacent codes is 7.70% (ff_hot), and f(15)/f(0) runs from 1.44 (ss_hot) to 2.08 (ff_hot). The guard step and why no fixed step meets both guard rows are in doc/guard_step.md.
 
 The rows that are not met, and the parts that are not built, are listed in signoff/pending with their figures (`make pending`).
 
@@ -33,7 +57,7 @@ The rows that are not met, and the parts that are not built, are listed in signo
 |---|---|---|
 | vdd, vss | supply | 0.9 to 1.32 V |
 | iref | input | reference current, 10 uA into the IP |
-| trim0 to trim3 | input | DAC code, 2 gives 500 MHz at tt |
+| trim0 to trim3 | input | DAC code, 3 gives 500 MHz at tt |
 | preset1 to preset4 | input | level of n1 to n4 while nodeset is low |
 | nodeset | input | low presets the ring, high runs it |
 | guard | input | adds one guard step to both latches |

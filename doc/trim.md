@@ -6,7 +6,7 @@ The frequency comes from the rising crossings of n1 at vdd/2. The first rising e
 
 The ring speeds up for some tens of nanoseconds after release while the bias settles. The 1.5 pF decoupling on pbias and nbias, against the diodes' 1/gm, gives time constants of several nanoseconds, and we have not traced which node sets the rest. In a self-test trace at tt (schematic, commit 679a61b) the ring ran at 503.5 MHz just after release, 510.4 MHz at 20 ns and 514.8 MHz from 100 ns on. The sweep therefore reads the ring about 2% slow. After the sweep, the sweep's best code and its two neighbours are run again to 80 ns in a third ngspice process and timed from 60 ns, and the best code, its frequency and its power come from those runs. largest_step_pct and f15_over_f0 still come from the sweep.
 
-The ring benches (startup, guard, quadrature) search the code inside their own decks from 14 ns runs, so they land about one code below the trim bench's choice and run 2 to 4% above 500 MHz. Their rows do not depend on the exact frequency.
+The ring benches (startup, guard, quadrature) search the code inside their own decks from 14 ns runs, so they can land one code above the trim bench's choice and run 2 to 4% above 500 MHz. Their rows do not depend on the exact frequency.
 
 The bench lists ring_core, bias_dac, phase_buffer and sg13g2_buf_1 under cell in signoff/edequa.toml, so $SIGNOFF_NETLIST holds every block of the top level. With ring_core alone it held only ring_core and its children.
 
