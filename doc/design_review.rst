@@ -15,7 +15,7 @@ The plan was reviewed before design work by reading and hand calculation, and by
    * - DR-1
      - serious
      - Latch and inverters starved from one bias make every static fight one of two starved currents. A symmetric latch leaves a band of a few percent around a ratio of 1, which closes at 1.32 V, ff.
-     - Asymmetric latch. The ring starts where WSNM and one RSNM are positive. The margin is the distance to the nearest diagram boundary.
+     - Asymmetric latch. The ring starts where WSNM and one RSNM are positive. The margin is the distance to the nearest diagram boundary. Lp/In was raised from about 1.4 to about 2.3 at tt after RSNM(L) vanished at 0.9 V slow with code 15 (doc/failures/latch-pullup-ss.md).
      - snm bench at all five corners (own row snm_margin_all_corners). The design margin diagram with the full-ring overlay is not built yet.
    * - DR-2
      - serious
@@ -111,4 +111,4 @@ The plan was reviewed before design work by reading and hand calculation, and by
      - serious
      - The power budget left out the latch fight, which alone could pass 600 uW with Ln/Ip = 0.7.
      - Ln/Ip lowered to about 0.2 and the guard step resized with it (doc/failures/latch-ratio-power.md).
-     - trim bench power_uw at tt.
+     - trim bench power_uw at tt: 545.1 uW at code 3 (whole signoff run on commit dabacac, schematic).
