@@ -38,6 +38,8 @@ One step fits inside the WSNM margin at every code at ff_cold, with 0.72 step to
 
 The full ring agrees. `signoff sim signoff/edequa.toml guard --corner ss_cold` on commit 679a61b (schematic) started all 16 preset states with two steps at 27 C, at 437 MHz against about 504 MHz with the guard off, so guard_twice_halts is missed with 16 started states (its limit is 0). At tt with two steps the ring neither ran nor halted: the nodes crept between 0.25 V and 0.95 V for tens of nanoseconds before each flip, so that run printed no count. The guard_start rows are met at tt and ss_cold.
 
+The sweep above ran before the latch pull-up was raised from 16.8 to 28 um (doc/failures/latch-pullup-ss.md). With the 28 um pull-up, single SNM-stage runs (nominal, schematic, a scratch copy equal to commit dabacac) gave at ff_cold a saturated WSNM with one step and -148, -124 and -13 mV with two steps (codes 0, 3 and 15), and at ss with 27 C 163, 185 and 236 mV with two steps. The whole signoff run on commit dabacac again started all 16 states with two steps at ss_cold with 27 C. The conclusion stands.
+
 We did not weaken the latch to make the step fit. Two exploratory SNM-stage runs on a scratch copy of the cells (ss_cold at 27 C, two steps, schematic) tested whether the step is lost in a series device of the pull-down leg:
 
 | Change in the scratch copy | WSNM at codes 0, 2, 15 (mV) |

@@ -53,6 +53,21 @@ The bench fails, and prints no count, when st_done never rises, an output stays 
 
 ## Results
 
+Schematic, from the whole run `signoff run signoff/edequa.toml` on commit dabacac.
+
+| Corner | code | count | pass | clock_mhz | CPU s |
+|---|---:|---:|---:|---:|---:|
+| tt | 3 | 100 | 1 | 500.1 | 774 |
+| ss_cold | 9 | 100 | 1 | 500.4 | 471 |
+| ss_hot | 7 | 101 | 1 | 504.2 | 455 |
+| ff_cold | 4 | 100 | 1 | 496.4 | 908 |
+| ff_hot | 4 | 99 | 1 | 492.2 | 840 |
+| ss_cold at 27 C, guard on | 8 | 91 | 1 | 457.2 | 480 |
+
+done_ns is 1130.0 in every run. The CPU time includes the four search runs.
+
+### First run
+
 Schematic, from `signoff sim signoff/edequa.toml selftest --corner tt` on commit 679a61b. That version ran the unguarded and the guarded self-test in one command, and the guarded run had not finished when the bench's 20 minutes ran out, so it gave no figure. The guarded run is now a run of its own, and the bench has 30 minutes.
 
 | Run | code | count | pass | done_ns | clock_mhz | CPU s |
@@ -61,4 +76,3 @@ Schematic, from `signoff sim signoff/edequa.toml selftest --corner tt` on commit
 
 That version searched in 14 ns runs, which gave 503.3 MHz at code 2, while the whole sequence ran at 514.8 MHz. Those runs were timed just after the release, before the bias had settled, so they read the ring about 2% slow. The count of 103 is still inside the window, and the search now times its runs from 60 ns.
 
-The other corners are in the whole signoff run (README, results).
