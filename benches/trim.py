@@ -7,7 +7,8 @@ from pathlib import Path
 
 from measure import MeasureError
 from measure.edges import crossings
-from measure.trim import CODES, best_code, code_point, measure, settled_candidates, whole_periods
+from measure.trim import (CODES, best_code, code_point, measure, settled_candidates, settled_choice, settled_points,
+                          whole_periods)
 from measure.wavefile import read, time_axis
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -110,9 +111,16 @@ def simulate(directory, vdd):
     # SETTLED CANDIDATES
     freqs = [code_point(directory / f"code_{code:02d}.dat", vdd, RELEASE_NS * 1e-9, STOP_NS * 1e-9)[0]
              for code in range(CODES)]
-    candidates = settled_candidates(best_code(freqs))
+
+    # The settled ring is faster than the sweep by up to two codes at the slow corners, so
+    # runs are added below or above until the best settled code has a run on each side.
     (directory / "settled.txt").write_text(f"settle_ns {SETTLE_NS}\nstop_ns {SETTLED_STOP_NS}\n")
-    ngspice(directory, "settled", deck(header, netlist, vdd, candidates, SETTLED_STOP_NS, "settled_code"))
+    codes = settled_candidates(best_code(freqs))
+    for attempt in range(CODES):
+        ngspice(directory, f"settled_{attempt}", deck(header, netlist, vdd, codes, SETTLED_STOP_NS, "settled_code"))
+        codes = settled_choice(settled_points(directory, vdd, report=False))[1]
+        if not codes:
+            break
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice: {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)

@@ -72,22 +72,36 @@ def code_point(path, vdd, release, stop):
 
 
 def settled_candidates(best):
-    """Codes run again after the bias has settled: the sweep's best and its neighbours."""
+    """Codes first run again after the bias has settled: the sweep's best and its neighbours."""
     return [code for code in (best - 1, best, best + 1) if 0 <= code < CODES]
 
 
-def settled_points(directory, vdd, codes):
-    """Frequency and power of each candidate code in its long run, measured after settle_ns."""
+def settled_choice(points):
+    """Best settled code, and its neighbours that have no settled run yet."""
+    codes = sorted(points)
+    best = codes[best_code([points[code][0] for code in codes])]
+    missing = [code for code in (best - 1, best + 1) if 0 <= code < CODES and code not in points]
+    return best, missing
+
+
+def settled_points(directory, vdd, report=True):
+    """Frequency and power of every code with a long run, measured after settle_ns."""
     info = read_info(directory / "settled.txt", ("settle_ns", "stop_ns"))
     settle, stop = info["settle_ns"] * 1e-9, info["stop_ns"] * 1e-9
     if not 0 < settle < stop:
         raise MeasureError(f"{directory / 'settled.txt'}: needs 0 < settle_ns < stop_ns")
+    paths = sorted(directory.glob("settled_code_[0-9][0-9].dat"))
+    if not paths:
+        raise MeasureError(f"{directory}: no settled run")
     points = {}
-    for code in codes:
-        freq, power, note = code_point(directory / f"settled_code_{code:02d}.dat", vdd, settle, stop)
-        if note:
+    for path in paths:
+        code = int(path.stem[-2:])
+        if code >= CODES:
+            raise MeasureError(f"{path}: no such code")
+        freq, power, note = code_point(path, vdd, settle, stop)
+        if report and note:
             print(f"code {code:2d} settled: does not oscillate, {note}", file=sys.stderr)
-        else:
+        elif report:
             print(f"code {code:2d} settled: {freq / 1e6:8.2f} MHz {power * 1e6:8.1f} uW", file=sys.stderr)
         points[code] = (freq, power)
     return points
@@ -112,9 +126,11 @@ def measure(directory):
     # SETTLED BEST CODE
     # The bias settles for some tens of nanoseconds after release, so the sweep reads the
     # ring a few percent slow. The best code and its figures come from the long runs.
-    candidates = settled_candidates(best_code(freqs))
-    points = settled_points(directory, vdd, candidates)
-    best = candidates[best_code([points[code][0] for code in candidates])]
+    # The best settled code must have settled runs on both sides.
+    points = settled_points(directory, vdd)
+    best, missing = settled_choice(points)
+    if missing:
+        raise MeasureError(f"the settled runs do not bracket code {best}: no run of code {', '.join(map(str, missing))}")
     freq, power = points[best]
     figures = [
         ("freq_error_pct", f"{abs(freq - TARGET) / TARGET * 100:.3f}"),

@@ -8,7 +8,7 @@ import pytest
 
 from measure import MeasureError, run
 from measure.trim import (best_code, frequency, largest_step, measure, mean_power, settled_candidates,
-                          whole_periods)
+                          settled_choice, whole_periods)
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -43,17 +43,19 @@ def write_codes(directory, prefix, freqs, powers, stop, static=(), codes=None):
         np.savetxt(directory / f"{prefix}_{code:02d}.dat", columns, fmt="%.10e", header="time n1 i_vdd", comments="")
 
 
-def write_run(directory, freqs, powers, stop=STOP, static=(), settled=None):
-    """A sweep, and long runs of the codes next to its best at settled (default: the sweep's figures)."""
+def write_run(directory, freqs, powers, stop=STOP, static=(), settled=None, settled_codes=None):
+    """A sweep, and long runs of settled_codes (default: next to the sweep's best) at the settled
+    figures (default: the sweep's)."""
     directory.mkdir(exist_ok=True)
     (directory / "info.txt").write_text(f"vdd {VDD}\nrelease_ns {RELEASE * 1e9}\nstop_ns {stop * 1e9}\n")
     write_codes(directory, "code", freqs, powers, stop, static)
     (directory / "settled.txt").write_text(f"settle_ns {SETTLE * 1e9}\nstop_ns {SETTLED_STOP * 1e9}\n")
     running = [freq if code not in static else 0 for code, freq in enumerate(freqs)]
     if any(running):
-        candidates = settled_candidates(best_code(running))
+        if settled_codes is None:
+            settled_codes = settled_candidates(best_code(running))
         settled_freqs, settled_powers = settled if settled is not None else (freqs, powers)
-        write_codes(directory, "settled_code", settled_freqs, settled_powers, SETTLED_STOP, static, candidates)
+        write_codes(directory, "settled_code", settled_freqs, settled_powers, SETTLED_STOP, static, settled_codes)
     return directory
 
 
@@ -157,9 +159,11 @@ def test_settled_candidates_at_the_ends():
 def test_settled_runs_pick_the_code(tmp_path, capsys):
     # The sweep reads 3% slow, so its best code (10 at 500 MHz) is one too high once settled.
     settled = (FREQS * 1.03, POWERS * 1.1)
-    status, values, err = figures(write_run(tmp_path / "run", FREQS, POWERS, settled=settled), capsys)
-    assert status == 0, err
     sweep_best = int(np.argmin(np.abs(FREQS - 500e6)))
+    codes = range(sweep_best - 2, sweep_best + 2)
+    status, values, err = figures(write_run(tmp_path / "run", FREQS, POWERS, settled=settled, settled_codes=codes),
+                                  capsys)
+    assert status == 0, err
     best = min((sweep_best - 1, sweep_best, sweep_best + 1), key=lambda code: abs(FREQS[code] * 1.03 - 500e6))
     assert best != sweep_best
     assert values["code"] == str(best)
@@ -172,7 +176,40 @@ def test_settled_run_missing(tmp_path, capsys):
     directory = write_run(tmp_path / "run", FREQS, POWERS)
     best = int(np.argmin(np.abs(FREQS - 500e6)))
     (directory / f"settled_code_{best + 1:02d}.dat").unlink()
-    assert figures(directory, capsys)[0] == 2
+    status, _, err = figures(directory, capsys)
+    assert status == 2 and "do not bracket" in err
+
+
+def test_settled_two_codes_below(tmp_path, capsys):
+    # 7% faster once settled, with 3.4% steps: the best settled code is two below the sweep's.
+    sweep_best = int(np.argmin(np.abs(FREQS - 500e6)))
+    best = int(np.argmin(np.abs(FREQS * 1.07 - 500e6)))
+    assert best == sweep_best - 2
+    codes = range(best - 1, sweep_best + 2)
+    directory = write_run(tmp_path / "run", FREQS, POWERS, settled=(FREQS * 1.07, POWERS), settled_codes=codes)
+    status, values, err = figures(directory, capsys)
+    assert status == 0, err
+    assert values["code"] == str(best)
+    assert float(values["freq_mhz"]) == pytest.approx(FREQS[best] * 1.07 / 1e6, rel=1e-3)
+
+
+def test_settled_best_at_the_edge_fails(tmp_path, capsys):
+    sweep_best = int(np.argmin(np.abs(FREQS - 500e6)))
+    directory = write_run(tmp_path / "run", FREQS, POWERS, settled=(FREQS * 1.07, POWERS))
+    status, _, err = figures(directory, capsys)
+    assert status == 2
+    assert f"do not bracket code {sweep_best - 1}: no run of code {sweep_best - 2}" in err
+
+
+@pytest.mark.parametrize("points, best, missing", [
+    ({6: (480e6, 1), 7: (497e6, 1), 8: (514e6, 1)}, 7, []),
+    ({7: (497e6, 1), 8: (514e6, 1)}, 7, [6]),
+    ({8: (514e6, 1), 7: (497e6, 1), 9: (531e6, 1)}, 7, [6]),
+    ({14: (480e6, 1), 15: (490e6, 1)}, 15, []),
+    ({0: (510e6, 1), 1: (530e6, 1)}, 0, []),
+])
+def test_settled_choice(points, best, missing):
+    assert settled_choice(points) == (best, missing)
 
 
 def test_settled_info_missing(tmp_path, capsys):

@@ -47,7 +47,7 @@ Every figure below is from the schematic with junction areas and estimated wire 
 | Phase buffer delay sigma, 12 samples, slow | 1.5 ps | 3.99 ps | not met |
 | States halted with two guard steps, ss, 0.9 V, 27 C | 16 | 0 | not met |
 
-The trim codes are 3 at tt, 10 at ss_cold, 7 at ss_hot and 4 at both fast corners, all inside codes 1 to 14. The largest step between adjacent codes is 7.70% (ff_hot), and f(15)/f(0) runs from 1.44 (ss_hot) to 2.08 (ff_hot). The guard step and why no fixed step meets both guard rows are in doc/guard_step.md.
+The trim codes are 3 at tt, 10 at ss_cold, 7 at ss_hot and 4 at both fast corners, all inside codes 1 to 14. The trim bench of that run looked only one code each side of its sweep's best, which at ss_cold is two codes slow. With the bench mended, `signoff sim signoff/edequa.toml trim --corner ss_cold` (schematic) gives code 9 at 500.2 MHz, an error of 0.04%, and the self-test of the whole run chose code 9 there too. The largest step between adjacent codes is 7.70% (ff_hot), and f(15)/f(0) runs from 1.44 (ss_hot) to 2.08 (ff_hot). The guard step and why no fixed step meets both guard rows are in doc/guard_step.md.
 
 The rows that are not met, and the parts that are not built, are listed in signoff/pending with their figures (`make pending`).
 

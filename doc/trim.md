@@ -4,7 +4,7 @@ The trim bench sweeps the bias DAC over all 16 codes on the whole IP. It runs ce
 
 The frequency comes from the rising crossings of n1 at vdd/2. The first rising edge after release is dropped as settling, and at least two whole periods must follow. The power is vdd times the mean supply current over the same whole periods, so it includes the buffers, tap cells, 20 fF sampler loads, the DAC and the reference current. A code that runs below about 300 MHz has too few periods by 14 ns, so it is run again to 30 ns in a second ngspice process. A code that still has fewer than four rising n1 edges after release is taken as not oscillating. It gets frequency 0 and a line on stderr, and it can never be the best code.
 
-The ring speeds up for some tens of nanoseconds after release while the bias settles. The 1.5 pF decoupling on pbias and nbias, against the diodes' 1/gm, gives time constants of several nanoseconds, and we have not traced which node sets the rest. In a self-test trace at tt (schematic, commit 679a61b) the ring ran at 503.5 MHz just after release, 510.4 MHz at 20 ns and 514.8 MHz from 100 ns on. The sweep therefore reads the ring about 2% slow. After the sweep, the sweep's best code and its two neighbours are run again to 80 ns in a third ngspice process and timed from 60 ns, and the best code, its frequency and its power come from those runs. largest_step_pct and f15_over_f0 still come from the sweep.
+The ring speeds up for some tens of nanoseconds after release while the bias settles. The 1.5 pF decoupling on pbias and nbias, against the diodes' 1/gm, gives time constants of several nanoseconds, and we have not traced which node sets the rest. In a self-test trace at tt (schematic, commit 679a61b) the ring ran at 503.5 MHz just after release, 510.4 MHz at 20 ns and 514.8 MHz from 100 ns on. The sweep therefore reads the ring about 2% slow. After the sweep, the sweep's best code and its two neighbours are run again to 80 ns and timed from 60 ns. Further codes are added below or above, one ngspice process at a time, until the best settled code has a settled run on each side, and the best code, its frequency and its power come from those runs. At ss_cold the settled ring is two codes faster than the sweep, so a fixed window of one code each side was not enough. largest_step_pct and f15_over_f0 still come from the sweep.
 
 The ring benches (startup, guard, quadrature) search the code inside their own decks from 14 ns runs, so they can land one code above the trim bench's choice and run 2 to 4% above 500 MHz. Their rows do not depend on the exact frequency.
 

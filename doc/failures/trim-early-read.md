@@ -10,4 +10,4 @@ The sweep timed three periods right after the release. The ring then still speed
 
 ## Fix
 
-The trim bench runs the sweep's best code and its two neighbours again to 80 ns and times them from 60 ns, and its figures come from those runs. The self-test bench times its search runs from 60 ns as well. The ring benches still search in 14 ns runs, which their rows do not depend on.
+The trim bench runs the sweep's best code and its two neighbours again to 80 ns and times them from 60 ns, and adds codes until the best of those runs has a run on each side. Its figures come from those runs. A first version ran only the two neighbours, and at ss_cold it chose code 10 at 510.5 MHz while code 9 gives 500.2 MHz, because the settled ring is two codes faster there (whole signoff run on commit dabacac, then `signoff sim signoff/edequa.toml trim --corner ss_cold`, schematic). The self-test bench times its search runs from 60 ns as well. The ring benches still search in 14 ns runs, which their rows do not depend on.
