@@ -1,6 +1,6 @@
 # Edequa
 
-Edequa is a four-phase 500 MHz clock generator, hard IP on IHP SG13G2, for the quadrature sampler of a wake-up receiver in a wearable patch that runs from a sagging cell. It works from one supply of 0.9 to 1.32 V over -20 to 85 C and is built on sg13_lv devices.
+Edequa is a four-phase 500 MHz clock generator, hard IP on IHP SG13G2, for the quadrature sampler of a wake-up receiver in a wearable patch that runs from a sagging cell. It is specified for one supply of 0.9 to 1.32 V over -20 to 85 C and is built on sg13_lv devices.
 
 An even ring of four current-starved inverters is held in quadrature by two cross-coupled latches. An even ring can also latch up and never start, so the latches are sized by static-noise-margin design: the stage's read and write margins are measured on a separate bench, and the latch is deliberately asymmetric so that the ring leaves every static state. A 4-bit current-steering DAC sets the starving current from a 10 uA reference, and four buffers drive the phases into 20 fF of sampler gate. A guard pin strengthens both latches by a fixed step, and a self-test counts ring cycles against a 20 MHz reference, so a tester can screen each part.
 
