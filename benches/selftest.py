@@ -11,6 +11,8 @@ from measure import MeasureError
 from measure.selftest import TRIM_COLUMNS, measure, ring_frequency
 from measure.wavefile import read, time_axis
 
+from .pins import preset_1100, trim_bits
+
 ROOT = Path(__file__).resolve().parents[1]
 VVP = ROOT / "build" / "rtl" / "edequa_selftest.vvp"
 HARNESS = ROOT / "benches" / "selftest_cosim.inc"
@@ -80,11 +82,7 @@ def deck_head(title, header, netlist):
 
 
 def pin_settings(code, vdd, guard):
-    bits = [vdd * ((code >> bit) & 1) for bit in range(4)]
-    lines = [f"alter vt{bit} dc={level}" for bit, level in enumerate(bits)]
-
-    # Preset 1100 is one of the ring's own running states.
-    lines += [f"alter vp1 dc={vdd}", f"alter vp2 dc={vdd}", "alter vp3 dc=0", "alter vp4 dc=0"]
+    lines = trim_bits(code, vdd) + preset_1100(vdd)
     lines.append(f"alter vg dc={vdd if guard else 0}")
     return "\n".join(lines)
 
@@ -108,6 +106,7 @@ def selftest_deck(code, vdd, guard, header, netlist):
     stop_time = GUARDED_STOP_TIME if guard else STOP_TIME
     title = f"Edequa self-test at code {code}, guard {'on' if guard else 'off'}"
     outputs = " ".join(f"count{bit}" for bit in range(8))
+    count_traces = " ".join(f"v(count{bit})" for bit in range(8))
     return deck_head(title, header, netlist) + f""".include selftest_cosim.inc
 
 * SELF-TEST PINS
@@ -126,7 +125,7 @@ xselftest st_clk clk_ref st_start st_rst_n guard {outputs} done pass vdd 0 selft
 
 .control
 {pin_settings(code, vdd, guard)}
-save v(st_start) v(st_clk) v(done) v(pass) {' '.join(f'v(count{bit})' for bit in range(8))}
+save v(st_start) v(st_clk) v(done) v(pass) {count_traces}
 
 * STOP AT ST_DONE
 * The run goes on for 2 ns after st_done so that st_pass, which rises with it, has settled.
@@ -142,7 +141,7 @@ end
 
 set wr_singlescale
 set wr_vecnames
-wrdata selftest_trace.txt v(st_start) v(st_clk) v(done) v(pass) {' '.join(f'v(count{bit})' for bit in range(8))}
+wrdata selftest_trace.txt v(st_start) v(st_clk) v(done) v(pass) {count_traces}
 quit
 .endc
 .end

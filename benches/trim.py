@@ -11,6 +11,8 @@ from measure.trim import (CODES, best_code, code_point, measure, settled_candida
                           whole_periods)
 from measure.wavefile import read, time_axis
 
+from .pins import preset_1100, trim_bits
+
 ROOT = Path(__file__).resolve().parents[1]
 RELEASE_NS = 1.0
 STOP_NS = 14.0
@@ -47,17 +49,13 @@ def deck(header, netlist, vdd, codes, stop_ns, prefix="code"):
         "set wr_vecnames",
         "",
         "* PRESET 1100",
-        f"alter vp1 dc={vdd}",
-        f"alter vp2 dc={vdd}",
-        "alter vp3 dc=0",
-        "alter vp4 dc=0",
+        *preset_1100(vdd),
     ]
     for code in codes:
-        bits = [vdd if code >> bit & 1 else 0 for bit in range(4)]
         lines += [
             "",
             f"* CODE {code}",
-            *(f"alter vt{bit} dc={level}" for bit, level in enumerate(bits)),
+            *trim_bits(code, vdd),
             "save xdut.n1 vdd#branch",
             f"tran 10p {stop_ns}n",
             "let n1 = v(xdut.n1)",
