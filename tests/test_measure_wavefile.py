@@ -11,6 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 # NGSPICE FILES
+# Both .dat cases are written by tests/cases/measure_wrdata.cir (see its header).
 def test_transient_from_ngspice():
     data = read(CASES / "measure_wrdata_tran.dat", ("time", "a", "b", "i_vi"))
     assert list(data) == ["time", "a", "b", "i_vi"]
