@@ -7,7 +7,7 @@ from pathlib import Path
 
 from measure import MeasureError
 from measure.edges import crossings
-from measure.trim import (CODES, best_code, code_point, measure, settled_candidates, settled_choice, settled_points,
+from measure.trim import (CODES, best_code, measure, settled_candidates, settled_choice, settled_points, sweep_points,
                           whole_periods)
 from measure.wavefile import read, time_axis
 
@@ -107,8 +107,7 @@ def simulate(directory, vdd):
         ngspice(directory, "slow", deck(header, netlist, vdd, slow, LONG_STOP_NS))
 
     # SETTLED CANDIDATES
-    freqs = [code_point(directory / f"code_{code:02d}.dat", vdd, RELEASE_NS * 1e-9, STOP_NS * 1e-9)[0]
-             for code in range(CODES)]
+    freqs = sweep_points(directory, report=False)[1]
 
     # The settled ring is faster than the sweep by up to two codes at the slow corners, so
     # runs are added below or above until the best settled code has a run on each side.

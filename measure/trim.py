@@ -107,21 +107,26 @@ def settled_points(directory, vdd, report=True):
     return points
 
 
-def measure(directory):
+def sweep_points(directory, report=True):
+    """Supply and the frequency of every code of the sweep, measured after release; power is only reported."""
     info = read_info(directory / "info.txt", ("vdd", "release_ns", "stop_ns"))
     vdd, release, stop = info["vdd"], info["release_ns"] * 1e-9, info["stop_ns"] * 1e-9
     if vdd <= 0 or not 0 < release < stop:
         raise MeasureError(f"{directory / 'info.txt'}: needs vdd > 0 and 0 < release_ns < stop_ns")
 
-    freqs, powers = [], []
+    freqs = []
     for code in range(CODES):
         freq, power, note = code_point(directory / f"code_{code:02d}.dat", vdd, release, stop)
-        if note:
+        if report and note:
             print(f"code {code:2d}: does not oscillate, {note}", file=sys.stderr)
-        else:
+        elif report:
             print(f"code {code:2d}: {freq / 1e6:8.2f} MHz {power * 1e6:8.1f} uW", file=sys.stderr)
         freqs.append(freq)
-        powers.append(power)
+    return vdd, freqs
+
+
+def measure(directory):
+    vdd, freqs = sweep_points(directory)
 
     # SETTLED BEST CODE
     # The bias settles for some tens of nanoseconds after release, so the sweep reads the
