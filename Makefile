@@ -6,23 +6,28 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 include rtl/Makefile.inc
 include sizing/Makefile.inc
 
-.PHONY: all check demo signoff pending clean
+.PHONY: all check demo signoff pending clean python-packages
 
 all: rtl
 
+# PYTHON PACKAGES
+# Installed into the python3 found first on PATH, the one that signoff's post scripts run.
+python-packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # TESTS
-check: rtl
+check: rtl python-packages
 	$(PYTHON) -m pytest -q tests
 
 # RING AT TYPICAL
 # The quadrature bench runs the whole IP at tt and leaves its phases in the run folder.
-demo:
+demo: python-packages
 	rm -rf build/demo
 	$(SIGNOFF) sim signoff/edequa.toml quadrature --corner tt --samples 0 --out build/demo
 	$(PYTHON) benches/plot_phases.py build/demo doc/phases_tt.png
 
 # SIGN-OFF
-signoff: rtl
+signoff: rtl python-packages
 	@for config in $(RUNS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:

@@ -94,7 +94,7 @@ make signoff    # signoff run on each configuration in signoff/
 make pending    # rows not yet met and parts not yet built
 ```
 
-The benches and `.ci/run` need ngspice with the kit's OSDI models, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT and the Python packages pytest, numpy and matplotlib. `.ci/run` installs the Python packages and make, then runs `make check`, `signoff run` on every configuration and prints signoff/pending.
+The benches and `.ci/run` need ngspice with the kit's OSDI models, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT and the Python packages in requirements.txt (pytest, numpy and matplotlib). `make check`, `make demo` and `make signoff` install those packages into the python3 found first on PATH, which is also the one that runs signoff's post scripts, so a virtual environment placed first on PATH works as well. `.ci/run` installs make, then runs `make check`, `make demo`, `signoff run` on every configuration and prints signoff/pending.
 
 ## Sign-off
 
