@@ -1,17 +1,15 @@
 import fcntl
 import os
-import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError
 from measure.selftest import TRIM_COLUMNS, measure, ring_frequency
 from measure.wavefile import read, time_axis
 
-from .pins import preset_1100, trim_bits
+from .ring import RELEASE_NS, SETTLE_NS, SETTLED_STOP_NS, preset_1100, trim_bits
+from .spice import BenchError, main, ngspice, note, setting
 
 ROOT = Path(__file__).resolve().parents[1]
 VVP = ROOT / "build" / "rtl" / "edequa_selftest.vvp"
@@ -19,36 +17,12 @@ HARNESS = ROOT / "benches" / "selftest_cosim.inc"
 
 TARGET_HZ = 500e6
 TRIM_STEPS = 4
-
-# The bias settles within about 50 ns of release, so each search run is timed from 60 ns.
-TRIM_STOP = "80n"
-TRIM_SETTLED = 60e-9
-RELEASE = "1n"
 STOP_TIME = "1.3u"
 
 # A guarded ring that halts never settles, and the logic then ends the run by
 # its own 48-period watchdog at about 2.45 us. The guarded run is long enough
 # for that verdict.
 GUARDED_STOP_TIME = "2.6u"
-
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                        r"unable to open|d_cosim.*(fail|error)|no such command|undefined parameter",
-                        re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def note(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 # LOGIC BUILD
@@ -77,7 +51,7 @@ def deck_head(title, header, netlist):
 .include "{netlist}"
 .include "{ROOT}/cells/edequa.spice"
 .include "{ROOT}/benches/ring_bench.inc"
-.param release={RELEASE}
+.param release={RELEASE_NS}n
 """
 
 
@@ -92,7 +66,7 @@ def trim_deck(code, vdd, header, netlist):
 .control
 {pin_settings(code, vdd, guard=False)}
 save v(xdut.n1)
-tran 10p {TRIM_STOP}
+tran 10p {SETTLED_STOP_NS}n
 set wr_singlescale
 set wr_vecnames
 wrdata trim_trace.txt v(xdut.n1)
@@ -152,27 +126,9 @@ quit
 
 def simulate(folder, deck, vdd):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
     (folder / "info.txt").write_text(f"vdd {vdd}\n")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BenchError("ngspice is not on PATH")
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, env=environment)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    errors = [match.group(0).strip() for match in ERROR_LINE.finditer(log)]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed in {folder.name} ({reason}); see {folder / 'run.log'}")
+    cpu = ngspice(folder, "run", deck)
     note(f"{folder.name}: {cpu:.1f} CPU seconds")
-    return cpu
 
 
 def trim_frequency(code, vdd, directory, header, netlist):
@@ -180,7 +136,7 @@ def trim_frequency(code, vdd, directory, header, netlist):
     simulate(folder, trim_deck(code, vdd, header, netlist), vdd)
     path = folder / "trim_trace.txt"
     data = read(path, TRIM_COLUMNS)
-    frequency = ring_frequency(time_axis(path, data), data["xdut.n1"], vdd, TRIM_SETTLED)
+    frequency = ring_frequency(time_axis(path, data), data["xdut.n1"], vdd, SETTLE_NS * 1e-9)
     note(f"trim search: code {code} at {frequency / 1e6:.1f} MHz")
     return frequency
 
@@ -213,37 +169,29 @@ def self_test(code, vdd, guard, directory, header, netlist):
     return dict(measure(folder))
 
 
-def main():
-    try:
-        directory = Path(setting("SIGNOFF_DIR"))
-        header = setting("SIGNOFF_HEADER")
-        netlist = setting("SIGNOFF_NETLIST")
-        vdd = float(setting("SIGNOFF_VDD"))
-        build_logic()
+def bench():
+    directory = Path(setting("SIGNOFF_DIR"))
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    vdd = float(setting("SIGNOFF_VDD"))
+    build_logic()
 
-        guard_steps = int(float(os.environ.get("SIGNOFF_GUARD_STEPS", "0")))
-        if guard_steps not in (0, 1):
-            raise BenchError(f"the self-test runs with 0 or 1 guard steps, not {guard_steps}")
+    guard_steps = int(float(os.environ.get("SIGNOFF_GUARD_STEPS", "0")))
+    if guard_steps not in (0, 1):
+        raise BenchError(f"the self-test runs with 0 or 1 guard steps, not {guard_steps}")
 
-        code, frequency = trim_search(vdd, directory, header, netlist)
-        print(f"code = {code}")
-        print(f"trim_freq_mhz = {frequency / 1e6:.1f}", flush=True)
+    code, frequency = trim_search(vdd, directory, header, netlist)
+    print(f"code = {code}")
+    print(f"trim_freq_mhz = {frequency / 1e6:.1f}", flush=True)
 
-        # The guarded run is judged on its own verdict and prints under its own names.
-        figures = self_test(code, vdd, guard_steps == 1, directory, header, netlist)
-        suffix = "_guarded" if guard_steps else ""
-        print(f"count{suffix} = {figures['count']}")
-        print(f"done{suffix}_ns = {figures['done_ns']}")
-        print(f"pass{suffix} = {figures['pass']}")
-        print(f"clock{suffix}_mhz = {figures['clock_mhz']}")
-    except MeasureError as error:
-        note(f"selftest: {error}")
-        return error.status
-    except BenchError as error:
-        note(f"selftest: {error}")
-        return 1
-    return 0
+    # The guarded run is judged on its own verdict and prints under its own names.
+    figures = self_test(code, vdd, guard_steps == 1, directory, header, netlist)
+    suffix = "_guarded" if guard_steps else ""
+    print(f"count{suffix} = {figures['count']}")
+    print(f"done{suffix}_ns = {figures['done_ns']}")
+    print(f"pass{suffix} = {figures['pass']}")
+    print(f"clock{suffix}_mhz = {figures['clock_mhz']}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("benches.selftest", bench))

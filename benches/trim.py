@@ -1,38 +1,18 @@
-import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError
 from measure.edges import crossings
 from measure.trim import (CODES, best_code, measure, settled_candidates, settled_choice, settled_points, sweep_points,
                           whole_periods)
 from measure.wavefile import read, time_axis
 
-from .pins import preset_1100, trim_bits
+from .ring import RELEASE_NS, SETTLE_NS, SETTLED_STOP_NS, preset_1100, trim_bits
+from .spice import main, ngspice, note, setting
 
 ROOT = Path(__file__).resolve().parents[1]
-RELEASE_NS = 1.0
 STOP_NS = 14.0
 LONG_STOP_NS = 30.0
-
-# The bias settles within about 50 ns of release (tt, schematic), so the candidate
-# codes are measured from 60 ns on.
-SETTLE_NS = 60.0
-SETTLED_STOP_NS = 80.0
-
-# Lines of the ngspice log that void the run. A transient that gives up early
-# also leaves a short data file, which measure.trim rejects.
-FAILURE = re.compile(r"^\s*error\b|simulation interrupted|simulation aborted|timestep too small|singular matrix", re.I | re.M)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run the bench through signoff")
-    return value
 
 
 def deck(header, netlist, vdd, codes, stop_ns, prefix="code"):
@@ -68,18 +48,6 @@ def deck(header, netlist, vdd, codes, stop_ns, prefix="code"):
     return "\n".join(lines)
 
 
-def ngspice(directory, name, text):
-    (directory / f"{name}.sp").write_text(text)
-    with open(directory / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (directory / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}; see {directory / name}.log")
-    failure = FAILURE.search(log_text)
-    if failure:
-        raise MeasureError(f"ngspice reported '{failure.group(0).strip()}'; see {directory / name}.log")
-
-
 def too_short(directory, vdd, code):
     """True where n1 crossed vdd/2 after release but too few times for a frequency in the short window."""
     path = directory / f"code_{code:02d}.dat"
@@ -92,7 +60,7 @@ def too_short(directory, vdd, code):
 
 
 def simulate(directory, vdd):
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     (directory / "info.txt").write_text(f"vdd {vdd}\nrelease_ns {RELEASE_NS}\nstop_ns {STOP_NS}\n")
     for old in [*directory.glob("code_*.dat"), *directory.glob("settled_code_*.dat")]:
         old.unlink()
@@ -103,7 +71,7 @@ def simulate(directory, vdd):
     # so it is run again for longer rather than counted as dead.
     slow = [code for code in range(CODES) if too_short(directory, vdd, code)]
     if slow:
-        print(f"codes {' '.join(map(str, slow))}: run again to {LONG_STOP_NS} ns", file=sys.stderr)
+        note(f"codes {' '.join(map(str, slow))}: run again to {LONG_STOP_NS} ns")
         ngspice(directory, "slow", deck(header, netlist, vdd, slow, LONG_STOP_NS))
 
     # SETTLED CANDIDATES
@@ -120,22 +88,16 @@ def simulate(directory, vdd):
             break
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice: {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)
+    note(f"ngspice: {usage.ru_utime + usage.ru_stime:.1f} CPU seconds")
 
 
-def main():
-    try:
-        directory = Path(environment("SIGNOFF_DIR"))
-        vdd = float(environment("SIGNOFF_VDD"))
-        simulate(directory, vdd)
-        figures = measure(directory)
-    except (MeasureError, ValueError, OSError) as error:
-        print(f"benches.trim: error: {error}", file=sys.stderr)
-        return 2
-    for key, text in figures:
+def bench():
+    directory = Path(setting("SIGNOFF_DIR"))
+    vdd = float(setting("SIGNOFF_VDD"))
+    simulate(directory, vdd)
+    for key, text in measure(directory):
         print(f"{key} = {text}")
-    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("benches.trim", bench))

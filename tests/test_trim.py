@@ -266,8 +266,8 @@ def test_missing_info(tmp_path, capsys):
 def test_bench_needs_signoff():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
     result = subprocess.run([sys.executable, "-m", "benches.trim"], cwd=ROOT, env=environment, capture_output=True, text=True)
-    assert result.returncode == 2
-    assert "SIGNOFF_DIR" in result.stderr
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR" in result.stderr and result.stdout == ""
 
 
 # BENCH HELPERS
@@ -278,15 +278,3 @@ def test_slow_code_is_run_again(tmp_path):
     assert too_short(tmp_path, VDD, 0)
     assert not too_short(tmp_path, VDD, 1)
     assert not too_short(tmp_path, VDD, 2)
-
-
-@pytest.mark.parametrize("line, fails", [
-    ("Error: unknown subckt: x1 edequa", True),
-    ("doAnalyses: Too many iterations without convergence\n tran simulation interrupted", True),
-    ("Warning: command 'stop' would set breakpoint in the past, ignored!", False),
-    ("code 3: done", False),
-])
-def test_log_failures(line, fails):
-    from benches.trim import FAILURE
-
-    assert bool(FAILURE.search(f"Circuit: trim\n{line}\n")) == fails

@@ -1,0 +1,78 @@
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+from measure import MeasureError
+
+# Lines of an ngspice log that void the run. ngspice can end a batch run with exit code 0
+# after a transient gave up, so the log is read as well as the exit code.
+FAILURE = re.compile(
+    r"^\s*(error|fatal)\b|timestep too small|simulation interrupted|simulation\(s\) aborted|"
+    r"simulation aborted|singular matrix|unable to open|d_cosim.*(fail|error)|no such command|"
+    r"undefined parameter",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or could not be set up, so the bench prints no figure."""
+
+    status = 1
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run the bench through signoff")
+    return value
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def log_failure(text):
+    """The first line of an ngspice log that voids the run, or None."""
+    found = FAILURE.search(text)
+    if found is None:
+        return None
+    start = text.rfind("\n", 0, found.start()) + 1
+    end = text.find("\n", found.end())
+    return text[start:end if end >= 0 else None].strip()
+
+
+def ngspice(folder, name, deck):
+    """Run deck as folder/name.sp in batch mode and return its CPU seconds."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise BenchError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        result = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    failure = log_failure(log.read_text(errors="replace"))
+    if result.returncode != 0 or failure:
+        reason = failure or f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed in {folder.name}/{name}.sp ({reason}); see {log}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def main(name, body):
+    """Run body() and return the exit code: 0, BenchError.status, or the status of a measurement error."""
+    try:
+        body()
+    except MeasureError as error:
+        note(f"{name}: error: {error}")
+        return error.status
+    except (BenchError, OSError, ValueError) as error:
+        note(f"{name}: error: {error}")
+        return BenchError.status
+    return 0

@@ -24,7 +24,7 @@ python3 -m pytest -q tests/test_trim.py
 | largest_step_pct | largest step between adjacent codes, in % of the lower frequency |
 | f15_over_f0 | trim range in frequency |
 
-largest_step_pct is not printed when any code does not oscillate, and f15_over_f0 is not printed when code 0 or 15 does not. stderr says which. The bench exits non-zero when ngspice fails, reports an error or ends a transient early, or when a data file is missing or garbled.
+largest_step_pct is not printed when any code does not oscillate, and f15_over_f0 is not printed when code 0 or 15 does not. stderr says which. The bench exits non-zero when ngspice fails, reports an error or ends a transient early, or when a data file is missing or garbled. As in the self-test bench, a failed simulation exits with 1, a missing or garbled data file with 2 and a void run with 3.
 
 ## Results
 
