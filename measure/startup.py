@@ -8,14 +8,16 @@ from .edges import crossings, last_swing, trailing_swing
 from .wavefile import read, read_info, time_axis
 
 NODES = ("n1", "n2", "n3", "n4")
+PAIRS = (("n1", "n3"), ("n2", "n4"))  # the two latches
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 COLUMNS = ("time", *NODES, *PHASES, "i_viref")
 STATES = 16
 
 START_CYCLES = 40
 FULL_SWING = 0.90  # of vdd
-STATIC_SWING = 0.05  # of vdd
-RAIL_BAND = 0.10  # of vdd
+STATIC_SWING = 0.05  # of vdd, peak to peak over the tail
+STATIC_DRIFT = 0.01  # of vdd, straight-line drift over the tail
+LATCH_SPLIT = 0.5  # of vdd, between the two nodes of a latch
 BIAS_CURRENT = 5e-6  # A
 
 
@@ -25,6 +27,8 @@ class Outcome:
     note: str
     cycles: float = np.nan
     swing_pct: float = np.nan
+    held_low: float = np.nan  # V, highest low node of a halted state
+    held_high: float = np.nan  # V, lowest high node of a halted state
 
 
 def ordered_edges(t, phases, vdd, since):
@@ -78,24 +82,42 @@ def halt_outcome(t, data, vdd, release, freq):
         return Outcome("neither", "too short after release to judge a halt")
     tail = t >= t[-1] - span
 
-    rails = []
+    # STATIC NODES
+    # Noise moves a held node a little, so the peak-to-peak bound is loose and a
+    # straight-line fit catches a node creeping slowly between levels.
+    levels = {}
     for name in NODES:
         part = data[name][tail]
         if np.ptp(part) >= STATIC_SWING * vdd:
             return Outcome("neither", f"{name} moves by {np.ptp(part) / vdd * 100:.1f}% of vdd at the end")
-        if part.max() <= RAIL_BAND * vdd:
-            rails.append(0)
-        elif part.min() >= (1 - RAIL_BAND) * vdd:
-            rails.append(1)
-        else:
-            return Outcome("neither", f"{name} stuck at {part.mean():.3f} V between the rails")
-    pattern = "".join(map(str, rails))
-    if rails[0] == rails[2] or rails[1] == rails[3]:
-        return Outcome("neither", f"latched n1..n4 = {pattern} without opposite rails")
+        drift = np.polyfit(t[tail] - t[tail][0], part, 1)[0] * span
+        if abs(drift) >= STATIC_DRIFT * vdd:
+            return Outcome("neither", f"{name} drifts by {drift * 1e3:+.1f} mV over the last {span * 1e9:.1f} ns")
+        levels[name] = float(part.mean())
+    held = " ".join(f"{levels[name]:.3f}" for name in NODES)
+
+    # SPLIT LATCHES
+    # Near the WSNM boundary the held levels are ratioed some 0.1 V off the rails, so
+    # each latch is judged by its split across the trip point, not by rail bands.
+    for pair in PAIRS:
+        low, high = sorted(levels[name] for name in pair)
+        if not low < vdd / 2 < high or high - low < LATCH_SPLIT * vdd:
+            return Outcome("neither", f"{pair[0]}, {pair[1]} held at {levels[pair[0]]:.3f} and {levels[pair[1]]:.3f} V, "
+                                      f"not split across {vdd / 2:.3f} V by half the supply")
+    pattern = "".join("1" if levels[name] > vdd / 2 else "0" for name in NODES)
+
+    for name in PHASES:
+        edges = [crossings(t[tail], data[name][tail], vdd / 2, direction).size for direction in ("rise", "fall")]
+        if sum(edges):
+            return Outcome("neither", f"latched n1..n4 = {pattern} but {name} still has edges at the end")
     current = np.abs(data["i_viref"][tail]).min()
     if current <= BIAS_CURRENT:
         return Outcome("neither", f"halted n1..n4 = {pattern} but reference current only {current * 1e6:.2f} uA")
-    return Outcome("halted", f"halted n1..n4 = {pattern}, reference current {current * 1e6:.2f} uA")
+
+    lows = [min(levels[name] for name in pair) for pair in PAIRS]
+    highs = [max(levels[name] for name in pair) for pair in PAIRS]
+    return Outcome("halted", f"halted n1..n4 = {pattern}, held at {held} V, reference current {current * 1e6:.2f} uA",
+                   held_low=max(lows), held_high=min(highs))
 
 
 def classify(t, data, vdd, release, freq):
@@ -138,6 +160,10 @@ def measure(directory):
     if started:
         swing = min(outcome.swing_pct for outcome in started.values())
         figures.append(("min_swing_pct", f"{swing:.1f}"))
+    halted = [outcome for outcome in outcomes if outcome.kind == "halted"]
+    if halted:
+        figures.append(("worst_held_low_v", f"{max(outcome.held_low for outcome in halted):.3f}"))
+        figures.append(("worst_held_high_v", f"{min(outcome.held_high for outcome in halted):.3f}"))
     return figures
 
 

@@ -46,9 +46,23 @@ def latched(state, current=-10e-6):
     return ring(state, start=None, stop=0, current=current)
 
 
-def write_run(directory, states, release_ns=2.0):
+def held(levels, vdd=0.9, current=-10e-6, drift=0.0, noise=0.0, end=20):
+    """A run held at levels (n1..n4, V) for end cycles after release, with every node creeping up at
+    drift (V/s) from release and seeded gaussian noise (V rms)."""
+    t = np.arange(0, RELEASE + end / FREQ, STEP)
+    generator = np.random.default_rng(7)
+    data = {"time": t}
+    for name, level in zip(("n1", "n2", "n3", "n4"), levels):
+        data[name] = level + drift * np.maximum(t - RELEASE, 0) + noise * generator.standard_normal(t.size)
+    for name, node in zip(("ph0", "ph90", "ph180", "ph270"), ("n1", "n4", "n3", "n2")):
+        data[name] = np.where(data[node] > vdd / 2, vdd, 0.0)
+    data["i_viref"] = np.full(t.size, current)
+    return data
+
+
+def write_run(directory, states, release_ns=2.0, vdd=VDD):
     directory.mkdir(exist_ok=True)
-    (directory / "info.txt").write_text(f"vdd {VDD}\nrelease_ns {release_ns}\nfreq_mhz {FREQ / 1e6}\ncode 7\n")
+    (directory / "info.txt").write_text(f"vdd {vdd}\nrelease_ns {release_ns}\nfreq_mhz {FREQ / 1e6}\ncode 7\n")
     keys = ["time", "n1", "n2", "n3", "n4", "ph0", "ph90", "ph180", "ph270"]
     header = " ".join(["time"] + [f"v({key})" for key in keys[1:]] + ["i(viref)"])
     for state, data in states.items():
@@ -132,24 +146,79 @@ def test_start_then_latch_is_halted(tmp_path, capsys):
     assert values["halted_states"] == "1" and values["worst_preset"] == "06"
 
 
+# RATIOED HALTS
+# Near the WSNM boundary the held levels sit 0.1 to 0.15 V off the rails.
+RATIOED = (0.78, 0.13, 0.13, 0.78)  # n1..n4 at 0.9 V
+
+
+def test_ratioed_halt(tmp_path, capsys):
+    states = {state: held(RATIOED, noise=0.5e-3) for state in range(16)}
+    status, values, err = figures(write_run(tmp_path / "run", states, vdd=0.9), capsys)
+    assert status == 0, err
+    assert values["started_states"] == "0" and values["halted_states"] == "16"
+    assert values["worst_held_low_v"] == "0.130" and values["worst_held_high_v"] == "0.780"
+    assert "held at 0.780 0.130 0.130 0.780 V" in err
+
+
+@pytest.mark.parametrize("first, second", [
+    ((0.80, 0.10, 0.09, 0.82), (0.76, 0.14, 0.12, 0.79)),
+    ((0.76, 0.14, 0.12, 0.79), (0.80, 0.10, 0.09, 0.82)),
+    ((0.09, 0.79, 0.80, 0.14), (0.76, 0.12, 0.10, 0.80)),
+])
+def test_worst_held_levels(tmp_path, capsys, first, second):
+    states = {state: held(first if state < 8 else second) for state in range(16)}
+    status, values, err = figures(write_run(tmp_path / "run", states, vdd=0.9), capsys)
+    assert status == 0, err
+    assert values["worst_held_low_v"] == "0.140" and values["worst_held_high_v"] == "0.760"
+
+
+def test_ratioed_halt_among_starts(tmp_path, capsys):
+    states = {state: latched(state) if halting_state(state) else ring(state, start=5) for state in range(16)}
+    states[3] = held((0.15, 0.15 * 8, 1.2 - 0.15, 1.2 - 0.15 * 8), vdd=1.2)
+    status, values, err = figures(write_run(tmp_path / "run", states), capsys)
+    assert status == 0, err
+    assert values["halted_states"] == "4"
+    assert values["worst_held_low_v"] == "0.150" and values["worst_held_high_v"] == "1.050"
+
+
 # VOID RUNS
 @pytest.mark.parametrize(
     "bad",
     [
-        pytest.param(lambda: latched(6, current=-1e-6), id="bias_off"),
-        pytest.param(lambda: latched(5), id="same_rail"),
-        pytest.param(lambda: ring(6, start=5, order=("ph0", "ph270", "ph180", "ph90")), id="swapped_phases"),
-        pytest.param(lambda: ring(6, start=45, end=60), id="slow_start"),
-        pytest.param(lambda: dict(latched(6), n2=np.full(latched(6)["time"].size, VDD / 2)), id="mid_rail"),
+        pytest.param(lambda: held(RATIOED, current=-0.5e-6), id="no_bias_current"),
+        pytest.param(lambda: held((0.50, 0.40, 0.40, 0.50)), id="nodes_near_middle"),
+        pytest.param(lambda: held((0.62, 0.20, 0.20, 0.62)), id="split_under_half_supply"),
+        pytest.param(lambda: held((0.95, 0.50, 0.05, 0.95)), id="low_node_above_trip_point"),
+        pytest.param(lambda: held(RATIOED, noise=10e-3), id="noisy_nodes"),
+        pytest.param(lambda: dict(held(RATIOED), ph90=ring(6, start=2, end=20)["ph90"]),
+                     id="phase_edges"),
     ],
 )
-def test_neither_voids_run(tmp_path, capsys, bad):
-    states = {state: ring(state, start=5) for state in range(16)}
+def test_held_but_not_halted_voids_run(tmp_path, capsys, bad):
+    states = {state: held(RATIOED) for state in range(16)}
     states[6] = bad()
-    status, values, err = figures(write_run(tmp_path / "run", states), capsys)
-    assert status == 3
+    status, values, err = figures(write_run(tmp_path / "run", states, vdd=0.9), capsys)
+    assert status == 3, err
     assert values == {}
-    assert "preset 06" in err
+    assert "preset 06: neither" in err
+
+
+@pytest.mark.parametrize("levels, drift, reason", [
+    ((0.87, 0.25, 0.25, 0.87), 2.5e6, "drifts by"),
+    ((0.63, 0.25, 0.25, 0.63), 10e6, "moves by"),
+])
+def test_creeping_ring_voids_run(tmp_path, capsys, levels, drift, reason):
+    # The nodes creep up between 0.25 and 0.95 V. In the slow case the latches stay split by
+    # more than half the supply and move by less than the noise bound, so only the drift rejects it.
+    states = {state: latched(state) if halting_state(state) else ring(state, start=5) for state in range(16)}
+    states[6] = held(levels, vdd=VDD, drift=drift, end=16)
+    assert 0.25 <= states[6]["n3"].min() and states[6]["n1"].max() <= 0.95
+    if reason == "drifts by":
+        assert states[6]["n1"][-1] - states[6]["n3"][-1] > VDD / 2
+    status, values, err = figures(write_run(tmp_path / "run", states), capsys)
+    assert status == 3, err
+    assert values == {}
+    assert "preset 06: neither" in err and reason in err
 
 
 # BAD INPUTS
