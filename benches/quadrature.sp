@@ -39,16 +39,14 @@ wrdata phases.dat ph0 ph90 ph180 ph270 n1 n2 n3 n4
 
 * ENABLE DROP
 * Peak drop across the enables of stage 1 while the ring runs; the other stages are the same cell.
+* Both peaks go to info.txt, and measure.phases prints the larger.
 let drop_p = $vddv - v(xdut.xcore.xs1.xp1)
 let drop_n = v(xdut.xcore.xs1.xn1)
 meas tran drop_p_max max drop_p from=11n to=$tstop
 meas tran drop_n_max max drop_n from=11n to=$tstop
-let tmp = 1000*drop_p_max
-if drop_n_max > drop_p_max
-  let tmp = 1000*drop_n_max
-end
-echo "enable_drop_mv = $&tmp"
 echo "vdd $vddv" > info.txt
 echo "settle_ns 11" >> info.txt
+echo "enable_drop_p_v $&drop_p_max" >> info.txt
+echo "enable_drop_n_v $&drop_n_max" >> info.txt
 .endc
 .end

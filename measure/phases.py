@@ -51,6 +51,14 @@ def quadrature(t, phases, vdd, settle, cycles=CYCLES):
     return cycles / (starts[-1] - starts[0]), float(np.abs(mean - 90).max()), mean
 
 
+def enable_drop(info):
+    """Peak enable drop (V), the larger of the pull-up and pull-down side."""
+    drops = [info.get(key) for key in ("enable_drop_p_v", "enable_drop_n_v")]
+    if None in drops:
+        raise MeasureError("info.txt has no enable_drop_p_v or enable_drop_n_v")
+    return max(drops)
+
+
 def measure(directory):
     info = read_info(directory / "info.txt", ("vdd", "settle_ns"))
     vdd, settle = info["vdd"], info["settle_ns"] * 1e-9
@@ -64,7 +72,9 @@ def measure(directory):
     swing = min(last_swing(t, data[name], 1 / freq) for name in NODES) / vdd * 100
     labels = [f"{first}->{second}" for first, second in zip(PHASES, PHASES[1:] + PHASES[:1])]
     print("spacings " + ", ".join(f"{label} {value:.3f} deg" for label, value in zip(labels, spacings)), file=sys.stderr)
-    return [("freq_mhz", f"{freq * 1e-6:.3f}"), ("error_deg", f"{error:.3f}"), ("n_swing_pct", f"{swing:.1f}")]
+    drop = enable_drop(info)
+    return [("freq_mhz", f"{freq * 1e-6:.3f}"), ("error_deg", f"{error:.3f}"), ("n_swing_pct", f"{swing:.1f}"),
+            ("enable_drop_mv", f"{drop * 1e3:.3f}")]
 
 
 if __name__ == "__main__":

@@ -30,9 +30,11 @@ def clock(lags_deg=(0, 90, 180, 270), freq=500e6, end=30e-9, early_freq=None, se
     return data
 
 
-def write_run(directory, data, settle_ns=10):
+def write_run(directory, data, settle_ns=10, drops=(0.0113, 0.0092)):
     directory.mkdir(exist_ok=True)
-    (directory / "info.txt").write_text(f"vdd {VDD}\nsettle_ns {settle_ns}\n")
+    lines = [f"vdd {VDD}", f"settle_ns {settle_ns}"]
+    lines += [f"enable_drop_{side}_v {drop}" for side, drop in zip("pn", drops) if drop is not None]
+    (directory / "info.txt").write_text("\n".join(lines) + "\n")
     names = ["time", *PHASES, "n1", "n2", "n3", "n4"]
     header = " ".join(["time"] + [f"v({name})" for name in names[1:]])
     np.savetxt(directory / "phases.dat", np.column_stack([data[name] for name in names]), header=header, comments="")
@@ -90,7 +92,25 @@ def test_figures(tmp_path, capsys):
     assert float(values["freq_mhz"]) == pytest.approx(500, abs=0.05)
     assert float(values["error_deg"]) == pytest.approx(2, abs=0.02)
     assert float(values["n_swing_pct"]) == pytest.approx(93, abs=0.2)
+    assert float(values["enable_drop_mv"]) == pytest.approx(11.3)
     assert "ph0->ph90" in err
+
+
+# ENABLE DROP
+@pytest.mark.parametrize("drops, peak", [((0.0113, 0.0092), 11.3), ((0.0092, 0.0113), 11.3), ((0.0171, -0.0004), 17.1)])
+def test_enable_drop_takes_the_larger(tmp_path, capsys, drops, peak):
+    directory = write_run(tmp_path / "run", clock(), drops=drops)
+    assert run("measure.phases", measure, ["phases", str(directory)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["enable_drop_mv"]) == pytest.approx(peak)
+
+
+@pytest.mark.parametrize("drops", [(None, 0.0092), (0.0113, None)])
+def test_enable_drop_missing(tmp_path, capsys, drops):
+    directory = write_run(tmp_path / "run", clock(), drops=drops)
+    assert run("measure.phases", measure, ["phases", str(directory)]) == 2
+    out, err = capsys.readouterr()
+    assert out == "" and "enable_drop" in err
 
 
 @pytest.mark.parametrize("damage", ["no_file", "garbled", "no_node", "no_settle"])
