@@ -15,15 +15,18 @@ set code = -1
 set freq = 0
 set err = 1e12
 set pass = 0
-while $pass < 6
+
+* Four halvings leave low = high, with both low and low + 1 already measured,
+* except code 0 when every code tried ran at 500 MHz or above. Only that code
+* gets a fifth run.
+while $pass < 5
   if $pass < 4
     let tmp = floor(($low + $high + 1)/2)
   else
-    if $pass = 4
-      let tmp = $low
-    else
-      let tmp = $high
+    if $low > 0
+      break
     end
+    let tmp = 0
   end
   set try = "$&tmp"
   let b0 = ($try - 2*floor($try/2))*$vddv
