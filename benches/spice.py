@@ -10,7 +10,7 @@ from measure import MeasureError
 # Lines of an ngspice log that void the run. ngspice can end a batch run with exit code 0
 # after a transient gave up, so the log is read as well as the exit code.
 FAILURE = re.compile(
-    r"^\s*(error|fatal)\b|timestep too small|simulation interrupted|simulation\(s\) aborted|"
+    r"^\s*(error|fatal)\b|timestep too small|too many iterations|simulation interrupted|simulation\(s\) aborted|"
     r"simulation aborted|singular matrix|unable to open|d_cosim.*(fail|error)|no such command|"
     r"undefined parameter",
     re.IGNORECASE | re.MULTILINE)
@@ -33,8 +33,15 @@ def note(text):
     print(text, file=sys.stderr, flush=True)
 
 
+# A met stop condition is reported as an interrupted simulation, after a node
+# condition (stop when v(done) > ...) even with a convergence message, and the
+# deck then resumes. Those reports are taken out before the log is read.
+STOP_REPORT = re.compile(r"^\s*\d+: condition met: stop\b.*\n(?:.*\n){0,3}?.*simulation interrupted.*$", re.MULTILINE)
+
+
 def log_failure(text):
     """The first line of an ngspice log that voids the run, or None."""
+    text = STOP_REPORT.sub("", text)
     found = FAILURE.search(text)
     if found is None:
         return None

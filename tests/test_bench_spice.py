@@ -45,7 +45,8 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 # LOG LINES
 @pytest.mark.parametrize("line, failure", [
     ("Error: unknown subckt: x1 edequa", "Error: unknown subckt: x1 edequa"),
-    ("doAnalyses: Too many iterations without convergence\n tran simulation interrupted", "tran simulation interrupted"),
+    ("doAnalyses: Too many iterations without convergence\n tran simulation interrupted",
+     "doAnalyses: Too many iterations without convergence"),
     ("tran simulation(s) aborted", "tran simulation(s) aborted"),
     ("d_cosim: simulation failed to load", "d_cosim: simulation failed to load"),
     ("Warning: command 'stop' would set breakpoint in the past, ignored!", None),
@@ -54,6 +55,19 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 ])
 def test_log_failure(line, failure):
     assert log_failure(f"Circuit: trim\n{line}\nngspice-45 done\n") == failure
+
+
+def test_stop_condition_is_no_failure():
+    # A real self-test log: the stop at st_done is reported with a convergence message.
+    log = (CASES / "ngspice_stop_when.log").read_text()
+    assert "Too many iterations" in log
+    assert log_failure(log) is None
+
+
+def test_interruption_without_a_stop_fails():
+    log = (CASES / "ngspice_stop_when.log").read_text()
+    unstopped = log.replace("13: condition met: stop  when v(done) > 0.6\n", "")
+    assert log_failure(unstopped) == "doAnalyses: Too many iterations without convergence"
 
 
 # EXIT CODES
