@@ -1,5 +1,5 @@
 * Shared bench circuit for the ring benches: supplies, reference, pins and loads around the edequa top level
-.param code=7 preset=0 noise_scale=1
+.param code=7 preset=0 noise_scale=1 pullup_weak=0
 
 * SUPPLY AND REFERENCE
 * The reference is drawn from vdd through its own output resistance.
@@ -32,9 +32,11 @@ vg gs 0 0
 vg2 g2s 0 0
 rg gs guard 1k
 rg2 g2s guard2 1k
+vpw pws 0 {pullup_weak >= 1 ? vdd : 0}
+rpw pws pullup_weak 1k
 
 * DEVICE UNDER TEST
-xdut iref trim0 trim1 trim2 trim3 preset1 preset2 preset3 preset4 nodeset guard guard2
+xdut iref trim0 trim1 trim2 trim3 preset1 preset2 preset3 preset4 nodeset guard guard2 pullup_weak
 + ph0 ph90 ph180 ph270 st_clk vdd 0 edequa
 
 * SAMPLER LOADS

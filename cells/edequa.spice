@@ -1,10 +1,10 @@
 * Edequa top level: ring core, trim DAC, phase buffers and tap cells
-.subckt edequa iref trim0 trim1 trim2 trim3 preset1 preset2 preset3 preset4 nodeset guard guard2
+.subckt edequa iref trim0 trim1 trim2 trim3 preset1 preset2 preset3 preset4 nodeset guard guard2 pullup_weak
 + ph0 ph90 ph180 ph270 st_clk vdd vss
 
 * CORE AND BIAS
 Xdac iref trim0 trim1 trim2 trim3 pbias nbias vdd vss bias_dac
-Xcore n1 n2 n3 n4 preset1 preset2 preset3 preset4 nodeset guard guard2 pbias nbias vdd vss ring_core
+Xcore n1 n2 n3 n4 preset1 preset2 preset3 preset4 nodeset guard guard2 pullup_weak pbias nbias vdd vss ring_core
 
 * PHASE BUFFERS
 Xb0 n1 ph0 vdd vss phase_buffer

@@ -12,6 +12,9 @@ GRID = 4001
 SCAN = 128
 RESOLUTION = 1e-6  # V
 
+# Pins whose one step the bench measures against a baseline sweep, with the sense of a working step
+STEP_PINS = {"guard": 1, "weak": -1}
+
 
 def curve(inputs, outputs, name="curve"):
     """A transfer curve as (inputs, outputs) sorted by input, checked to fall."""
@@ -102,19 +105,38 @@ def margin(rsnm_h, rsnm_l, wsnm):
     return size if wsnm > 0 and max(rsnm_h, rsnm_l) > 0 else -size
 
 
+def read_snm(directory, stem, vdd, lobes):
+    """Signed SNM (mV) of a curve pair: the smaller of the given lobes."""
+    curve_a = load_curve(directory / f"{stem}_a.dat")
+    curve_b = load_curve(directory / f"{stem}_b.dat")
+    return min(signed_snm(curve_a, curve_b, vdd, lobe, stem) for lobe in lobes)
+
+
 def code_figures(directory, code, vdd, old_lobe):
     figures = {}
     for condition in CONDITIONS:
         stem = f"snm_{condition}_c{code}"
-        curve_a = load_curve(directory / f"{stem}_a.dat")
-        curve_b = load_curve(directory / f"{stem}_b.dat")
         if condition == "wsnm":
-            figures["wsnm_mv"] = -signed_snm(curve_a, curve_b, vdd, old_lobe, stem)
+            figures["wsnm_mv"] = -read_snm(directory, stem, vdd, [old_lobe])
         else:
-            lobes = [signed_snm(curve_a, curve_b, vdd, lobe, stem) for lobe in (1, 2)]
-            figures[f"{condition}_mv"] = min(lobes)
+            figures[f"{condition}_mv"] = read_snm(directory, stem, vdd, [1, 2])
     figures["margin_mv"] = margin(figures["rsnm_h_mv"], figures["rsnm_l_mv"], figures["wsnm_mv"])
     return figures
+
+
+def step_shift(directory, code, vdd, rsnm_l, sign):
+    """RSNM(L) shift (mV) that a pin's step makes against the baseline sweep with the pin low.
+
+    sign is +1 where the step strengthens the pull-up (guard) and -1 where it
+    weakens it (pullup_weak), so a working step gives a positive shift. A
+    reading that sits at a rail of the scan (no state, or a state that no
+    noise removes) has no defined shift, and the step is reported unmeasured.
+    """
+    base = read_snm(directory, f"snm_base_rsnm_l_c{code}", vdd, [1, 2])
+    clipped = [value for value in (base, rsnm_l) if abs(value) >= 1e3 * vdd * (1 - 1e-9)]
+    if clipped:
+        raise MeasureError(f"code {code}: RSNM(L) at a rail of the scan ({clipped[0]:.0f} mV), so the step has no defined shift")
+    return sign * (rsnm_l - base)
 
 
 def measure(directory):
@@ -130,12 +152,20 @@ def measure(directory):
     if not codes or any(code != int(code) or code < 0 for code in codes):
         raise MeasureError(f"{path}: expected whole code numbers as code0, code1, ...")
 
-    results = {}
+    steps = [name for name, sign in STEP_PINS.items() if info.get(f"step_{name}") == 1]
+    if len(steps) > 1:
+        raise MeasureError(f"{path}: more than one step baseline ({', '.join(steps)})")
+
+    results, shifts = {}, []
     for code in map(int, codes):
         results[code] = code_figures(directory, code, vdd, int(old_lobe))
         print(f"code {code}: " + ", ".join(f"{key} {value:.2f}" for key, value in results[code].items()), file=sys.stderr)
+        for name in steps:
+            shift = step_shift(directory, code, vdd, results[code]["rsnm_l_mv"], STEP_PINS[name])
+            print(f"code {code}: {name} step shifts RSNM(L) by {shift:.2f} mV", file=sys.stderr)
+            shifts.append((f"rsnm_l_{name}_step_mv", f"{shift:.2f}"))
     worst = min(results, key=lambda code: results[code]["margin_mv"])
-    return [(key, f"{value:.2f}") for key, value in results[worst].items()] + [("worst_code", str(worst))]
+    return [(key, f"{value:.2f}") for key, value in results[worst].items()] + [("worst_code", str(worst))] + shifts
 
 
 if __name__ == "__main__":
