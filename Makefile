@@ -6,7 +6,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 include rtl/Makefile.inc
 include sizing/Makefile.inc
 
-.PHONY: all check demo signoff pending clean python-packages
+.PHONY: all check demo signoff pending clean python-packages dmd
 
 all: rtl
 
@@ -25,6 +25,11 @@ demo: python-packages
 	rm -rf build/demo
 	$(SIGNOFF) sim signoff/edequa.toml quadrature --corner tt --samples 0 --out build/demo
 	$(PYTHON) benches/plot_phases.py build/demo doc/phases_tt.png
+
+# DESIGN MARGIN DIAGRAM
+# Runs outside CI: 336 SNM-stage runs and 18 guard-bench runs, about three CPU hours.
+dmd: python-packages
+	$(PYTHON) -m benches.dmd
 
 # SIGN-OFF
 signoff: rtl python-packages

@@ -41,19 +41,20 @@ echo "guard steps $steps"
 
 * GUARDED FREQUENCY
 * The guard slows the ring, so the preset runs are timed from its frequency with the guard on,
-* measured from 1100 as in the search. A ring that does not run keeps the searched frequency.
+* measured from 1100 as in the search. One step takes the ring to about 150 MHz, so the run
+* holds two periods down to about 120 MHz. A ring that does not run keeps the searched frequency.
 if $steps > 0.5
   alter vp1 dc=$vddv
   alter vp2 dc=$vddv
   alter vp3 dc=0
   alter vp4 dc=0
-  tran 10p 20n
+  tran 10p 32n
   let tsa = 0
   let tsb = 0
   meas tran tsa when v(xdut.n1)=$vhalf rise=2
-  meas tran tsb when v(xdut.n1)=$vhalf rise=5
+  meas tran tsb when v(xdut.n1)=$vhalf rise=4
   if tsb > tsa
-    let tmp = 3/(tsb - tsa)
+    let tmp = 2/(tsb - tsa)
     set freq = "$&tmp"
   end
   echo "guard steps $steps: preset runs timed at $freq Hz"

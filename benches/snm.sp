@@ -1,12 +1,15 @@
 Edequa SNM stage: latch A with the inverters of n1 and n3, half-circuit transfer curves
 .include $ROOT/cells/ipi_inverter.spice
 .include $ROOT/cells/cross_latch.spice
-.param trim_default=3 guard_steps=0 pullup_weak=0 weak_steps=1
+* The sweeps take 5 mV steps, which read every SNM within 0.2 mV of 1 mV steps (ss_cold, nominal)
+* in half the CPU time.
+.param trim_default=3 guard_steps=0 pullup_weak=0 weak_steps=1 sweep_step=5e-3
 .csparam vddv={vdd}
 .csparam trimdef={trim_default}
 .csparam guardsteps={guard_steps}
 .csparam weakpin={pullup_weak}
 .csparam weaksteps={weak_steps}
+.csparam sweepstep={sweep_step}
 
 * LATCH WIDTHS
 * The defaults of latch_half, repeated here for the run with twice the pullup_weak step.
@@ -89,6 +92,7 @@ set wr_singlescale
 set wr_vecnames
 set vddv = "$&vddv"
 set tdef = "$&trimdef"
+set sweep = "$&sweepstep"
 let half = $vddv/2
 
 * RUN DESCRIPTION
@@ -138,7 +142,7 @@ foreach code 0 $tdef 15
     alter vin1 dc=$&level1
     alter vin3 dc=$&level3
 
-    dc vf 0 $vddv 1m
+    dc vf 0 $vddv $sweep
     let xin = v(xa)
     let yout = v(ya)
     let yin = v(yb)
@@ -159,7 +163,7 @@ foreach code 0 $tdef 15
     end
     alter vin1 dc=$vddv
     alter vin3 dc=$vddv
-    dc vf 0 $vddv 1m
+    dc vf 0 $vddv $sweep
     let xin = v(xa)
     let yout = v(ya)
     let yin = v(yb)

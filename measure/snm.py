@@ -14,6 +14,7 @@ RESOLUTION = 1e-6  # V
 
 # Pins whose one step the bench measures against a baseline sweep, with the sense of a working step
 STEP_PINS = {"guard": 1, "weak": -1}
+STEP_POINTS = ("up", "down", "sink_off", "sink_on", "source_off", "source_on")
 
 
 def curve(inputs, outputs, name="curve"):
@@ -139,6 +140,33 @@ def step_shift(directory, code, vdd, rsnm_l, sign):
     return sign * (rsnm_l - base)
 
 
+def step_currents(path):
+    """A pin's step at n1 = vdd/2 in units of the n1 inverter's own current.
+
+    Each point is the current that the source forcing n1 delivers into the
+    stage, so a stage that pulls n1 up reads negative. The unit is the mean of
+    the inverter's pull-up and pull-down, taken with the latch pulling up in
+    both. sink is the pull-down that the step adds with the latch pulling down
+    (n3 high), and source the pull-up it adds with the latch pulling up (n3 low).
+    """
+    points = read_info(path, ("vdd",) + STEP_POINTS)
+    unit = (points["down"] - points["up"]) / 2
+    if unit <= 0:
+        raise MeasureError(f"{path}: the n1 inverter pulls down no harder than it pulls up, so there is no current unit")
+    return {"sink": (points["sink_on"] - points["sink_off"]) / unit,
+            "source": (points["source_off"] - points["source_on"]) / unit,
+            "unit_ua": 1e6 * unit}
+
+
+def step_figures(directory, code, name):
+    """Printed step figures of one code: the guard's two legs, or pullup_weak's removed pull-up."""
+    step = step_currents(directory / f"steps_c{code}.txt")
+    print(f"code {code}: {name} step sink {step['sink']:.3f}, source {step['source']:.3f} of {step['unit_ua']:.1f} uA", file=sys.stderr)
+    if name == "guard":
+        return [("guard_pulldown_step", f"{step['sink']:.3f}"), ("guard_pullup_step", f"{step['source']:.3f}")]
+    return [("weak_pullup_step", f"{-step['source']:.3f}")]
+
+
 def measure(directory):
     path = directory / "info.txt"
     info = read_info(path, ("vdd", "write_old_lobe"))
@@ -164,6 +192,7 @@ def measure(directory):
             shift = step_shift(directory, code, vdd, results[code]["rsnm_l_mv"], STEP_PINS[name])
             print(f"code {code}: {name} step shifts RSNM(L) by {shift:.2f} mV", file=sys.stderr)
             shifts.append((f"rsnm_l_{name}_step_mv", f"{shift:.2f}"))
+            shifts += step_figures(directory, code, name)
     worst = min(results, key=lambda code: results[code]["margin_mv"])
     return [(key, f"{value:.2f}") for key, value in results[worst].items()] + [("worst_code", str(worst))] + shifts
 

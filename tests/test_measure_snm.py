@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, run
-from measure.snm import curve, margin, measure, signed_snm
+from measure.snm import curve, margin, measure, signed_snm, step_currents
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.0
@@ -167,3 +167,84 @@ def test_bad_input_fails(tmp_path, damage):
     assert result.returncode == 2
     assert result.stdout == ""
     assert "measure.snm: error:" in result.stderr
+
+
+# STEP FIGURES
+# Stage currents at n1 = vdd/2 as the forcing source reads them: negative where n1 is pulled up.
+# The inverter pulls up 150 and down 50 with the latch at +40, so the unit is 100 uA.
+STEPS_GUARD = {"up": -190e-6, "down": -(40e-6 - 50e-6), "sink_off": -100e-6, "sink_on": -40e-6,
+               "source_off": -190e-6, "source_on": -220e-6}
+
+
+def write_steps(path, points):
+    path.write_text(f"vdd {VDD}\n" + "".join(f"{name} {value:.6e}\n" for name, value in points.items()))
+    return path
+
+
+def test_step_currents_known(tmp_path):
+    step = step_currents(write_steps(tmp_path / "steps_c3.txt", STEPS_GUARD))
+    assert step["unit_ua"] == pytest.approx(100)
+    assert step["sink"] == pytest.approx(0.6)
+    assert step["source"] == pytest.approx(0.3)
+
+
+def test_step_currents_swapped_pin_reads_negative(tmp_path):
+    points = dict(STEPS_GUARD, sink_off=STEPS_GUARD["sink_on"], sink_on=STEPS_GUARD["sink_off"],
+                  source_off=STEPS_GUARD["source_on"], source_on=STEPS_GUARD["source_off"])
+    step = step_currents(write_steps(tmp_path / "steps_c3.txt", points))
+    assert step["sink"] == pytest.approx(-0.6)
+    assert step["source"] == pytest.approx(-0.3)
+
+
+def test_step_currents_swapped_unit_fails(tmp_path):
+    points = dict(STEPS_GUARD, up=STEPS_GUARD["down"], down=STEPS_GUARD["up"])
+    with pytest.raises(MeasureError, match="no current unit"):
+        step_currents(write_steps(tmp_path / "steps_c3.txt", points))
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_step_currents_bad_file_fails(tmp_path, damage):
+    path = write_steps(tmp_path / "steps_c3.txt", STEPS_GUARD)
+    text = path.read_text()
+    path.write_text(text.replace("sink_on", "sink") if damage == "missing" else text.replace("e-05", "e-O5", 1))
+    with pytest.raises(MeasureError):
+        step_currents(path)
+
+
+def write_step_run(directory, base_trip, step_trip, name):
+    """One code whose RSNM(L) is min(trip, 1 - trip): the step sweep at step_trip, the baseline at base_trip."""
+    directory = write_run(directory, {3: (0.3, 0.8)})
+    write_pair(directory, "snm_rsnm_l_c3", step(step_trip), step(step_trip))
+    write_pair(directory, "snm_base_rsnm_l_c3", step(base_trip), step(base_trip))
+    with open(directory / "info.txt", "a") as info:
+        info.write(f"step_{name} 1\n")
+    write_steps(directory / "steps_c3.txt", STEPS_GUARD)
+    return directory
+
+
+@pytest.mark.parametrize("name, base_trip, step_trip, shift", [("guard", 0.30, 0.40, 100), ("weak", 0.40, 0.30, 100),
+                                                              ("guard", 0.40, 0.30, -100)])
+def test_step_shift_and_currents_printed(tmp_path, capsys, name, base_trip, step_trip, shift):
+    status, values, err = figures(write_step_run(tmp_path / "run", base_trip, step_trip, name), capsys)
+    assert status == 0, err
+    assert float(values[f"rsnm_l_{name}_step_mv"]) == pytest.approx(shift, abs=2)
+    if name == "guard":
+        assert float(values["guard_pulldown_step"]) == pytest.approx(0.6)
+        assert float(values["guard_pullup_step"]) == pytest.approx(0.3)
+    else:
+        assert float(values["weak_pullup_step"]) == pytest.approx(-0.3)
+
+
+def test_step_at_scan_rail_fails(tmp_path, capsys):
+    directory = write_step_run(tmp_path / "run", 0.3, 0.4, "guard")
+    write_pair(directory, "snm_rsnm_l_c3", linear(0.5, 0.1), linear(0.5, 0.1))
+    status, values, err = figures(directory, capsys)
+    assert status != 0
+    assert "rail of the scan" in err
+
+
+def test_missing_step_file_fails(tmp_path, capsys):
+    directory = write_step_run(tmp_path / "run", 0.3, 0.4, "weak")
+    (directory / "steps_c3.txt").unlink()
+    status, values, err = figures(directory, capsys)
+    assert status != 0
