@@ -60,8 +60,8 @@ The plan was reviewed before design work by reading and hand calculation, and by
    * - DR-10
      - serious
      - One fixed guard step may not both start at ff_cold and halt with two steps at ss, 27 C.
-     - The step is sized from the SNM stage at ff_cold and ss with 27 C, codes 0, trim_default and 15.
-     - benches/guard_step.py on the snm bench, and the guard bench (doc/guard_step.md). No fixed step fits both rows in the first cut: the WSNM margin is 1.72 steps at ff_cold and above 4 steps at ss with 27 C. guard_twice_halts is on signoff/pending.
+     - The first cut's step did not fit (WSNM margin 1.72 steps at ff_cold, above 4 at ss with 27 C). Whole guard legs with their own switches, see R3-1.
+     - guard rows at every corner and at ss_cold with 27 C, and the one-step rows on the SNM stage (doc/guard_step.md).
    * - DR-11
      - serious
      - adc_bridge defaults pass an unknown level that Icarus takes as an extra edge.
@@ -112,3 +112,90 @@ The plan was reviewed before design work by reading and hand calculation, and by
      - The power budget left out the latch fight, which alone could pass 600 uW with Ln/Ip = 0.7.
      - Ln/Ip lowered to about 0.2 and the guard step resized with it (doc/failures/latch-ratio-power.md).
      - trim bench power_uw at tt: 545.1 uW at code 3 (whole signoff run on commit dabacac, schematic).
+   * - R3-1
+     - serious
+     - At 0.9 V slow the latch is written from the In side. The pull-up switch is in triode, carries less than In, and every guard pull-up leg joins behind it, so no fixed step fits both guard rows.
+     - Each guard leg is a whole parallel leg with its own switch, gated by a static copy of the other node. Sized from the SNM stage so that one step is about 0.6 inverter currents of pull-down and 0.4 of pull-up at every corner.
+     - The write probe on the snm deck, with each device's region (doc/write_probe.md). guard rows at every corner and at ss_cold with 27 C (doc/guard_step.md). The design margin diagram (doc/margin_diagram.md).
+   * - R3-2
+     - serious
+     - make demo on a fresh clone stops at a missing Python package.
+     - requirements.txt, installed by the python-packages prerequisite of make check, make demo and make signoff. .ci/run runs make demo.
+     - .ci/run on a fresh clone with an empty HOME.
+   * - R3-3
+     - serious
+     - The whole CI run took 13,256 CPU s, past CI's limit on a small host.
+     - A budget of 8,000 CPU s for this issue. Shorter windows and tolerances only where the figures are shown not to move, 5 mV SNM sweeps.
+     - doc/cpu.md from one measured whole run.
+   * - R3-4
+     - serious
+     - Quadrature is 5.95 deg worst of 60 samples, and the buffer's delay sigma is 3.99 ps.
+     - A node capacitance budget from the ss_cold trim headroom, a sensitivity split per device group, and a buffer without a tail current.
+     - quadrature rows, phase_buffer_delay_sigma and the sensitivity table (doc/quadrature_mismatch.md).
+   * - R3-5
+     - serious
+     - Two steps sit close past the WSNM boundary, so a halted ring holds ratioed levels that a rail band classifies as neither.
+     - A halt is static nodes, each latch pair split by at least half the supply across vdd/2, bias current flowing and no phase edges. The held levels are printed.
+     - tests/test_measure_startup.py with a ratioed halt, a dead ring and a creeping one. The guard bench at ss_cold with 27 C and two steps classifies all 16 states as halted, holding 0.134 V and 0.741 V.
+   * - R3-6
+     - serious
+     - With the guard legs' gates tied to guard2, one step does nothing and every one-step row passes.
+     - Own rows on the SNM stage at every corner bound the step from both sides: its pull-down and pull-up currents in units of the inverter current, and the RSNM(L) shift. The same for pullup_weak.
+     - Rows guard_step_pulldown, guard_step_pullup, guard_step_rsnm_l, weak_step_pullup, weak_step_rsnm_l_slow and weak_step_rsnm_l_fast. The planted fault tests/faults/guard_legs_on_guard2.patch is aimed at guard_step_pulldown.
+   * - R3-7
+     - medium
+     - The ring benches' 14 ns search runs read the ring about 2% slow, so startup and quadrature may run one code above the trim bench's choice.
+     - Searched code compared with the trim bench's at every corner.
+     - doc/trim.md.
+
+The change of the guard legs and the pull-up screen was reviewed by reading the proposed cells and their SNM-stage runs before the cells were committed. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - G-1
+     - serious
+     - A missing pull-down half of the guard step passes every row, since RSNM(H) and WSNM saturate with one step.
+     - Step currents measured on the SNM stage with n1 at vdd/2 and n3 at a rail, bounded on both sides in units of the inverter current.
+     - Rows guard_step_pulldown and guard_step_pullup at every corner.
+   * - G-2
+     - serious
+     - At ss with code 15 one step already went past the Ip side of the write (RSNM(H) positive with one step).
+     - Guard pull-down legs sized so that one step leaves Ln below Ip. With one step RSNM(H) reads -vdd at every corner and code.
+     - snm bench with guard_steps 1 at every corner (doc/guard_step.md).
+   * - G-3
+     - medium
+     - A guard leg could fight the preset drivers while the presets are applied.
+     - guard_control takes each guard pin with nodeset, so no leg is enabled while the presets hold the nodes.
+     - guard bench from all 16 presets at every corner with one step.
+   * - G-4
+     - serious
+     - Twice the pullup_weak step did not stop every code at a named condition, so the row showing that the step screens could not be written.
+     - The removable part was raised to 9 um of the 28 um pull-up.
+     - Row weak_twice_rsnm_l: RSNM(L) -900 mV at every code at ss_cold and ss_hot.
+   * - G-5
+     - medium
+     - Nothing showed that a healthy part passes the pull-up screen at every corner.
+     - A start-up row with pullup_weak high at every corner.
+     - Row weak_start.
+   * - G-6
+     - medium
+     - A gating inverter driven by the ring node toggles in mission mode and costs power.
+     - The gate copy is inb = NAND(in, any), which rests high while no guard pin is high.
+     - trim bench power_uw at tt.
+   * - G-7
+     - minor
+     - The latch grew from about 112 to about 184 devices in ring_core, which costs CPU in every ring bench.
+     - Recorded in the CPU table.
+     - doc/cpu.md.
+   * - G-8
+     - minor
+     - An undersized pullup_weak enable would drop part of the supply and make the step depend on the enable.
+     - The enable is 1.17 times the removable part's width, the pbias diode's enable ratio.
+     - cells/cross_latch.spice; the write probe shows it at 7 to 9 mV.

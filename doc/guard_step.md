@@ -1,51 +1,51 @@
-# Guard step
+# Guard step and pull-up screen
 
-The guard pin switches one extra starved leg onto each latch pull-down and pull-up, and guard2 a second. Each leg strengthens the latch, and the write of the ring rests on the inverter pull-up Ip beating the latch pull-down Ln. One step must leave every corner running, and two steps must halt the ring at ss, 0.9 V, 27 C. The step therefore has to fit inside the WSNM margin at the corner where that margin is smallest, and two steps have to exceed it at ss with 27 C.
+The guard screen slows the latch write by a fixed step. One step must leave every corner running, and two steps must halt the ring at ss, 0.9 V, 27 C. A part whose write margin has shrunk by about one step then halts at test with one step. The pull-up screen does the same for the starts from 1010 and 0101, which rest on the latch pull-up Lp beating the inverter pull-down In.
 
-In the first cut each guard leg on the pull-down is a 2.4 um starving device behind a 2 um enable, about 0.54 Ip at tt, and each leg on the pull-up is a 4.6 um starving device behind a 4 um enable, about 0.3 In. The latch itself has Ln/Ip of about 0.2 and Lp/In of about 1.4.
+## Mechanism
 
-## Method
+Each latch half carries two guard legs, one for guard and one for guard2. A leg is a whole parallel path on each side, with its enable at the rail, its starving device from pbias or nbias, and its own switch at the output:
 
-benches/guard_step.py runs the snm bench (the SNM stage, schematic, nominal devices) through `signoff sim --samples 0` and reads its WSNM at codes 0, trim_default (2) and 15. It sweeps two axes and bisects each to where WSNM turns negative:
+| Leg | Enable | Starving device | Switch |
+|---|---|---|---|
+| pull-up | 9 um, gate en_kb | wgp = 6 um, l = 0.3 um | 2 um, gate gp |
+| pull-down | 6 um, gate en_k | wgn = 3 um, l = 0.3 um | 1.5 um, gate gn |
 
-- guard steps, from 0 to 4 in steps of one and then to 0.1 step, by scaling the guard legs' widths (a fractional step is one leg scaled down, more than two steps are both legs scaled up);
-- the latch pull-down width wln alone, from 1 to 16 times its own width in steps of two, then to 0.25.
+The switches follow a gated copy of the other node, inb = NAND(in, any), where any is high only while a guard pin is high. In mission mode every guard switch is off and static, so the guard legs put only their switch drains on the ring node. guard_control takes the guard pins with nodeset, so the preset drivers never fight a leg.
 
-The first axis is the margin in units of the guard step, and the second in units of the latch's own pull-down strength.
+pullup_weak turns off the removable part of the main pull-up, a 9 um starving device of the 28 um total, at the rail behind the main switch. Its enable is 1.17 times as wide, the width ratio of the pbias diode's enable.
 
-```
-python3 benches/guard_step.py --out build/guard_step --jobs 2
-```
+The first cut joined its guard pull-up legs at the half's starving node, behind the main pull-up switch. At 0.9 V slow that switch is in triode and carries less than In, so no leg added to Lp and the write went through from the In side (doc/write_probe.md). That is why no fixed step fitted both guard rows there (doc/failures/guard-step-window.md).
 
-## Results
+## Step in the SNM stage
 
-Schematic, from the run above on commit 877aff1, 36 snm runs in all. WSNM is +vdd where the old state does not exist at any noise voltage in the scan.
+One guard step at n1 = vdd/2 adds pull-down with n3 high and pull-up with n3 low. The snm bench measures both as currents in units of the n1 inverter's own current (the mean of its pull-up and pull-down at that point), and the shift of RSNM(L) against a baseline sweep with the pin low. RSNM(H) and WSNM read the scan's rails with one step, so they cannot show the step.
 
-| Condition | Code | WSNM at 0, 1, 2 steps (mV) | WSNM zero (steps) | WSNM zero (pull-down widths) |
-|---|---:|---|---:|---:|
-| ff_cold | 0 | 1320, 1320, -127 | 1.72 | above 16 |
-| ff_cold | 2 | 1320, 1320, -111 | 1.72 | above 16 |
-| ff_cold | 15 | 1320, 1320, 12 | 2.03 | 14.1 |
-| ss_cold at 27 C | 0 | 900, 900, 171 | above 4 | above 16 |
-| ss_cold at 27 C | 2 | 900, 900, 187 | above 4 | above 16 |
-| ss_cold at 27 C | 15 | 900, 900, 253 | above 4 | above 16 |
+Schematic, nominal, codes 0, 3 and 15, from `signoff sim signoff/edequa.toml snm --corner C --at guard_steps=1` and `--at pullup_weak=1` on the cells of commit 429ead2 with 1 mV sweeps. The committed deck's 5 mV sweeps read the same figures within 0.2 mV at ss_cold.
 
-At ss with 27 C the WSNM is still 86, 107 and 187 mV at four steps (codes 0, 2 and 15), and 114, 135 and 279 mV at 15 times the pull-down width.
+| Condition | Guard pull-down | Guard pull-up | RSNM(L) shift, guard (mV) | pullup_weak pull-up removed | RSNM(L) shift, pullup_weak (mV) | RSNM(L) with pullup_weak (mV, worst code) |
+|---|---|---|---|---|---|---|
+| tt | 0.597 to 0.605 | 0.366 to 0.384 | 96 to 125 | 0.389 to 0.498 | 71 to 97 | 120 |
+| ss_cold | 0.594 to 0.613 | 0.388 to 0.401 | 72 to 78 | 0.157 to 0.318 | 27.5 to 37.8 | 11.6 |
+| ss_hot | 0.589 to 0.609 | 0.395 to 0.415 | 87 to 95 | 0.155 to 0.298 | 29.8 to 42.7 | 8.8 |
+| ff_cold | 0.602 to 0.615 | 0.357 to 0.374 | 104 to 121 | 0.483 to 0.503 | 90 to 168 | 190 |
+| ff_hot | 0.596 to 0.608 | 0.361 to 0.379 | 125 to 138 | 0.467 to 0.509 | 84 to 141 | 162 |
+| ss at 27 C | 0.592 to 0.614 | 0.391 to 0.405 | 79 to 85 | 0.153 to 0.304 | 28.7 to 40.0 | 7.5 |
 
-## One step does not fit both rows
+The guard step is the same fraction of the inverter current at every corner and code within 5%, because the legs and the inverter are starved from the same mirrors through devices of the same length. The rows guard_step_pulldown (0.45 to 0.75) and guard_step_pullup (0.28 to 0.52) hold it from both sides at every corner, so a missing leg, half a step or legs wired to guard2 fail. The pullup_weak step shrinks at the slow corners and high codes, where the main pull-up switch limits the current, so its RSNM(L) shift is bounded separately at the slow corners (22 to 60 mV, where half the step reads below 22 mV) and at the others (45 to 250 mV). With twice the pullup_weak step RSNM(L) is -900 mV (no 1010 or 0101 state at any noise voltage) at every code at ss_cold and ss_hot, so the step screens a pull-up one step weaker than drawn.
 
-One step fits inside the WSNM margin at every code at ff_cold, with 0.72 step to spare. Two steps halt the SNM stage at ff_cold, but not at ss with 27 C, where the margin is more than twice as large in the same units. A step that halted the ring at ss with 27 C would have to be more than 2 of today's steps, and that takes the write past its boundary at ff_cold with one step. So no fixed step of this guard mechanism meets both guard rows.
+## Full ring
 
-The full ring agrees. `signoff sim signoff/edequa.toml guard --corner ss_cold` on commit 679a61b (schematic) started all 16 preset states with two steps at 27 C, at 437 MHz against about 504 MHz with the guard off, so guard_twice_halts is missed with 16 started states (its limit is 0). At tt with two steps the ring neither ran nor halted: the nodes crept between 0.25 V and 0.95 V for tens of nanoseconds before each flip, so that run printed no count. The guard_start rows are met at tt and ss_cold.
+The guard bench finds its trim code with the guard off, raises the guard pins, times the preset runs from the guarded frequency and runs all 16 presets. Schematic, nominal, `signoff sim signoff/edequa.toml guard --corner C --at guard_steps=N` on commit 5a8d0ef:
 
-The sweep above ran before the latch pull-up was raised from 16.8 to 28 um (doc/failures/latch-pullup-ss.md). With the 28 um pull-up, single SNM-stage runs (nominal, schematic, a scratch copy equal to commit dabacac) gave at ff_cold a saturated WSNM with one step and -148, -124 and -13 mV with two steps (codes 0, 3 and 15), and at ss with 27 C 163, 185 and 236 mV with two steps. The whole signoff run on commit dabacac again started all 16 states with two steps at ss_cold with 27 C. The conclusion stands.
+| Condition | Steps | Code | Guarded frequency | Started | Halted | Held levels |
+|---|---|---|---|---|---|---|
+| tt | 1 | 4 | 163 MHz | 16 | 0 | |
+| ss_cold | 1 | 15 | 183 MHz | 16 | 0 | |
+| ss_hot | 1 | 10 | 183 MHz | 16 | 0 | |
+| ff_cold | 1 | 5 | 156 MHz | 16 | 0 | |
+| ff_hot | 1 | 5 | 173 MHz | 16 | 0 | |
+| ss_cold at 27 C | 1 | 12 | 183 MHz | 16 | 0 | |
+| ss_cold at 27 C | 2 | 12 | | 0 | 16 | 0.134 V low, 0.741 V high |
 
-We did not weaken the latch to make the step fit. Two exploratory SNM-stage runs on a scratch copy of the cells (ss_cold at 27 C, two steps, schematic) tested whether the step is lost in a series device of the pull-down leg:
-
-| Change in the scratch copy | WSNM at codes 0, 2, 15 (mV) |
-|---|---|
-| none | 171, 187, 253 |
-| latch pull-down switch 4 times wider (10.4 um) | 158 at code 15, the worst code |
-| guard pull-down enables 4 times wider (8 um) | 151, 165, 228 |
-
-Neither closes the margin, so the step is not lost in a narrow series device. Scaling the pull-down alone saturates as well, and the write then rests on the other side of the latch, where the inverter pull-down In works against the pull-up Lp. The guard legs strengthen Lp with each step, so how much of the ss margin sits on that side is not yet known. The guard mechanism and the latch ratios are to be chosen again from the design margin diagram, which is not built yet. guard_twice_halts and the own row guard_twice_halted_states stay on signoff/pending until then.
+One step takes the ring to about a third of its speed, well above the 100 MHz of the guarded self-test bound. Two steps halt every state at ss with 27 C, with the low node of each latch held 0.134 V off the rail, so the ratioed halt of the review is what the bench sees. The startup bench with pullup_weak high started all 16 states at ss_cold and ss_hot, with noise at 0, 0.3 and 3 times its estimate and at 0.8 V. The self-test itself was not run with pullup_weak high.

@@ -10,4 +10,4 @@ The WSNM margin, counted in guard steps, is more than twice as large at ss with 
 
 ## Fix
 
-Not made yet. The guard mechanism and the latch ratios are to be chosen again from the design margin diagram, and the latch is not weakened to fit the screen. guard_twice_halts stays on signoff/pending with its figure. The runs are in the guard-step note (doc/guard_step.md).
+The cause was traced to the latch pull-up switch (doc/write_probe.md). At 0.9 V slow it is in triode with under 0.2 V across it and carries no more than In, and every first-cut guard pull-up leg joined behind it. Each guard leg is now a whole parallel leg with its own switch at the output, so the pull-up legs hold the high node above the trip point and the write rests on Ip against Ln at every corner. One step is about 0.6 inverter currents of pull-down and 0.4 of pull-up at every corner. With it the ring starts from all 16 presets at ss_cold with 27 C, and with two steps it halts in all 16 (doc/guard_step.md).
