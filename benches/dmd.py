@@ -167,23 +167,32 @@ class Runner:
         return worst
 
     def ring(self, condition, x, y):
-        """started_states of the guard bench at (x, y), or None where the run is void."""
+        """Outcome of the guard bench at (x, y): the started count, "neither" or "failed"."""
         tag = f"ring_{condition}_{x:.3f}_{y:.3f}"
         cell, guard = realise(x, y, self.latch, self.inverter)
         try:
-            directory = self.signoff(tag, "guard", condition, {"guard_steps": guard}, cell)
+            self.signoff(tag, "guard", condition, {"guard_steps": guard}, cell)
         except MeasureError as error:
             print(f"{tag}: {error}", file=sys.stderr)
-            return None
-        post = (directory / "post.log").read_text() if (directory / "post.log").exists() else ""
-        found = re.search(r"^started_states = (\d+)", post, re.M)
-        print(f"{tag}: {found.group(1) + ' started' if found else 'void'}", file=sys.stderr)
-        return int(found.group(1)) if found else None
+        outcome = ring_outcome(self.out / "runs" / tag)
+        print(f"{tag}: {outcome}", file=sys.stderr)
+        return outcome
 
     def grid(self, function, conditions, xs, ys):
         jobs = [(condition, x, y) for condition in conditions for y in ys for x in xs]
         results = list(self.pool.map(lambda job: function(*job), jobs))
         return {f"{condition} {x:.4f} {y:.4f}": result for (condition, x, y), result in zip(jobs, results)}
+
+
+def ring_outcome(folder):
+    """started_states of a guard-bench run folder, "neither" where some state neither
+    started nor halted, or "failed" where ngspice or the measure gave nothing else."""
+    posts = list(Path(folder).glob("spec/guard/*/post.log"))
+    post = posts[0].read_text() if len(posts) == 1 else ""
+    found = re.search(r"^started_states = (\d+)", post, re.M)
+    if found:
+        return int(found.group(1))
+    return "neither" if "neither started nor halted" in post else "failed"
 
 
 def plot(report, output):
@@ -209,10 +218,14 @@ def plot(report, output):
         for x in report["ring_x"]:
             for y in report["ring_y"]:
                 started = report["ring"][f"{condition} {x:.4f} {y:.4f}"]
-                face = "none" if started == 16 else ("lightgrey" if started is None else colours[condition])
+                if started in ("failed", None):
+                    axis.scatter([x], [y], marker="x", s=40, color=colours[condition])
+                    continue
+                face = "none" if started == 16 else colours[condition]
                 axis.scatter([x], [y], marker=marker, s=40, facecolors=face, edgecolors=colours[condition])
         axis.scatter([], [], marker=marker, facecolors="none", edgecolors=colours[condition], label=f"ring starts, {condition}")
     axis.scatter([], [], marker="o", facecolors="grey", edgecolors="grey", label="ring does not start from every preset")
+    axis.scatter([], [], marker="x", color="grey", label="ring run failed to simulate")
 
     x0, y0 = report["design"]
     (gx, gy), (wx, wy) = report["guard_step"], report["weak_step"]
@@ -242,8 +255,17 @@ def main(argv=None):
     parser.add_argument("--conditions", nargs="+", default=list(SNM_CONDITIONS), choices=list(SNM_CONDITIONS))
     parser.add_argument("--ring-conditions", nargs="*", default=list(RING_CONDITIONS), choices=list(RING_CONDITIONS))
     parser.add_argument("--png", type=Path, default=ROOT / "doc" / "margin_diagram.png")
+    parser.add_argument("--replot", action="store_true", help="draw the PNG again from dmd.json and the ring run folders")
     arguments = parser.parse_args(argv)
     out = arguments.out.resolve()
+    if arguments.replot:
+        report = json.loads((out / "dmd.json").read_text())
+        for key in report["ring"]:
+            condition, x, y = key.split()
+            report["ring"][key] = ring_outcome(out / "runs" / f"ring_{condition}_{float(x):.3f}_{float(y):.3f}")
+        (out / "dmd.json").write_text(json.dumps(report, indent=1))
+        plot(report, arguments.png)
+        return 0
     (out / "runs").mkdir(parents=True, exist_ok=True)
 
     def axis(values):

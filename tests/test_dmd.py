@@ -2,7 +2,7 @@ import pytest
 
 import subprocess
 
-from benches.dmd import design_point, parameters, realise, scratch_copy, steps, without_tables
+from benches.dmd import design_point, parameters, realise, ring_outcome, scratch_copy, steps, without_tables
 from measure import MeasureError
 
 LATCH = {"wlp": 19e-6, "wpw": 9e-6, "wln": 0.78e-6, "wgp": 6e-6, "wgn": 3e-6}
@@ -72,3 +72,14 @@ def test_scratch_copy_runs_one_row(tmp_path):
     assert "+ wlp=12.0000u wpw=9.0000u wln=0.5000u wgp=0.1500u wgn=1.0000u" in cell
     done = subprocess.run(["signoff", "validate", "signoff/edequa.toml"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("post, outcome", [("started_states = 12\nhalted_states = 4\n", 12),
+                                           ("measure.startup: error: preset 05, 10 neither started nor halted, the run is void\n", "neither"),
+                                           (None, "failed"), ("garbled\n", "failed")])
+def test_ring_outcome(tmp_path, post, outcome):
+    run = tmp_path / "spec" / "guard" / "ss_cold_guard_steps_2.0"
+    run.mkdir(parents=True)
+    if post is not None:
+        (run / "post.log").write_text(post)
+    assert ring_outcome(tmp_path) == outcome
