@@ -16,12 +16,4 @@ XlB n2 n4 en1 en1b en2 en2b any pullup_weak pbias nbias vdd vss cross_latch
 * GUARD CONTROL
 Xgc guard guard2 nodeset en1 en1b en2 en2b any vdd vss guard_control
 
-* WIRE LOAD ESTIMATE
-* A 20 um tile side of Metal2 at about 0.1 fF/um each way, plus the latch diagonal.
-Xw1 n1 vss cparasitic c=4f
-Xw2 n2 vss cparasitic c=4f
-Xw3 n3 vss cparasitic c=4f
-Xw4 n4 vss cparasitic c=4f
-Xwp pbias vss cparasitic c=10f
-Xwn nbias vss cparasitic c=10f
 .ends ring_core

@@ -1,0 +1,412 @@
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "prBoundary": (189, 0),
+}
+METAL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIA = ["Via1", "Via2", "Via3", "Via4"]
+
+# FLOORPLAN
+# Devices left to right in each row. The ring-node devices sit at the right end, next to the gap
+# in which the ring and latch wires leave the tile.
+P_ROW = ["l.Xgp.XMpb", "l.Xgp.XMpa", "l.XMgnp", "i.XMnsp", "i.XMprp", "l.XMpwe", "l.XMpws", "l.XMpst",
+         "l.XMpg1e", "l.XMpg1s", "l.XMpg2e", "l.XMpg2s", "i.XMpd1", "i.XMpen", "i.XMpst",
+         "i.XMpsw", "i.XMpd2", "l.XMpsw", "l.XMpg1w", "l.XMpg2w", "l.Xin.XMpa", "l.Xin.XMpb"]
+N_ROW = ["l.Xgp.XMnb", "l.Xgp.XMna", "l.XMgnn", "i.XMnsn", "i.XMprn", "l.XMnst", "l.XMng1e", "l.XMng1s",
+         "l.XMng2e", "l.XMng2s", "i.XMnd1", "i.XMnen", "i.XMnst",
+         "i.XMnsw", "i.XMnd2", "l.XMnsw", "l.XMng1w", "l.XMng2w", "l.Xin.XMna", "l.Xin.XMnb"]
+GC_P_ROW = ["Xa1.XMpa", "Xa1.XMpb", "XMi1p", "Xa2.XMpa", "Xa2.XMpb", "XMi2p", "Xor.XMpa", "Xor.XMpb"]
+GC_N_ROW = ["Xa1.XMnb", "Xa1.XMna", "XMi1n", "Xa2.XMnb", "Xa2.XMna", "XMi2n", "Xor.XMnb", "Xor.XMna"]
+
+# CHANNEL TRACKS
+# One list per track, from the n row side up. Nets that share a track must not overlap. The ring
+# nodes have a track next to each row (NET:n, NET:p), so their columns stay short.
+TRACKS = [
+    ["out:n"], [], ["lat:n"], [], ["in:n"], [],
+    ["l.Xgp.xa", "l.pd", "l.Xin.xa"], ["l.ng1e", "l.ng1"], ["l.ng2e", "l.ng2"], ["i.xd2"], ["i.xn1"], ["i.xn2"],
+    ["nbias"], ["en1"], ["en2"], ["l.gn"], ["i.nsb"], ["i.prb"], ["l.gp"], ["l.inb"], ["nodeset"], ["preset"],
+    ["any"], ["pullup_weak"], ["pbias"], ["en1b"], ["en2b"],
+    ["i.xp2"], ["i.xp1"], ["i.xd1"], ["l.pg2e", "l.pg2"], ["l.pu"], ["l.pw", "l.pg1e", "l.pg1"],
+    [], ["in:p"], [], ["lat:p"], [], ["out:p"],
+]
+GC_TRACKS = [["Xa1.xa", "Xa2.xa", "Xor.xa"], ["guard"], ["guard2"], ["nodeset"], ["en1"], ["en2"],
+             ["any"], ["en1b"], ["en2b"]]
+
+GLOBAL = ["pbias", "nbias", "nodeset", "pullup_weak", "en1", "en1b", "en2", "en2b", "any"]
+GC_OUT = ["nodeset", "en1", "en1b", "en2", "en2b", "any"]
+
+# GEOMETRY, um
+GAP = 4.5               # half the space between tiles, which holds the ring and latch wires
+WIRE_PITCH = 1.0        # of the wires in that space
+TRACK_PITCH = 0.5
+DEVICE_GAP = 0.8        # activ to activ
+RAIL = 0.6
+MARGIN = 8.0            # left of the tiles, for the supplies and the links between the rows of tiles
+DUMMY = {"w": 1e-6, "l": 0.13e-6, "ng": 2, "dummy": True}
+
+# Ring and latch wires: pins on each tile's diagonal at radius OUT, IN and LATCH from the array
+# centre, one free coordinate BEND, all a wire pitch apart.
+BEND, OUT, IN, LATCH = (WIRE_PITCH * k for k in (0.5, 1.5, 2.5, 3.5))
+
+
+class Drawing:
+    def __init__(self, layout, cell, trans=db.DTrans()):
+        self.layout, self.cell, self.trans = layout, cell, trans
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(self.trans)
+        self.cell.shapes(self.layout.layer(*LAYER[layer])).insert(shape)
+
+    def via(self, lower, x, y):
+        self.box(VIA[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def vertical(self, metal, x, y1, y2, width=0.2):
+        self.box(metal, x - width / 2, min(y1, y2) - 0.145, x + width / 2, max(y1, y2) + 0.145)
+
+    def horizontal(self, metal, y, x1, x2, width=0.2):
+        self.box(metal, min(x1, x2) - 0.145, y - width / 2, max(x1, x2) + 0.145, y + width / 2)
+
+    def stack(self, x, y, bottom, top, pad=0.2):
+        """Vias from metal index bottom up to top, with pads on the metals between."""
+        for level in range(bottom, top):
+            self.via(level, x, y)
+        for level in range(bottom + 1, top):
+            self.box(METAL[level], x - pad, y - pad, x + pad, y + pad)
+
+    def label(self, metal, text, x, y):
+        point = self.trans * db.DPoint(x, y)
+        layer = LAYER[metal][0]
+        for datatype in (2, 25):
+            self.cell.shapes(self.layout.layer(layer, datatype)).insert(db.DText(text, point.x, point.y))
+        self.cell.shapes(self.layout.layer(layer, 2)).insert(
+            db.DBox(point.x - 0.1, point.y - 0.1, point.x + 0.1, point.y + 0.1))
+
+
+def pcell(layout, device):
+    name = "pmos" if device["model"].endswith("pmos") else "nmos"
+    params = {"w": f"{device['w'] * 1e6:.4f}u", "l": f"{device['l'] * 1e6:.4f}u", "ng": device["ng"]}
+    cell = layout.create_cell(name, "SG13_dev", params)
+    dbu = layout.dbu
+
+    def shapes(layer):
+        return [p.bbox() for p in db.Region(cell.begin_shapes_rec(layout.layer(*LAYER[layer]))).each()]
+
+    def boxes(layer):
+        return sorted({(b.left, b.right) for b in shapes(layer)})
+
+    activ = max(shapes("Activ"), key=lambda b: b.area())
+    strips, fingers = boxes("Metal1"), boxes("GatPoly")
+    height = activ.height() * dbu
+    if (len(strips) != device["ng"] + 1 or len(fingers) != device["ng"] or activ.left != 0 or activ.bottom != 0
+            or abs(height * device["ng"] - device["w"] * 1e6) > 0.006):
+        raise RuntimeError(f"{name} {params}: unexpected PCell geometry")
+    return cell, {"width": activ.width() * dbu, "height": height,
+                  "strips": [(a * dbu, b * dbu) for a, b in strips],
+                  "fingers": [(a * dbu, b * dbu) for a, b in fingers]}
+
+
+class Row:
+    """Devices side by side. In a device's own frame the rail lies below and the channel above."""
+
+    def __init__(self, layout, devices):
+        self.layout = layout
+        self.devices = devices
+        self.cells = [pcell(layout, d) for d in devices]
+        self.width = sum(geo["width"] for _, geo in self.cells) + DEVICE_GAP * (len(self.cells) - 1) + 0.55
+        self.tallest = max(geo["height"] for _, geo in self.cells)
+
+    @classmethod
+    def ordered(cls, layout, devices, order):
+        """The netlist's devices in the floorplan's order, with a dummy at each end."""
+        by_name = {d["name"]: d for d in devices}
+        if sorted(order) != sorted(by_name):
+            raise RuntimeError(f"row order and netlist differ: {sorted(set(order) ^ set(by_name))}")
+        dummy = {**DUMMY, "model": devices[0]["model"]}
+        return cls(layout, [dummy] + [by_name[n] for n in order] + [dummy])
+
+    def draw(self, cell, x_left, y_activ, mirror, rail_net, pmos, tie=True):
+        """Places the row with its gate pads from x_left; y_activ is the rail-side edge of activ."""
+        self.columns = []
+        self.rail_net = rail_net
+        x0 = x_left + 0.55
+        for device, (pcell_cell, geo) in zip(self.devices, self.cells):
+            trans = db.DTrans(db.DVector(x0, y_activ)) * (db.DTrans.M0 if mirror else db.DTrans())
+            cell.insert(db.DCellInstArray(pcell_cell.cell_index(), trans))
+            self.place(Drawing(self.layout, cell, trans), device, geo, pmos)
+            x0 += geo["width"] + DEVICE_GAP
+        frame = Drawing(self.layout, cell, db.DTrans(db.DVector(0, y_activ)) * (db.DTrans.M0 if mirror else db.DTrans()))
+
+        # rail and well or substrate tie
+        x1, x2 = x_left, x_left + self.width
+        frame.box("Metal1", x1, -0.78 - RAIL, x2, -0.78)
+        if not tie:
+            return frame
+        frame.box("Activ", x1 + 0.1, -1.23, x2 - 0.1, -0.93)
+        x = x1 + 0.3
+        while x + 0.16 < x2 - 0.2:
+            frame.box("Cont", x, -1.16, x + 0.16, -1.0)
+            x += 0.5
+        if pmos:
+            frame.box("NWell", x1 - 0.31, -1.6, x2 + 0.31, self.tallest + 0.31)
+        else:
+            frame.box("pSD", x1, -1.33, x2, -0.83)
+        return frame
+
+    def place(self, draw, device, geo, pmos):
+        height = geo["height"]
+        rail_top = -0.78
+        dummy = device.get("dummy", False)
+
+        # gate bar and contact
+        draw.box("GatPoly", -0.55, -0.48, geo["fingers"][-1][1], -0.18)
+        draw.box("Cont", -0.48, -0.41, -0.32, -0.25)
+        draw.box("Metal1", -0.55, -0.48, -0.25, -0.18)
+        if dummy:
+            draw.box("Metal1", -0.55, rail_top, -0.25, -0.18)
+        else:
+            draw.via(0, -0.40, -0.33)
+            if pmos:
+                draw.via(1, -0.40, -0.33)
+                draw.via(2, -0.40, -0.33)
+                draw.box("Metal2", -0.55, -0.48, -0.25, 0.02)
+                draw.box("Metal3", -0.55, -0.48, -0.25, 0.02)
+            self.columns.append((device["g"], draw, -0.40, -0.33))
+
+        # source and drain strips
+        for index, (a, b) in enumerate(geo["strips"]):
+            centre = (a + b) / 2
+            net = None if dummy else device["s"] if index % 2 == 0 else device["d"]
+            if dummy or net == self.rail_net:
+                draw.box("Metal1", a, rail_top, b, 0.0)
+                continue
+            y = height + 0.345
+            draw.box("Metal1", centre - 0.13, height - 0.1, centre + 0.13, height + 0.49)
+            draw.via(0, centre, y)
+            if pmos:
+                draw.via(1, centre, y)
+                draw.via(2, centre, y)
+                draw.box("Metal2", centre - 0.13, height - 0.1, centre + 0.13, height + 0.49)
+                draw.box("Metal3", centre - 0.13, height - 0.1, centre + 0.13, height + 0.49)
+            self.columns.append((net, draw, centre, y))
+
+
+class Band:
+    """An n row on its substrate tie, a channel of tracks, and a p row under its well tie."""
+
+    def __init__(self, layout, cell, devices, p_order, n_order, tracks):
+        self.layout, self.cell = layout, cell
+        pmos = [d for d in devices if d["model"].endswith("pmos")]
+        nmos = [d for d in devices if d["model"].endswith("nmos")]
+        self.p_row, self.n_row = Row.ordered(layout, pmos, p_order), Row.ordered(layout, nmos, n_order)
+        self.tracks = tracks
+        self.width = max(self.p_row.width, self.n_row.width)
+
+        self.y_n = RAIL + 0.78
+        self.channel = self.y_n + self.n_row.tallest + 0.49 + 0.4
+        self.track_y = {}
+        for index, nets in enumerate(tracks):
+            for net in nets:
+                if net in self.track_y:
+                    raise RuntimeError(f"net {net} is on two tracks")
+                self.track_y[net] = self.channel + 0.25 + TRACK_PITCH * index
+        self.channel_top = self.channel + TRACK_PITCH * len(tracks)
+        self.y_p = self.channel_top + 0.4 + 0.49 + self.p_row.tallest
+        self.top = self.y_p + 1.6
+        self.dummy_y = self.y_n - 2.16
+        self.bottom = self.dummy_y - DUMMY["w"] / DUMMY["ng"] * 1e6 - 0.18
+
+    def draw(self, x_right, extend_left, extend_right):
+        """Draws the band with its rows ending at x_right; extend_* give each net's track ends."""
+        draw = Drawing(self.layout, self.cell)
+        self.n_row.draw(self.cell, x_right - self.n_row.width, self.y_n, False, "vss", False)
+        self.p_row.draw(self.cell, x_right - self.p_row.width, self.y_p, True, "vdd", True)
+        self.x_left, self.x_right = x_right - self.width, x_right
+
+        # tracks and columns
+        spans = {}
+        for row, metal, via, side in ((self.n_row, "Metal2", 1, ":n"), (self.p_row, "Metal4", 2, ":p")):
+            for net, column_draw, x, y in row.columns:
+                point = column_draw.trans * db.DPoint(x, y)
+                track = net + side if net + side in self.track_y else net
+                spans.setdefault(track, []).append(point.x)
+                if track not in self.track_y:
+                    raise RuntimeError(f"net {net} has no track")
+                draw.vertical(metal, point.x, point.y, self.track_y[track])
+                draw.via(via, point.x, self.track_y[track])
+        self.spans = {}
+        for net, xs in spans.items():
+            left = min([min(xs)] + [x for x in [extend_left.get(net)] if x is not None])
+            right = max([max(xs)] + [x for x in [extend_right.get(net)] if x is not None])
+            self.spans[net] = (left, right)
+        for net, (left, right) in self.spans.items():
+            draw.horizontal("Metal3", self.track_y[net], left, right)
+        for nets in self.tracks:
+            ordered = sorted(self.spans[n] for n in nets if n in self.spans)
+            for (_, right), (left, _) in zip(ordered, ordered[1:]):
+                if left - right < 0.6:
+                    raise RuntimeError(f"nets overlap on the track of {nets}")
+        return draw
+
+
+def tile_devices(subckts):
+    inverter = netlist.flatten(subckts, "ipi_inverter",
+                               ["in", "out", "preset", "nodeset", "pbias", "nbias", "vdd", "vss"], "i.")
+    latch = netlist.flatten(subckts, "latch_half",
+                            ["out", "lat", "en1", "en1b", "en2", "en2b", "any", "pullup_weak",
+                             "pbias", "nbias", "vdd", "vss"], "l.")
+    return inverter + latch
+
+
+def guard_devices(subckts):
+    return netlist.flatten(subckts, "guard_control",
+                           ["guard", "guard2", "nodeset", "en1", "en1b", "en2", "en2b", "any", "vdd", "vss"], "")
+
+
+def build(path):
+    sys.path.append(str(KLAYOUT / "python"))
+    sys.path.append(str(KLAYOUT / "python/pycell4klayout-api/source/python"))
+    import sg13g2_pycell_lib  # noqa: F401
+
+    subckts = netlist.read_subckts(ROOT / "cells/ipi_inverter.spice", ROOT / "cells/cross_latch.spice")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ring_core")
+
+    # STAGE TILE
+    # Built with its inner corner (towards the array centre) at the origin.
+    tile = layout.create_cell("stage_tile")
+    band = Band(layout, tile, tile_devices(subckts), P_ROW, N_ROW, TRACKS)
+    far_left = -band.width - MARGIN + 0.4
+    stub = {"out": GAP - OUT, "in": GAP - IN, "lat": GAP - LATCH}
+    extend_left = {n: far_left for n in GLOBAL + ["preset"]}
+    extend_right = {**{n: GAP for n in GLOBAL}, **{n + side: x for n, x in stub.items() for side in (":n", ":p")}}
+    shift = db.DTrans(db.DVector(0, -band.top))
+    band_cell = layout.create_cell("stage_band")
+    band.cell = band_cell
+    draw = band.draw(0.0, extend_left, extend_right)
+    tile.insert(db.DCellInstArray(band_cell.cell_index(), shift))
+    tile_draw = Drawing(layout, tile, shift)
+
+    # supplies run on to the array axis and to their links in the margin
+    tile_draw.box("Metal1", -band.width - 1.9, 0, GAP, RAIL)
+    tile_draw.box("Metal1", -band.width - 1.1, band.y_p + 0.78, GAP, band.y_p + 0.78 + RAIL)
+
+    # outer dummy row on the substrate tie
+    pitch = pcell(layout, {**DUMMY, "model": "sg13_lv_nmos"})[1]["width"] + DEVICE_GAP
+    dummy_row = Row(layout, [{**DUMMY, "model": "sg13_lv_nmos"}] * int((band.width - 0.55 + DEVICE_GAP) // pitch))
+    dummy_row.draw(band_cell, -band.width, band.dummy_y, True, "vss", False, tie=False)
+
+    # ring wire stubs up to the pins on the tile diagonal
+    for net, offset in stub.items():
+        low, high = band.track_y[net + ":n"], band.track_y[net + ":p"]
+        draw.vertical("Metal2", offset, low, band.top + offset)
+        draw.via(1, offset, low)
+        draw.via(1, offset, high)
+        draw.stack(offset, band.top + offset, 1, 4)
+        draw.box("Metal5", offset - 0.2, band.top + offset - 0.2, offset + 0.2, band.top + offset + 0.2)
+
+    side = max(band.width, band.top - band.bottom)
+    Drawing(layout, tile).box("prBoundary", -side, -side, 0, 0)
+
+    # ARRAY
+    # S1 and S2 below, S4 and S3 above, each a mirror image of its side neighbours.
+    placements = {1: db.DTrans(db.DVector(-GAP, -GAP)),
+                  2: db.DTrans(db.DVector(GAP, -GAP)) * db.DTrans.M90,
+                  3: db.DTrans(db.DVector(GAP, GAP)) * db.DTrans.M90 * db.DTrans.M0,
+                  4: db.DTrans(db.DVector(-GAP, GAP)) * db.DTrans.M0}
+    for stage, trans in placements.items():
+        top.insert(db.DCellInstArray(tile.cell_index(), trans))
+    out = Drawing(layout, top)
+    for stage, trans in placements.items():
+        y = band.track_y["preset"] - band.top
+        point = trans * db.DPoint(far_left, y)
+        out.label("Metal3", f"preset{stage}", point.x, point.y)
+
+    # LINKS BETWEEN THE ROWS OF TILES
+    # In the margin left of S1 and S4, away from the ring nodes.
+    x_tiles = -GAP - band.width
+    x_vss, x_vdd = x_tiles - 1.6, x_tiles - 0.8
+    y_vss, y_vdd = GAP + band.top - RAIL / 2, GAP + band.top - band.y_p - 0.78 - RAIL / 2
+    for x, y in ((x_vss, y_vss), (x_vss, -y_vss), (x_vdd, y_vdd), (x_vdd, -y_vdd)):
+        out.via(0, x, y)
+    link_x = {}
+    for index, net in enumerate(GLOBAL):
+        x = x_tiles - 2.4 - 0.6 * index
+        y = GAP + band.top - band.track_y[net]
+        link_x[net] = x
+        out.vertical("Metal4", x, -y, y)
+        out.via(2, x, y)
+        out.via(2, x, -y)
+        if net not in GC_OUT and net != "nodeset":
+            out.label("Metal4", net, x, 0)
+
+    # GUARD CONTROL
+    guard = layout.create_cell("guard_control")
+    gc_band = Band(layout, guard, guard_devices(subckts), GC_P_ROW, GC_N_ROW, GC_TRACKS)
+    gc_right = x_tiles - MARGIN - 1.0
+    gc_extend_right = {n: link_x[n] - gc_right for n in GC_OUT}
+    gc_band.draw(0.0, {n: -gc_band.width for n in ("guard", "guard2", "nodeset")}, gc_extend_right)
+    gc_draw = Drawing(layout, guard)
+    gc_draw.box("Metal1", 0, 0, x_vss - gc_right + 0.2, RAIL)
+    gc_draw.box("Metal1", 0, gc_band.y_p + 0.78, x_vdd - gc_right + 0.2, gc_band.y_p + 0.78 + RAIL)
+    gc_shift = db.DTrans(db.DVector(gc_right, y_vdd - 1.0 - (gc_band.y_p + 0.78 + RAIL / 2)))
+    top.insert(db.DCellInstArray(guard.cell_index(), gc_shift))
+    gc_top = Drawing(layout, top, gc_shift)
+    gc_vdd = gc_shift.disp.y + gc_band.y_p + 0.78 + RAIL / 2
+    gc_vss = gc_shift.disp.y + RAIL / 2
+    out.vertical("Metal2", x_vss, min(-y_vss, gc_vss), max(y_vss, gc_vss), width=0.4)
+    out.vertical("Metal2", x_vdd, min(-y_vdd, gc_vdd), max(y_vdd, gc_vdd), width=0.4)
+    out.label("Metal2", "vss", x_vss, 0)
+    out.label("Metal2", "vdd", x_vdd, 0)
+    gc_top.via(0, x_vss - gc_right, RAIL / 2)
+    gc_top.via(0, x_vdd - gc_right, gc_band.y_p + 0.78 + RAIL / 2)
+    for net in GC_OUT:
+        gc_top.via(2, link_x[net] - gc_right, gc_band.track_y[net])
+    gc_top.label("Metal3", "guard", -gc_band.width, gc_band.track_y["guard"])
+    gc_top.label("Metal3", "guard2", -gc_band.width, gc_band.track_y["guard2"])
+    gc_top.label("Metal3", "nodeset", -gc_band.width, gc_band.track_y["nodeset"])
+
+    # RING AND LATCH WIRES
+    # Drawn for n1 and turned by quarter turns for n2 to n4, horizontal on Metal4 and vertical on
+    # Metal5, so every node gets the same wire.
+    templates = [[(-OUT, -OUT), (-OUT, -IN), (IN, -IN)],
+                 [(-OUT, -OUT), (BEND, -OUT), (BEND, LATCH), (LATCH, LATCH)]]
+    for stage in range(4):
+        def turn(point, k=stage):
+            x, y = point
+            for _ in range(k):
+                x, y = -y, x
+            return x, y
+        for template in templates:
+            points = [turn(p) for p in template]
+            for (x1, y1), (x2, y2) in zip(points, points[1:]):
+                if abs(y1 - y2) < 1e-9:
+                    out.horizontal("Metal4", y1, x1, x2)
+                else:
+                    out.vertical("Metal5", x1, y1, y2)
+            for x, y in points[1:-1]:
+                out.via(3, x, y)
+        x, y = turn((-OUT, -OUT))
+        out.label("Metal5", f"n{stage + 1}", x, y)
+
+    layout.write(str(path))
+    return layout
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT / "build/ring_core.gds"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    build(target)
+    print(f"wrote {target}")
