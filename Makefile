@@ -1,4 +1,5 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -6,7 +7,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 include rtl/Makefile.inc
 include sizing/Makefile.inc
 
-.PHONY: all check demo signoff pending clean python-packages
+.PHONY: all check demo signoff pending clean python-packages layout layout-rules
 
 all: rtl
 
@@ -15,19 +16,31 @@ all: rtl
 python-packages:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
+# LAYOUT
+# The drawn core is built from the cell netlists; the own rule checks read it and the extraction
+# that signoff simulates.
+layout: build/ring_core.gds
+
+build/ring_core.gds: layout/ring_core.py layout/netlist.py cells/ipi_inverter.spice cells/cross_latch.spice
+	$(LAYOUT_PYTHON) layout/ring_core.py $@
+
+layout-rules: layout
+	$(SIGNOFF) extract signoff/ring_core.toml ring_core
+	$(PYTHON) layout/rules.py --gds build/ring_core.gds --netlist build/extracted/ring_core.spice
+
 # TESTS
-check: rtl python-packages
+check: rtl python-packages layout-rules
 	$(PYTHON) -m pytest -q tests
 
 # RING AT TYPICAL
 # The quadrature bench runs the whole IP at tt and leaves its phases in the run folder.
-demo: python-packages
+demo: python-packages layout
 	rm -rf build/demo
 	$(SIGNOFF) sim signoff/edequa.toml quadrature --corner tt --samples 0 --out build/demo
 	$(PYTHON) benches/plot_phases.py build/demo doc/phases_tt.png
 
 # SIGN-OFF
-signoff: rtl python-packages
+signoff: rtl python-packages layout
 	@for config in $(RUNS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:

@@ -21,35 +21,38 @@ VIA = ["Via1", "Via2", "Via3", "Via4"]
 # FLOORPLAN
 # Devices left to right in each row. The ring-node devices sit at the right end, next to the gap
 # in which the ring and latch wires leave the tile.
-P_ROW = ["l.Xgp.XMpb", "l.Xgp.XMpa", "l.XMgnp", "i.XMnsp", "i.XMprp", "l.XMpwe", "l.XMpws", "l.XMpst",
+P_ROW = ["i.XMnsp", "i.XMprp", "l.XMgnp", "l.Xgp.XMpa", "l.Xgp.XMpb", "l.XMpwe", "l.XMpws", "l.XMpst",
          "l.XMpg1e", "l.XMpg1s", "l.XMpg2e", "l.XMpg2s", "i.XMpd1", "i.XMpen", "i.XMpst",
-         "i.XMpsw", "i.XMpd2", "l.XMpsw", "l.XMpg1w", "l.XMpg2w", "l.Xin.XMpa", "l.Xin.XMpb"]
-N_ROW = ["l.Xgp.XMnb", "l.Xgp.XMna", "l.XMgnn", "i.XMnsn", "i.XMprn", "l.XMnst", "l.XMng1e", "l.XMng1s",
+         "i.XMpsw", "i.XMpd2", "l.XMpsw", "l.XMpg1w", "l.XMpg2w", "l.Xin.XMpb", "l.Xin.XMpa"]
+N_ROW = ["i.XMnsn", "i.XMprn", "l.XMgnn", "l.Xgp.XMna", "l.Xgp.XMnb", "l.XMnst", "l.XMng1e", "l.XMng1s",
          "l.XMng2e", "l.XMng2s", "i.XMnd1", "i.XMnen", "i.XMnst",
-         "i.XMnsw", "i.XMnd2", "l.XMnsw", "l.XMng1w", "l.XMng2w", "l.Xin.XMna", "l.Xin.XMnb"]
+         "i.XMnsw", "i.XMnd2", "l.XMnsw", "l.XMng1w", "l.XMng2w", "l.Xin.XMnb", "l.Xin.XMna"]
 GC_P_ROW = ["Xa1.XMpa", "Xa1.XMpb", "XMi1p", "Xa2.XMpa", "Xa2.XMpb", "XMi2p", "Xor.XMpa", "Xor.XMpb"]
 GC_N_ROW = ["Xa1.XMnb", "Xa1.XMna", "XMi1n", "Xa2.XMnb", "Xa2.XMna", "XMi2n", "Xor.XMnb", "Xor.XMna"]
 
 # CHANNEL TRACKS
-# One list per track, from the n row side up. Nets that share a track must not overlap. The ring
-# nodes have a track next to each row (NET:n, NET:p), so their columns stay short.
-TRACKS = [
-    ["out:n"], [], ["lat:n"], [], ["in:n"], [],
-    ["l.Xgp.xa", "l.pd", "l.Xin.xa"], ["l.ng1e", "l.ng1"], ["l.ng2e", "l.ng2"], ["i.xd2"], ["i.xn1"], ["i.xn2"],
-    ["nbias"], ["en1"], ["en2"], ["l.gn"], ["i.nsb"], ["i.prb"], ["l.gp"], ["l.inb"], ["nodeset"], ["preset"],
-    ["any"], ["pullup_weak"], ["pbias"], ["en1b"], ["en2b"],
-    ["i.xp2"], ["i.xp1"], ["i.xd1"], ["l.pg2e", "l.pg2"], ["l.pu"], ["l.pw", "l.pg1e", "l.pg1"],
-    [], ["in:p"], [], ["lat:p"], [], ["out:p"],
-]
-GC_TRACKS = [["Xa1.xa", "Xa2.xa", "Xor.xa"], ["guard"], ["guard2"], ["nodeset"], ["en1"], ["en2"],
-             ["any"], ["en1b"], ["en2b"]]
+# Bottom (n row side) up, one list per metal. Nets that only the n row reaches run on Metal1 and
+# nets that only the p row reaches on Metal5, so the channel is as tall as the longest list. A
+# ring node has a track next to each row (NET:n, NET:p) to keep its columns short; the two meet
+# in its wire to the pin. Nets that share a track must not overlap.
+TRACKS = {
+    "Metal1": [["out:n"], [], [], ["lat:n"], [], [], ["in:n"], [],
+               ["i.xn2"], ["i.xn1"], ["i.xd2"], ["l.ng2e", "l.ng2"], ["l.ng1e", "l.ng1"],
+               ["l.Xgp.xa", "l.pd", "l.Xin.xa"], ["nbias"], ["en1"], ["en2"]],
+    "Metal3": [["i.nsb"], ["l.gn"], ["nodeset"], ["any"], ["preset"], ["i.prb"], ["l.gp"], ["l.inb"]],
+    "Metal5": [["en2b"], ["en1b"], ["pbias"], ["pullup_weak"], ["l.pw", "l.pg1e", "l.pg1"], ["l.pu"],
+               ["l.pg2e", "l.pg2"], ["i.xd1"], ["i.xp1"], ["i.xp2"],
+               [], ["in:p"], [], [], ["lat:p"], [], [], ["out:p"]],
+}
+GC_TRACKS = {"Metal3": [["Xa1.xa", "Xa2.xa", "Xor.xa"], ["guard"], ["guard2"], ["nodeset"], ["en1"], ["en2"],
+                        ["any"], ["en1b"], ["en2b"]]}
 
 GLOBAL = ["pbias", "nbias", "nodeset", "pullup_weak", "en1", "en1b", "en2", "en2b", "any"]
 GC_OUT = ["nodeset", "en1", "en1b", "en2", "en2b", "any"]
 
 # GEOMETRY, um
-GAP = 4.5               # half the space between tiles, which holds the ring and latch wires
-WIRE_PITCH = 1.0        # of the wires in that space
+GAP = 5.9               # half the space between tiles, which holds the ring and latch wires
+WIRE_PITCH = 1.4        # of the wires in that space
 TRACK_PITCH = 0.5
 DEVICE_GAP = 0.8        # activ to activ
 RAIL = 0.6
@@ -142,9 +145,12 @@ class Row:
         self.rail_net = rail_net
         x0 = x_left + 0.55
         for device, (pcell_cell, geo) in zip(self.devices, self.cells):
-            trans = db.DTrans(db.DVector(x0, y_activ)) * (db.DTrans.M0 if mirror else db.DTrans())
+            # Every device has its activ edge on the channel side, so its columns stay short.
+            drop = self.tallest - geo["height"]
+            y = y_activ - drop if mirror else y_activ + drop
+            trans = db.DTrans(db.DVector(x0, y)) * (db.DTrans.M0 if mirror else db.DTrans())
             cell.insert(db.DCellInstArray(pcell_cell.cell_index(), trans))
-            self.place(Drawing(self.layout, cell, trans), device, geo, pmos)
+            self.place(Drawing(self.layout, cell, trans), device, geo, pmos, -0.78 - drop)
             x0 += geo["width"] + DEVICE_GAP
         frame = Drawing(self.layout, cell, db.DTrans(db.DVector(0, y_activ)) * (db.DTrans.M0 if mirror else db.DTrans()))
 
@@ -164,9 +170,8 @@ class Row:
             frame.box("pSD", x1, -1.33, x2, -0.83)
         return frame
 
-    def place(self, draw, device, geo, pmos):
+    def place(self, draw, device, geo, pmos, rail_top):
         height = geo["height"]
-        rail_top = -0.78
         dummy = device.get("dummy", False)
 
         # gate bar and contact
@@ -215,13 +220,18 @@ class Band:
 
         self.y_n = RAIL + 0.78
         self.channel = self.y_n + self.n_row.tallest + 0.49 + 0.4
-        self.track_y = {}
-        for index, nets in enumerate(tracks):
-            for net in nets:
-                if net in self.track_y:
-                    raise RuntimeError(f"net {net} is on two tracks")
-                self.track_y[net] = self.channel + 0.25 + TRACK_PITCH * index
-        self.channel_top = self.channel + TRACK_PITCH * len(tracks)
+        rows = max(len(lists) for lists in tracks.values())
+        self.track_y, self.track_metal = {}, {}
+        for metal, lists in tracks.items():
+            first = rows - len(lists) if metal == "Metal5" else 0
+            offset = 0.25 if metal == "Metal3" else 0.0
+            for index, nets in enumerate(lists, first):
+                for net in nets:
+                    if net in self.track_y:
+                        raise RuntimeError(f"net {net} is on two tracks")
+                    self.track_y[net] = self.channel + 0.25 + offset + TRACK_PITCH * index
+                    self.track_metal[net] = metal
+        self.channel_top = self.channel + 0.25 + TRACK_PITCH * rows
         self.y_p = self.channel_top + 0.4 + 0.49 + self.p_row.tallest
         self.top = self.y_p + 1.6
         self.dummy_y = self.y_n - 2.16
@@ -236,27 +246,30 @@ class Band:
 
         # tracks and columns
         spans = {}
-        for row, metal, via, side in ((self.n_row, "Metal2", 1, ":n"), (self.p_row, "Metal4", 2, ":p")):
+        vias = {("n", "Metal1"): 0, ("n", "Metal3"): 1, ("p", "Metal3"): 2, ("p", "Metal5"): 3}
+        for row, metal, side in ((self.n_row, "Metal2", "n"), (self.p_row, "Metal4", "p")):
             for net, column_draw, x, y in row.columns:
                 point = column_draw.trans * db.DPoint(x, y)
-                track = net + side if net + side in self.track_y else net
-                spans.setdefault(track, []).append(point.x)
-                if track not in self.track_y:
-                    raise RuntimeError(f"net {net} has no track")
-                draw.vertical(metal, point.x, point.y, self.track_y[track])
-                draw.via(via, point.x, self.track_y[track])
+                net = f"{net}:{side}" if f"{net}:{side}" in self.track_y else net
+                if (side, self.track_metal.get(net)) not in vias:
+                    raise RuntimeError(f"net {net} has no track that the {side} row reaches")
+                spans.setdefault(net, []).append(point.x)
+                draw.vertical(metal, point.x, point.y, self.track_y[net])
+                draw.via(vias[side, self.track_metal[net]], point.x, self.track_y[net])
         self.spans = {}
         for net, xs in spans.items():
             left = min([min(xs)] + [x for x in [extend_left.get(net)] if x is not None])
             right = max([max(xs)] + [x for x in [extend_right.get(net)] if x is not None])
             self.spans[net] = (left, right)
         for net, (left, right) in self.spans.items():
-            draw.horizontal("Metal3", self.track_y[net], left, right)
-        for nets in self.tracks:
-            ordered = sorted(self.spans[n] for n in nets if n in self.spans)
-            for (_, right), (left, _) in zip(ordered, ordered[1:]):
-                if left - right < 0.6:
-                    raise RuntimeError(f"nets overlap on the track of {nets}")
+            metal = self.track_metal[net]
+            draw.horizontal(metal, self.track_y[net], left, right, 0.24 if metal == "Metal1" else 0.2)
+        for lists in self.tracks.values():
+            for nets in lists:
+                ordered = sorted(self.spans[n] for n in nets if n in self.spans)
+                for (_, right), (left, _) in zip(ordered, ordered[1:]):
+                    if left - right < 0.6:
+                        raise RuntimeError(f"nets overlap on the track of {nets}")
         return draw
 
 
@@ -274,12 +287,12 @@ def guard_devices(subckts):
                            ["guard", "guard2", "nodeset", "en1", "en1b", "en2", "en2b", "any", "vdd", "vss"], "")
 
 
-def build(path):
+def build(path, cells=ROOT / "cells"):
     sys.path.append(str(KLAYOUT / "python"))
     sys.path.append(str(KLAYOUT / "python/pycell4klayout-api/source/python"))
     import sg13g2_pycell_lib  # noqa: F401
 
-    subckts = netlist.read_subckts(ROOT / "cells/ipi_inverter.spice", ROOT / "cells/cross_latch.spice")
+    subckts = netlist.read_subckts(Path(cells) / "ipi_inverter.spice", Path(cells) / "cross_latch.spice")
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("ring_core")
@@ -291,7 +304,7 @@ def build(path):
     far_left = -band.width - MARGIN + 0.4
     stub = {"out": GAP - OUT, "in": GAP - IN, "lat": GAP - LATCH}
     extend_left = {n: far_left for n in GLOBAL + ["preset"]}
-    extend_right = {**{n: GAP for n in GLOBAL}, **{n + side: x for n, x in stub.items() for side in (":n", ":p")}}
+    extend_right = {**{n: GAP for n in GLOBAL}, **{f"{n}:{side}": x for n, x in stub.items() for side in "np"}}
     shift = db.DTrans(db.DVector(0, -band.top))
     band_cell = layout.create_cell("stage_band")
     band.cell = band_cell
@@ -312,8 +325,8 @@ def build(path):
     for net, offset in stub.items():
         low, high = band.track_y[net + ":n"], band.track_y[net + ":p"]
         draw.vertical("Metal2", offset, low, band.top + offset)
-        draw.via(1, offset, low)
-        draw.via(1, offset, high)
+        draw.via(0, offset, low)
+        draw.stack(offset, high, 1, 4)
         draw.stack(offset, band.top + offset, 1, 4)
         draw.box("Metal5", offset - 0.2, band.top + offset - 0.2, offset + 0.2, band.top + offset + 0.2)
 
@@ -341,16 +354,18 @@ def build(path):
     y_vss, y_vdd = GAP + band.top - RAIL / 2, GAP + band.top - band.y_p - 0.78 - RAIL / 2
     for x, y in ((x_vss, y_vss), (x_vss, -y_vss), (x_vdd, y_vdd), (x_vdd, -y_vdd)):
         out.via(0, x, y)
-    link_x = {}
+    link_x, link_metal = {}, {}
     for index, net in enumerate(GLOBAL):
         x = x_tiles - 2.4 - 0.6 * index
         y = GAP + band.top - band.track_y[net]
         link_x[net] = x
-        out.vertical("Metal4", x, -y, y)
-        out.via(2, x, y)
-        out.via(2, x, -y)
+        metal = band.track_metal[net]
+        link_metal[net] = "Metal2" if metal == "Metal1" else "Metal4"
+        out.vertical(link_metal[net], x, -y, y)
+        for end in (y, -y):
+            out.via({"Metal1": 0, "Metal3": 2, "Metal5": 3}[metal], x, end)
         if net not in GC_OUT and net != "nodeset":
-            out.label("Metal4", net, x, 0)
+            out.label(link_metal[net], net, x, 0)
 
     # GUARD CONTROL
     guard = layout.create_cell("guard_control")
@@ -373,7 +388,7 @@ def build(path):
     gc_top.via(0, x_vss - gc_right, RAIL / 2)
     gc_top.via(0, x_vdd - gc_right, gc_band.y_p + 0.78 + RAIL / 2)
     for net in GC_OUT:
-        gc_top.via(2, link_x[net] - gc_right, gc_band.track_y[net])
+        gc_top.via(1 if link_metal[net] == "Metal2" else 2, link_x[net] - gc_right, gc_band.track_y[net])
     gc_top.label("Metal3", "guard", -gc_band.width, gc_band.track_y["guard"])
     gc_top.label("Metal3", "guard2", -gc_band.width, gc_band.track_y["guard2"])
     gc_top.label("Metal3", "nodeset", -gc_band.width, gc_band.track_y["nodeset"])

@@ -1,0 +1,7 @@
+.subckt ring_core n1 n2 n3 n4 vdd vss
+Cw0 n1 vss 10f
+Cw1 n2 vss 10f
+Cw2 n3 vss 10f
+Cw3 n4 vss 10f
+R0 n1 n2 5
+.ends
