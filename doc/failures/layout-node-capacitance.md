@@ -1,0 +1,18 @@
+# Extracted ring nodes carry nine times the estimated wiring
+
+## What was seen
+
+The first layout that passed DRC and LVS put 79.0 fF of wiring capacitance on each ring node, against the 4 fF estimate that the schematic carried (`signoff run signoff/ring_core.toml --only lvs,pex,drc`, extracted). A second one still had 53.9 fF, and with it the trim search of the quadrature bench at tt went up to code 15 and reached only 402 MHz (`signoff sim signoff/edequa.toml quadrature --corner tt --samples 0`, extracted).
+
+## Cause
+
+Three parts of the first floorplan added to each other.
+- The ring tracks sat in the middle of a 39-track channel, so every drain and gate of a ring node had a long column between the columns of its neighbours.
+- The devices of a row were aligned on their rail side. A 1.3 um device in a 6 um row therefore ran its columns 4.7 um through the row at the minimum strip pitch, where the sidewall coupling of Metal2 and Metal4 is about 0.15 fF/um on each side.
+- The ring devices were spread over half the row, so each ring track ran about 37 um to the centre.
+
+## Fix
+
+The ring devices now sit at the inner end of the rows, nets that only one row reaches run on Metal1 or Metal5 so the channel shrank to 18 rows, each ring node has a track beside each row, and every device meets the channel with its activ edge. The ring nodes now carry 36.6 fF each, matched to 0.066% (`make layout-rules`, extracted).
+
+That is still nine times the estimate. Most of it (17.5 fF) is coupling to the sources and gates beside the drain strips of the ten devices on each out net, which any layout of these multi-finger devices carries. On the extracted core the ring needs code 15 at tt (499.5 MHz) and gives only 335.3 MHz at ss_cold and 354.1 MHz at ss_hot at code 15 (`signoff sim signoff/ring_core.toml core_run --corner ...`, extracted), so the trim row is missed at 0.9 V slow. The sizing or the DAC range has to take the drawn node capacitance into its budget; that is not done here.
