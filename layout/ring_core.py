@@ -140,7 +140,7 @@ class Row:
         return cls(layout, [dummy] + [by_name[n] for n in order] + [dummy])
 
     def draw(self, cell, x_left, y_activ, mirror, rail_net, pmos, tie=True):
-        """Places the row with its gate pads from x_left; y_activ is the rail-side edge of activ."""
+        """Places the row with its gate pads from x_left; y_activ is the rail-side activ edge of its tallest device."""
         self.columns = []
         self.rail_net = rail_net
         x0 = x_left + 0.55
@@ -300,14 +300,13 @@ def build(path, cells=ROOT / "cells"):
     # STAGE TILE
     # Built with its inner corner (towards the array centre) at the origin.
     tile = layout.create_cell("stage_tile")
-    band = Band(layout, tile, tile_devices(subckts), P_ROW, N_ROW, TRACKS)
+    band_cell = layout.create_cell("stage_band")
+    band = Band(layout, band_cell, tile_devices(subckts), P_ROW, N_ROW, TRACKS)
     far_left = -band.width - MARGIN + 0.4
     stub = {"out": GAP - OUT, "in": GAP - IN, "lat": GAP - LATCH}
     extend_left = {n: far_left for n in GLOBAL + ["preset"]}
     extend_right = {**{n: GAP for n in GLOBAL}, **{f"{n}:{side}": x for n, x in stub.items() for side in "np"}}
     shift = db.DTrans(db.DVector(0, -band.top))
-    band_cell = layout.create_cell("stage_band")
-    band.cell = band_cell
     draw = band.draw(0.0, extend_left, extend_right)
     tile.insert(db.DCellInstArray(band_cell.cell_index(), shift))
     tile_draw = Drawing(layout, tile, shift)
