@@ -36,7 +36,7 @@ def main(folder, output):
     top.set_ylabel("ring node (V)")
     bottom.set_ylabel(f"phase output, {info['vdd']:.2f} V each")
     bottom.set_xlabel("time (ns)")
-    top.set_title(f"Edequa at tt, {info['vdd']:.2f} V, schematic")
+    top.set_title(f"Edequa at tt, {info['vdd']:.2f} V, extracted core")
     top.legend(loc="upper right", ncol=4, fontsize=8)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)

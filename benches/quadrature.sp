@@ -25,7 +25,7 @@ alter vp3 dc=0
 alter vp4 dc=0
 let tmp = 11n + 16/$freq
 set tstop = "$&tmp"
-save xdut.n1 xdut.n2 xdut.n3 xdut.n4 ph0 ph90 ph180 ph270 xdut.xcore.xs1.xp1 xdut.xcore.xs1.xn1
+save xdut.n1 xdut.n2 xdut.n3 xdut.n4 ph0 ph90 ph180 ph270 xdut.xcore.xs1_xp1 xdut.xcore.xs1_xn1
 tran 5p $tstop
 let n1 = v(xdut.n1)
 let n2 = v(xdut.n2)
@@ -39,9 +39,11 @@ wrdata phases.dat ph0 ph90 ph180 ph270 n1 n2 n3 n4
 
 * ENABLE DROP
 * Peak drop across the enables of stage 1 while the ring runs; the other stages are the same cell.
+* The core is simulated as extracted, and its flat netlist names these nets xs1_xp1 and xs1_xn1,
+* so a run with --schematic needs xs1.xp1 and xs1.xn1 here instead.
 * Both peaks go to info.txt, and measure.phases prints the larger.
-let drop_p = $vddv - v(xdut.xcore.xs1.xp1)
-let drop_n = v(xdut.xcore.xs1.xn1)
+let drop_p = $vddv - v(xdut.xcore.xs1_xp1)
+let drop_n = v(xdut.xcore.xs1_xn1)
 meas tran drop_p_max max drop_p from=11n to=$tstop
 meas tran drop_n_max max drop_n from=11n to=$tstop
 echo "vdd $vddv" > info.txt

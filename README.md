@@ -17,11 +17,11 @@ An even ring of four current-starved inverters is held in quadrature by two cros
 
 ![Ring nodes and buffered phases at tt](doc/phases_tt.png)
 
-The plot is the ring at tt, 1.2 V, 27 C on the schematic, from `make demo` (the quadrature bench with nominal devices).
+The plot is the ring at tt, 1.2 V, 27 C with the extracted core and the other blocks on their schematics, from `make demo` (the quadrature bench with nominal devices).
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, from the whole run `signoff run signoff/edequa.toml` on commit dabacac. Nothing is drawn or extracted yet, so no row is signed off on extracted transistors. The limits are the specification's, and the last six rows are the project's own.
+Every figure below is from the schematic with junction areas and estimated wire loads, from the whole run `signoff run signoff/edequa.toml` on commit dabacac. That run predates the layout of the core, so no row in it is signed off on extracted transistors. The drawn core and its first figures on the extracted netlist are in doc/layout.md. The limits are the specification's, and the last six rows are the project's own.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|

@@ -10,4 +10,4 @@ The enable-drop measure reads xp1 and xn1 inside stage 1 as xdut.xcore.xs1.xp1 a
 
 ## Fix
 
-Not fixed in the product. A copy of the deck with the two names written as xdut.xcore.xs1_xp1 and xdut.xcore.xs1_xn1 runs on the extracted core (code 15, 499.5 MHz, 0.242 deg, enable drop 17.8 mV at tt). The deck then no longer runs on the schematic, so the choice between the two, or a row with the reason 'tool:', is open.
+The deck now probes xdut.xcore.xs1_xp1 and xdut.xcore.xs1_xn1, because every bench of signoff/edequa.toml simulates the extracted core. It gives code 15, 499.5 MHz, 0.242 deg and an enable drop of 17.8 mV at tt (`make demo`, extracted core). A run with --schematic now needs the dotted names again, and the deck says so beside the measure.
