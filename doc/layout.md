@@ -68,7 +68,8 @@ The core is now simulated as extracted in every bench of signoff/edequa.toml tha
 | `signoff sim signoff/ring_core.toml core_run --corner tt` | extracted | 15 (fixed) | 491.6 MHz |
 | the same at ss_cold, ss_hot | extracted | 15 (fixed) | 335.3 MHz, 354.1 MHz |
 | the same at ff_cold, ff_hot | extracted | 15 (fixed) | 504.3 MHz, 511.4 MHz |
+| `signoff sim signoff/edequa.toml trim --corner ss_cold` | extracted | 15 (best) | 343.8 MHz, error 31.24% (limit 5%) |
 
-At tt the ring needs the top code, and at 0.9 V slow the top code leaves it 30% short of 500 MHz, so the trim row cannot be met with this sizing (doc/failures/layout-node-capacitance.md). The quadrature deck had to name the two stage-1 nets of its enable-drop measure as the flat extracted netlist does (doc/failures/extracted-probe-names.md). The snm bench stays on the schematic by design (`signoff sim signoff/edequa.toml snm --corner tt --samples 0`: margin 190.6 mV, schematic).
+At tt the ring needs the top code, and at 0.9 V slow the top code leaves it 30% short of 500 MHz, so the trim row is missed with this sizing (doc/failures/layout-node-capacitance.md). The quadrature deck had to name the two stage-1 nets of its enable-drop measure as the flat extracted netlist does (doc/failures/extracted-probe-names.md). The snm bench stays on the schematic by design (`signoff sim signoff/edequa.toml snm --corner tt --samples 0`: margin 190.6 mV, schematic).
 
 Not run here: the whole `signoff run` of either configuration, the other corners of the ring benches on the extracted core, and mismatch samples.

@@ -15,4 +15,4 @@ Three parts of the first floorplan added to each other.
 
 The ring devices now sit at the inner end of the rows, nets that only one row reaches run on Metal1 or Metal5 so the channel shrank to 18 rows, each ring node has a track beside each row, and every device meets the channel with its activ edge. The ring nodes now carry 36.6 fF each, matched to 0.066% (`make layout-rules`, extracted).
 
-That is still nine times the estimate. Most of it (17.5 fF) is coupling to the sources and gates beside the drain strips of the ten devices on each out net, which any layout of these multi-finger devices carries. On the extracted core the ring needs code 15 at tt (499.5 MHz) and gives only 335.3 MHz at ss_cold and 354.1 MHz at ss_hot at code 15 (`signoff sim signoff/ring_core.toml core_run --corner ...`, extracted), so the trim row is missed at 0.9 V slow. The sizing or the DAC range has to take the drawn node capacitance into its budget; that is not done here.
+That is still nine times the estimate. Most of it (17.5 fF) is coupling to the sources and gates beside the drain strips of the ten devices on each out net, which any layout of these multi-finger devices carries. On the extracted core the ring needs code 15 at tt (499.5 MHz) and gives only 335.3 MHz at ss_cold and 354.1 MHz at ss_hot at code 15 (`signoff sim signoff/ring_core.toml core_run --corner ...`, extracted), so the trim row is missed at 0.9 V slow. The trim bench at ss_cold confirms it: its best code is 15 at 343.8 MHz, an error of 31.24% (`signoff sim signoff/edequa.toml trim --corner ss_cold`, extracted core). The sizing or the DAC range has to take the drawn node capacitance into its budget; that is not done here.
