@@ -121,7 +121,7 @@ def scratch_copy(folder, cell, bench):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    for name in ("cells", "benches", "measure", "signoff"):
+    for name in ("cells", "benches", "measure", "signoff", "layout"):
         shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
     for config in (folder / "signoff").glob("*.toml"):
         text = without_tables(config.read_text())
