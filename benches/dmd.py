@@ -204,7 +204,7 @@ def plot(report, output):
     xs, ys = np.array(report["x"]), np.array(report["y"])
     colours = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_cold": "tab:cyan", "ff_hot": "tab:red", "ss_27c": "tab:purple"}
     styles = {"rsnm_h_mv": "dotted", "rsnm_l_mv": "dashed", "wsnm_mv": "solid"}
-    figure, axis = plt.subplots(figsize=(7, 6))
+    figure, axis = plt.subplots(figsize=(9, 6))
     for condition in report["conditions"]:
         for name, style in styles.items():
             values = np.array([[report["snm"][f"{condition} {x:.4f} {y:.4f}"][name] for x in xs] for y in ys])
@@ -214,10 +214,12 @@ def plot(report, output):
     for name, style in styles.items():
         axis.plot([], [], color="grey", linestyle=style, label=name.replace("_mv", "").upper().replace("RSNM_H", "RSNM(H)").replace("RSNM_L", "RSNM(L)") + " = 0")
 
-    for condition, marker in zip(report["ring_conditions"], ("o", "s")):
-        for x in report["ring_x"]:
+    # The two ring conditions share their grid, so their markers sit a little apart.
+    for condition, marker, offset in zip(report["ring_conditions"], ("o", "s"), (-0.025, 0.025)):
+        for x0 in report["ring_x"]:
             for y in report["ring_y"]:
-                started = report["ring"][f"{condition} {x:.4f} {y:.4f}"]
+                started = report["ring"][f"{condition} {x0:.4f} {y:.4f}"]
+                x = x0 + offset
                 if started in ("failed", None):
                     axis.scatter([x], [y], marker="x", s=40, color=colours[condition])
                     continue
@@ -238,7 +240,7 @@ def plot(report, output):
     axis.set_xlabel("latch pull-down starving width / inverter pull-down")
     axis.set_ylabel("latch pull-up starving width / inverter pull-up")
     axis.set_title("Design margin diagram, SNM stage, codes 0, trim_default and 15 (schematic)")
-    axis.legend(fontsize=7, loc="upper left", ncol=2)
+    axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
