@@ -24,8 +24,9 @@ let half = 0.5*supply
 let high = 0.9*supply
 
 * DELAY, SECOND PERIOD
-meas tran trise trig v(in) val=$&half rise=2 targ v(out) val=$&half rise=2
-meas tran tfall trig v(in) val=$&half fall=2 targ v(out) val=$&half fall=2
+* The buffer inverts, so the rising output edge that times a phase follows the falling ring edge.
+meas tran trise trig v(in) val=$&half fall=2 targ v(out) val=$&half rise=2
+meas tran tfall trig v(in) val=$&half rise=2 targ v(out) val=$&half fall=2
 let delay_rise_ps = trise*1e12
 let delay_fall_ps = tfall*1e12
 echo "delay_rise_ps = $&delay_rise_ps"

@@ -18,11 +18,14 @@ Xb3 pbias vdd trim3 iref vss vdd dac_leg8
 
 * BIAS DIODES
 * Each diode sits under a copy of the inverter's enable at the same width ratio, so the ring
-* current stays 5.3 diode currents although the enable drops some millivolts.
+* current stays a fixed multiple of the diode current although the enable drops some millivolts.
 * The diodes run at about 10 uA/um (P) and 30 uA/um (N), so pbias keeps the DAC sinks
 * out of triode at 0.9 V, ss, -20 C.
-XMdpe dpe vss vdd vdd sg13_lv_pmos w=3.4u l=0.13u as=1.02p ad=1.02p ps=7.4u pd=7.4u
-XMdp pbias pbias dpe vdd sg13_lv_pmos w=2.92u l=0.3u as=0.88p ad=0.88p ps=6.4u pd=6.4u
+* The pbias diode is 7% narrower than its copy XMcp, so every starved device (inverters, latch
+* halves, guard legs) runs 7% above the first cut and their ratios stay. That wins back the
+* 500 MHz reach at 0.9 V, ss, -20 C that the inverting phase buffers cost.
+XMdpe dpe vss vdd vdd sg13_lv_pmos w=3.18u l=0.13u as=0.95p ad=0.95p ps=6.96u pd=6.96u
+XMdp pbias pbias dpe vdd sg13_lv_pmos w=2.73u l=0.3u as=0.82p ad=0.82p ps=6.06u pd=6.06u
 XMcpe cpe vss vdd vdd sg13_lv_pmos w=3.4u l=0.13u as=1.02p ad=1.02p ps=7.4u pd=7.4u
 XMcp nbias pbias cpe vdd sg13_lv_pmos w=2.92u l=0.3u as=0.88p ad=0.88p ps=6.4u pd=6.4u
 XMdn nbias nbias dne vss sg13_lv_nmos w=1.04u l=0.3u as=0.31p ad=0.31p ps=2.7u pd=2.7u

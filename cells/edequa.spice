@@ -7,10 +7,11 @@ Xdac iref trim0 trim1 trim2 trim3 pbias nbias vdd vss bias_dac
 Xcore n1 n2 n3 n4 preset1 preset2 preset3 preset4 nodeset guard guard2 pullup_weak pbias nbias vdd vss ring_core
 
 * PHASE BUFFERS
-Xb0 n1 ph0 vdd vss phase_buffer
-Xb90 n4 ph90 vdd vss phase_buffer
-Xb180 n3 ph180 vdd vss phase_buffer
-Xb270 n2 ph270 vdd vss phase_buffer
+* Each buffer inverts the complementary node, so ph0 rises with n3 falling, which is n1 rising.
+Xb0 n3 ph0 vdd vss phase_buffer
+Xb90 n2 ph90 vdd vss phase_buffer
+Xb180 n1 ph180 vdd vss phase_buffer
+Xb270 n4 ph270 vdd vss phase_buffer
 
 * TAP CELLS
 * Every phase sees one kit buffer, so the loads match; only the one on ph0 feeds the self-test.

@@ -13,10 +13,10 @@ XMprn prb preset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u p
 * A starving device between switch and output swings its own gate-source charge every edge,
 * which capped the ring near 400 MHz.
 XMpen xp1 nsb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4 as=3.3p ad=2.7p ps=26u pd=20u                   ; under 20 mV at the edge, replicated in the pbias diode
-XMpst xp2 pbias xp1 vdd sg13_lv_pmos w={wsp} l=0.3u ng=4 as={wsp*0.11u} ad={wsp*0.11u} ps={wsp/2+2u} pd={wsp/2+2u}  ; 5.3 times the pbias diode
+XMpst xp2 pbias xp1 vdd sg13_lv_pmos w={wsp} l=0.3u ng=4 as={wsp*0.11u} ad={wsp*0.11u} ps={wsp/2+2u} pd={wsp/2+2u}  ; 5.6 times the pbias diode
 XMpsw out in xp2 vdd sg13_lv_pmos w=4u l=0.15u ng=2 as=0.8p ad=0.6p ps=6.4u pd=4.6u                   ; 0.6 um2 for trip-point matching
 XMnsw out in xn2 vss sg13_lv_nmos w=2.6u l=0.15u ng=2 as=0.52p ad=0.39p ps=4.6u pd=3.2u               ; 0.39 um2
-XMnst xn2 nbias xn1 vss sg13_lv_nmos w={wsn} l=0.3u ng=2 as={wsn*0.2u} ad={wsn*0.15u} ps={wsn+2u} pd={wsn+1.2u}  ; 5.3 times the nbias diode
+XMnst xn2 nbias xn1 vss sg13_lv_nmos w={wsn} l=0.3u ng=2 as={wsn*0.2u} ad={wsn*0.15u} ps={wsn+2u} pd={wsn+1.2u}  ; 5.3 times the nbias diode, which carries 1.07 pbias diode currents
 XMnen xn1 nodeset vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.6p ad=1.2p ps=11.5u pd=8.9u                ; under 20 mV at the edge, replicated in the nbias diode
 
 * PRESET DRIVER

@@ -1,4 +1,4 @@
-* Ideal stand-in for the phase buffer: 100 ps on rising edges, 250 ps on falling edges.
+* Ideal inverting stand-in for the phase buffer: 100 ps to rising outputs, 250 ps to falling outputs.
 .subckt phase_buffer in out vdd vss
 ein a vss in vss 2
 rsource a b 1
@@ -8,5 +8,5 @@ elong d vss in vss 2
 rlong d e 1
 tlong e vss f vss z0=1 td=250p
 rterm f vss 1
-bout out vss v=max(v(c), v(f))
+bout out vss v=v(vdd)-min(v(c), v(f))
 .ends phase_buffer
