@@ -25,8 +25,8 @@ The plan was reviewed before design work by reading and hand calculation, and by
    * - DR-3
      - serious
      - The quadrature budget left out the trip-point mismatch of the devices that decide a crossing.
-     - First buffer stage about 1 um2, switches about 1 um2 per stage, node 60 to 85 fF.
-     - phase_buffer bench with 12 samples (own row phase_buffer_delay_sigma) and the quadrature rows with 12 samples at every corner.
+     - First buffer stage about 1 um2, switches about 1 um2 per stage, node 60 to 85 fF. The first cut missed both rows, so the spacings' sensitivity to each deciding device was measured and the buffers now invert the complementary node, which times every rising phase on a falling ring edge and a pmos input (doc/quadrature_mismatch.md). Both rows are still missed (doc/failures/phase-buffer-sigma.md, doc/failures/quadrature-mismatch.md).
+     - phase_buffer bench with 12 samples (own row phase_buffer_delay_sigma) and the quadrature rows with 12 samples at every corner, and 60 samples at ss_cold.
    * - DR-4
      - serious
      - The drain charge of a large starving device between rail and switch escapes current control.

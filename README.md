@@ -7,7 +7,7 @@ An even ring of four current-starved inverters is held in quadrature by two cros
 ```
    iref  trim[3:0]
      |      |
-  +--v------v--+  pbias, nbias   +----------------------------+  n1,n4,n3,n2   4 x phase_buffer   ph0 ph90 ph180 ph270
+  +--v------v--+  pbias, nbias   +----------------------------+  n3,n2,n1,n4   4 x phase_buffer   ph0 ph90 ph180 ph270
   |  bias_dac  |---------------->|  ring_core                 |--------------->  (20 fF each)  ------> sampler
   +------------+                 |  4 ipi_inverter            |                      |
   preset[4:1], nodeset --------->|  2 cross_latch, guard legs |                4 x sg13g2_buf_1 (one live)
