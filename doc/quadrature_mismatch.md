@@ -96,7 +96,7 @@ The bias change makes the pbias diode 7% narrower than its nbias copy (XMdp 2.73
 | trim, tt | | code 4, 504.2 MHz | code 4, 498.6 MHz | `--corner tt` |
 | trim, ff_hot | | code 5, 504.0 MHz | code 5, 503.8 MHz | `--corner ff_hot` |
 | power at tt | 600 uW | 557.5 uW | 579.7 uW | trim bench at tt |
-| SNM margin, nominal | > 0 | | 35.1 mV (ss_cold and ss_hot, code 15) | `signoff sim signoff/edequa.toml snm --corner ss_cold,ss_hot --samples 0` |
+| SNM margin, nominal, ss_cold and ss_hot | > 0 | 39.1 and 38.6 mV | 35.1 and 35.1 mV (RSNM(L) at code 15) | `signoff sim signoff/edequa.toml snm --corner ss_cold,ss_hot --samples 0` |
 
 | quadrature error, 60 samples, ss_cold | 3 deg | 5.95 deg, 19 over 3 (as recorded on signoff/pending) | 5.45 deg, 16 over 3 | `signoff sim signoff/edequa.toml quadrature --corner ss_cold --samples 60` |
 
