@@ -15,15 +15,15 @@ The ring node capacitance was measured by frequency. A capacitor of 10 fF was ad
 
 At ss_cold the first cut reached 518.4 MHz at its top code, 3.7% above 500 MHz, so the node could take 1.9 fF more at that bias. Of the 53.1 fF, 12.1 fF is the first-cut buffer input (cin_ff of the phase_buffer bench at ss_cold). The other 41 fF is shared by the ring devices on the node (inverter switches of this stage and the next, latch switches of both halves, the preset driver), the guard and pullup_weak leg drains and the 4 fF wire estimate. That share was not split further by measurement.
 
-More capacitance needs more starving current, and the ring pays for it twice. At ss_cold the frequency at code 15 rose only 2.5% for 7% more current (499.6 to 511.9 MHz, trim bench, see below), so each femtofarad costs about 5% of current there. At tt the ring picks a code for 500 MHz, so the power follows the capacitance and the buffer power. We therefore set the budget as follows:
+More capacitance needs more starving current, and at 0.9 V slow the current buys little frequency. The frequency at code 15 rose only 2.5% for 7% more current (499.6 to 511.9 MHz, trim bench, see below), so each femtofarad costs about 5% of current there. At tt the ring picks a code for 500 MHz, so the power follows the capacitance and the buffer power. We therefore set the budget from 500 MHz at ss_cold, code 15, with the pbias diode 7% narrower:
 
 | Share of each ring node (effective, ss_cold) | Budget | Now |
 |---|---:|---:|
 | ring devices, guard and pullup_weak drains, wire | 41 fF | 41 fF (unchanged) |
-| phase buffer input | 14.5 fF | 14.1 fF |
-| total | 55.5 fF | 55 fF (estimated from the first-cut measure and the bench cin) |
+| phase buffer input | 15 fF | 14.1 fF |
+| total | 56 fF | 55 fF (first-cut measure plus the change in bench cin) |
 
-With the pbias diode 7% narrower the new design reaches 511.9 MHz at ss_cold, code 15, and draws 579.7 uW at tt. About 20 uW remain under the 600 uW row, which is worth about 5 fF per node at tt but leaves no room at ss_cold without a further current step. The budget is therefore used up.
+The new design reaches 511.9 MHz at ss_cold, code 15, which leaves about 1 fF, and draws 579.7 uW at tt. The 20 uW left under the 600 uW row would pay for about 5 fF per node at tt, but not for the current that ss_cold would then need. The budget is therefore used up.
 
 ## Sensitivity of the phase spacings
 
@@ -57,9 +57,9 @@ By the ring's symmetry the same offset on stage k rotates the pattern of shifts,
 | all | 1.85 | 1.25 | 2.03 | 1.13 |
 
 The main findings:
-- The rising ring edges carry about twice the variance of the falling ones at ss_cold (1.87 against 1.13 deg for the ring alone). A rising node is pulled up through the pmos switch and starving device while the latch still holds it, and at 0.9 V slow the switch turns on late in the swing.
+- The rising ring edges carry more than twice the variance of the falling ones at ss_cold (1.87 against 1.13 deg for the ring alone), mostly through the inverter's switches. We have not traced the mechanism.
 - The inverter's nmos starving device leads at tt and stays large at ss_cold. It cannot be enlarged by width, because it sits near gm/ID of 9, where sigma(I)/I at a fixed length and current hardly depends on width. A longer device does not track the L = 0.3 um bias diode and latch: at the same W/L an L = 0.9 um device gave 1.80 to 2.49 times the current across the five corners (DC operating point against the nbias diode, scratch deck). The latch widths are fixed by the screen, so the whole nbias family cannot move to a longer length either.
-- At ss_cold the inverter's nmos switch is the largest share of the falling edge. A larger switch adds gate capacitance to the previous node and drain capacitance to its own, outside the budget above.
+- At ss_cold the inverter's nmos switch is the largest share of the falling edge. A switch twice as wide cut the quadrature error but also strengthened the inverter pull-down against the latch pull-up, and RSNM(L) fell to a few millivolts (doc/failures/quadrature-mismatch.md). It also adds capacitance to two ring nodes, outside the budget above.
 - The latch matters less than its device sizes suggest (its nmos starving device has 8 mV of sigma but costs 0.13 deg on the falling edge at ss_cold).
 
 ## Phase buffer
@@ -92,12 +92,12 @@ The bias change makes the pbias diode 7% narrower than its nbias copy (XMdp 2.73
 | phase_buffer delay sigma, 12 samples, tt | | 2.66 ps | 1.34 ps | same, `--corner tt` |
 | buffer input charge over vdd, ss_cold | | 12.1 fF | 14.1 fF | phase_buffer bench |
 | buffer power, tt | | 42.6 uW | 45.8 uW | phase_buffer bench |
-| trim, ss_cold | 500 MHz within range | code 15 | code 13 at 498.3 MHz, code 15 at 511.9 MHz | `signoff sim signoff/edequa.toml trim --corner ss_cold` |
+| trim, ss_cold | 500 MHz within range | 518.4 MHz at code 15 (40 ns run above); the trim bench stopped at code 1 (doc/failures/trim-op-ss-cold.md) | code 13 at 498.3 MHz, code 15 at 511.9 MHz | `signoff sim signoff/edequa.toml trim --corner ss_cold` |
 | trim, tt | | code 4, 504.2 MHz | code 4, 498.6 MHz | `--corner tt` |
 | trim, ff_hot | | code 5, 504.0 MHz | code 5, 503.8 MHz | `--corner ff_hot` |
 | power at tt | 600 uW | 557.5 uW | 579.7 uW | trim bench at tt |
 | SNM margin, nominal, ss_cold and ss_hot | > 0 | 39.1 and 38.6 mV | 35.1 and 35.1 mV (RSNM(L) at code 15) | `signoff sim signoff/edequa.toml snm --corner ss_cold,ss_hot --samples 0` |
-
+| quadrature error, 12 samples, ss_cold | 3 deg | 6.99 deg, 4 over 3 | | `signoff sim signoff/edequa.toml quadrature --corner ss_cold --samples 12` |
 | quadrature error, 60 samples, ss_cold | 3 deg | 5.95 deg, 19 over 3 (as recorded on signoff/pending) | 5.45 deg, 16 over 3 | `signoff sim signoff/edequa.toml quadrature --corner ss_cold --samples 60` |
 
 The quadrature row is still missed (doc/failures/quadrature-mismatch.md).
