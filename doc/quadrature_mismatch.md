@@ -95,9 +95,12 @@ The bias change makes the pbias diode 7% narrower than its nbias copy (XMdp 2.73
 | trim, ss_cold | 500 MHz within range | 518.4 MHz at code 15 (40 ns run above); the trim bench stopped at code 1 (doc/failures/trim-op-ss-cold.md) | code 13 at 498.3 MHz, code 15 at 511.9 MHz | `signoff sim signoff/edequa.toml trim --corner ss_cold` |
 | trim, tt | | code 4, 504.2 MHz | code 4, 498.6 MHz | `--corner tt` |
 | trim, ff_hot | | code 5, 504.0 MHz | code 5, 503.8 MHz | `--corner ff_hot` |
+| trim, ss_hot and ff_cold | | not run | code 11 at 501.4 MHz, code 5 at 505.3 MHz | `--corner ss_hot`, `--corner ff_cold` |
 | power at tt | 600 uW | 557.5 uW | 579.7 uW | trim bench at tt |
 | SNM margin, nominal, ss_cold and ss_hot | > 0 | 39.1 and 38.6 mV | 35.1 and 35.1 mV (RSNM(L) at code 15) | `signoff sim signoff/edequa.toml snm --corner ss_cold,ss_hot --samples 0` |
+| SNM margin, 30 samples, ss_cold and ss_hot | sigma/mean 0.2, worst > 0 | | sigma/mean 0.182 (ss_cold), worst 19.6 mV | `signoff sim signoff/edequa.toml snm --corner ss_cold,ss_hot --samples 30` |
 | quadrature error, 12 samples, ss_cold | 3 deg | 6.99 deg, 4 over 3 | | `signoff sim signoff/edequa.toml quadrature --corner ss_cold --samples 12` |
+| quadrature error, 12 samples, ss_hot | 3 deg | | 3.13 deg, 1 over 3 (spacing sigma 1.38 deg) | same, `--corner ss_hot` |
 | quadrature error, 60 samples, ss_cold | 3 deg | 5.95 deg, 19 over 3 (as recorded on signoff/pending) | 5.45 deg, 16 over 3 | `signoff sim signoff/edequa.toml quadrature --corner ss_cold --samples 60` |
 
 The quadrature row is still missed (doc/failures/quadrature-mismatch.md).
