@@ -21,9 +21,9 @@ Xb3 pbias vdd trim3 iref vss vdd dac_leg8
 * current stays a fixed multiple of the diode current although the enable drops some millivolts.
 * The diodes run at about 10 uA/um (P) and 30 uA/um (N), so pbias keeps the DAC sinks
 * out of triode at 0.9 V, ss, -20 C.
-* The pbias diode is 7% narrower than its copy XMcp, so every starved device (inverters, latch
-* halves, guard legs) runs 7% above the first cut and their ratios stay. That wins back the
-* 500 MHz reach at 0.9 V, ss, -20 C that the inverting phase buffers cost.
+* The pbias diode is 7% narrower than its copy XMcp. That raises every starved current (inverters,
+* latch halves, guard legs) by 7% with their ratios unchanged, so the ring still reaches 500 MHz
+* at 0.9 V, ss, -20 C, code 15, with the phase buffers' input load.
 XMdpe dpe vss vdd vdd sg13_lv_pmos w=3.18u l=0.13u as=0.95p ad=0.95p ps=6.96u pd=6.96u
 XMdp pbias pbias dpe vdd sg13_lv_pmos w=2.73u l=0.3u as=0.82p ad=0.82p ps=6.06u pd=6.06u
 XMcpe cpe vss vdd vdd sg13_lv_pmos w=3.4u l=0.13u as=1.02p ad=1.02p ps=7.4u pd=7.4u

@@ -2,8 +2,8 @@
 
 * INPUT STAGE
 * The buffer inverts and takes the complementary ring node, so every rising phase edge is timed
-* by a falling ring edge and by xp1 alone. Falling ring edges carry about half the mismatch
-* of rising ones at 0.9 V slow, and the pmos mismatch coefficient is 0.56 times the nmos one.
+* by a falling ring edge and by xp1 alone. Falling ring edges carry less than half the mismatch
+* variance of rising ones at 0.9 V slow, and the pmos mismatch coefficient is 0.56 times the nmos one.
 xp1 mid1 in vdd vdd sg13_lv_pmos w=6u l=0.2u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u  $ 1.2 um2, trip-point sigma 2.0 mV; L 0.2 keeps the dL spread small
 xn1 mid1 in vss vss sg13_lv_nmos w=0.8u l=0.2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ small, to limit the crowbar current on the slow ring edge
 xwire1 mid1 vss cparasitic c=2f
