@@ -101,9 +101,10 @@ The bias change makes the pbias diode 7% narrower than its nbias copy (XMdp 2.73
 | SNM margin, 30 samples, ss_cold and ss_hot | sigma/mean 0.2, worst > 0 | | sigma/mean 0.182 (ss_cold), worst 19.6 mV | `signoff sim signoff/edequa.toml snm --corner ss_cold,ss_hot --samples 30` |
 | quadrature error, 12 samples, ss_cold | 3 deg | 6.99 deg, 4 over 3 | | `signoff sim signoff/edequa.toml quadrature --corner ss_cold --samples 12` |
 | quadrature error, 12 samples, ss_hot | 3 deg | | 3.13 deg, 1 over 3 (spacing sigma 1.38 deg) | same, `--corner ss_hot` |
+| quadrature error, 12 samples, tt | 3 deg | | 3.33 deg, 2 over 3 (spacing sigma 1.31 deg) | same, `--corner tt` |
 | quadrature error, 60 samples, ss_cold | 3 deg | 5.95 deg, 19 over 3 (as recorded on signoff/pending) | 5.45 deg, 16 over 3 | `signoff sim signoff/edequa.toml quadrature --corner ss_cold --samples 60` |
 
-The quadrature row is still missed (doc/failures/quadrature-mismatch.md).
+The quadrature row is still missed (doc/failures/quadrature-mismatch.md). At tt the inverter's nmos starving device leads, as in the sensitivity table. The fast corners were not run with mismatch on this design.
 
 ## Where the quadrature error comes from now
 
