@@ -104,7 +104,7 @@ The bias change makes the pbias diode 7% narrower than its nbias copy (XMdp 2.73
 | quadrature error, 12 samples, tt | 3 deg | | 3.33 deg, 2 over 3 (spacing sigma 1.31 deg) | same, `--corner tt` |
 | quadrature error, 60 samples, ss_cold | 3 deg | 5.95 deg, 19 over 3 (as recorded on signoff/pending) | 5.45 deg, 16 over 3 | `signoff sim signoff/edequa.toml quadrature --corner ss_cold --samples 60` |
 
-The quadrature row is still missed (doc/failures/quadrature-mismatch.md). At tt the inverter's nmos starving device leads, as in the sensitivity table. The fast corners were not run with mismatch on this design.
+The quadrature row is still missed (doc/failures/quadrature-mismatch.md). In the sensitivity table the inverter's nmos starving device leads at tt. The fast corners were not run with mismatch on this design.
 
 ## Where the quadrature error comes from now
 
