@@ -1,6 +1,7 @@
 * Runs each of the 16 preset states and writes preset_NN.dat and info.txt
 * A run is checked every ring period and stops three periods after all four nodes reach full swing.
 * A run with static nodes stops after 20 periods, any other after 40.
+* Against a 10 ps step cap, 20 ps moves the noise-free start-up at ss_cold by 0.03 cycles (doc/cpu.md).
 * Where the trim search found no running code, info.txt says freq_mhz 0 and the measure fails the run.
 .control
 if $freq = 0
@@ -38,7 +39,7 @@ while $state < 16
   set tstop = 0
   delete all
   stop when time > $tcheck
-  tran 10p $tlong
+  tran 20p $tlong
   while $tstop = 0
     let tmp = $tcheck - $period
     set tfrom = "$&tmp"

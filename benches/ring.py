@@ -6,6 +6,13 @@ RELEASE_NS = 1.0
 SETTLE_NS = 60.0
 SETTLED_STOP_NS = 80.0
 
+# TOLERANCE
+# The trim bench and the self-test's search runs judge the ring by its frequency alone, so they
+# take ngspice's default reltol of 1e-3 with a 20 ps step cap. Against 1e-4 and 10 ps this moves
+# the frequency by about 0.1% (doc/cpu.md).
+TRAN_STEP = "20p"
+RELTOL = "1e-3"
+
 
 # PIN ALTER LINES
 # These drive the sources of benches/ring_bench.inc from a .control block.

@@ -8,7 +8,7 @@ from pathlib import Path
 from measure.selftest import TRIM_COLUMNS, measure, ring_frequency
 from measure.wavefile import read, time_axis
 
-from .ring import RELEASE_NS, SETTLE_NS, SETTLED_STOP_NS, preset_1100, trim_bits
+from .ring import RELEASE_NS, RELTOL, SETTLE_NS, SETTLED_STOP_NS, TRAN_STEP, preset_1100, trim_bits
 from .spice import BenchError, main, ngspice, note, setting
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,9 +64,10 @@ def pin_settings(code, vdd, guard):
 def trim_deck(code, vdd, header, netlist):
     return deck_head(f"Edequa self-test trim step at code {code}", header, netlist) + f"""
 .control
+option reltol={RELTOL}
 {pin_settings(code, vdd, guard=False)}
 save v(xdut.n1)
-tran 10p {SETTLED_STOP_NS}n
+tran {TRAN_STEP} {SETTLED_STOP_NS}n
 set wr_singlescale
 set wr_vecnames
 wrdata trim_trace.txt v(xdut.n1)

@@ -7,7 +7,7 @@ from measure.trim import (CODES, best_code, measure, settled_candidates, settled
                           whole_periods)
 from measure.wavefile import read, time_axis
 
-from .ring import RELEASE_NS, SETTLE_NS, SETTLED_STOP_NS, preset_1100, trim_bits
+from .ring import RELEASE_NS, RELTOL, SETTLE_NS, SETTLED_STOP_NS, TRAN_STEP, preset_1100, trim_bits
 from .spice import main, ngspice, note, setting
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,6 +25,7 @@ def deck(header, netlist, vdd, codes, stop_ns, prefix="code"):
         f".param release={RELEASE_NS}n",
         "",
         ".control",
+        f"option reltol={RELTOL}",
         "set wr_singlescale",
         "set wr_vecnames",
         "",
@@ -37,7 +38,7 @@ def deck(header, netlist, vdd, codes, stop_ns, prefix="code"):
             f"* CODE {code}",
             *trim_bits(code, vdd),
             "save xdut.n1 vdd#branch",
-            f"tran 10p {stop_ns}n",
+            f"tran {TRAN_STEP} {stop_ns}n",
             "let n1 = v(xdut.n1)",
             "let i_vdd = i(vdd)",
             f"wrdata {prefix}_{code:02d}.dat n1 i_vdd",
