@@ -16,17 +16,19 @@ destroy all
 .include $ROOT/benches/trim_search.inc
 
 * PHASES
-* From the running state 1100 the ring settles within a few cycles, so 10 ns are left out
-* and the next 16 cycles are measured.
+* From the running state 1100 the ring settles within a few cycles, so 11 ns are left out.
+* Seven cycles follow, of which measure.phases uses the last five. Against reltol 1e-4 and a
+* 5 ps step cap, reltol 2e-4 and 10 ps move the spacings by under 0.002 deg (doc/cpu.md).
 .control
+option reltol=2e-4
 alter vp1 dc=$vddv
 alter vp2 dc=$vddv
 alter vp3 dc=0
 alter vp4 dc=0
-let tmp = 11n + 16/$freq
+let tmp = 11n + 7/$freq
 set tstop = "$&tmp"
 save xdut.n1 xdut.n2 xdut.n3 xdut.n4 ph0 ph90 ph180 ph270 xdut.xcore.xs1.xp1 xdut.xcore.xs1.xn1
-tran 5p $tstop
+tran 10p $tstop
 let n1 = v(xdut.n1)
 let n2 = v(xdut.n2)
 let n3 = v(xdut.n3)
