@@ -6,7 +6,28 @@ The frequency comes from the rising crossings of n1 at vdd/2. The first rising e
 
 The ring speeds up for some tens of nanoseconds after release while the bias settles. The 1.5 pF decoupling on pbias and nbias, against the diodes' 1/gm, gives time constants of several nanoseconds, and we have not traced which node sets the rest. In a self-test trace at tt (schematic, commit 679a61b) the ring ran at 503.5 MHz just after release, 510.4 MHz at 20 ns and 514.8 MHz from 100 ns on. The sweep therefore reads the ring about 2% slow. After the sweep, the sweep's best code and its two neighbours are run again to 80 ns and timed from 60 ns. Further codes are added below or above, one ngspice process at a time, until the best settled code has a settled run on each side, and the best code, its frequency and its power come from those runs. At ss_cold the settled ring is two codes faster than the sweep, so a fixed window of one code each side was not enough. largest_step_pct and f15_over_f0 still come from the sweep.
 
-The ring benches (startup, guard, quadrature) search the code inside their own decks from 14 ns runs, so they can land one code above the trim bench's choice and run 2 to 4% above 500 MHz. Their rows do not depend on the exact frequency.
+The ring benches (startup, guard, quadrature) search the code inside their own decks from runs of 11 ns, before the bias has settled, so they read the ring 2 to 4% slow. A trim_code parameter of 0 to 15 replaces their search by one run at that code (`--at trim_code=12`). On the schematic, with the cells of commit 429ead2 and the bench settings of doc/cpu.md, the searched code and the trim bench's choice are:
+
+| Corner | Trim bench | Ring-bench search | Trim bench, settled at the searched code |
+|---|---:|---:|---:|
+| tt | 4 | 4 | 503.7 MHz |
+| ss_cold | 12 | 15 | 522.3 MHz |
+| ss_hot | 10 | 10 | 504.4 MHz |
+| ff_cold | 5 | 5 | 507.1 MHz |
+| ff_hot | 5 | 5 | 503.9 MHz |
+
+The codes agree at four corners. At ss_cold the settled ring is 4.3% faster than the search's read, three codes' worth, so the ring benches run there at code 15 and 522 MHz. We did not make the search time the settled ring, because a settled read costs about 70 ns more simulation in each of the 79 ring-bench runs of CI, some 1,200 CPU s. Instead the rows were run at ss_cold at both codes:
+
+| Figure | At the searched code 15 | At the trim bench's code 12 |
+|---|---:|---:|
+| quadrature.error_deg, nominal | 0.100 | 0.103 |
+| quadrature.error_deg, mismatch sample 1 | 7.130 | 7.207 |
+| quadrature.error_deg, mismatch sample 2 | 4.700 | 4.637 |
+| quadrature.enable_drop_mv, nominal | 16.59 | 15.87 |
+| startup.started_states | 16 | 16 |
+| startup.worst_cycles | 4.57 | 3.65 |
+
+The quadrature error moves by under 0.1 deg. The enable drop and the start-up cycles are larger at the searched code, so the rows are judged on the safe side. The guard rows were not compared, because the guard bench of this commit gives a void run (every preset neither starts nor halts at tt with one step). The runs are `signoff sim signoff/edequa.toml quadrature --corner ss_cold --samples 0` and `--samples 2`, and `startup --corner ss_cold --samples 0 --at noise_scale=1 --at vdd=0.9`, each also with `--at trim_code=12`, schematic. Note that at ss_cold mismatch sample 2 reaches only 484 MHz at code 15 in the search's read, so the slow corner has little trim headroom left.
 
 The bench lists ring_core, bias_dac, phase_buffer and sg13g2_buf_1 under cell in signoff/edequa.toml, so $SIGNOFF_NETLIST holds every block of the top level. With ring_core alone it held only ring_core and its children.
 
