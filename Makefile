@@ -6,7 +6,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 include rtl/Makefile.inc
 include sizing/Makefile.inc
 
-.PHONY: all check demo signoff pending clean python-packages
+.PHONY: all check demo signoff pending clean python-packages monte_carlo crossing_runs
 
 all: rtl
 
@@ -29,6 +29,29 @@ demo: python-packages
 # SIGN-OFF
 signoff: rtl python-packages
 	@for config in $(RUNS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+# MONTE CARLO
+# Outside CI. A missed row still leaves its samples, so the summary runs after any exit
+# of signoff sim and fails by itself where a sample printed no figure.
+MC_SAMPLES ?= 200
+MC_CORES ?= 8
+monte_carlo: python-packages
+	rm -rf build/monte_carlo && mkdir -p build
+	-$(SIGNOFF) sim signoff/edequa.toml quadrature snm --corner ss_cold,ss_hot --samples $(MC_SAMPLES) \
+		-j $(MC_CORES) --out build/monte_carlo > build/monte_carlo.log 2>&1
+	$(PYTHON) -m measure.monte_carlo build/monte_carlo doc/monte_carlo.md doc/quadrature_mc.png \
+		--command "make monte_carlo MC_SAMPLES=$(MC_SAMPLES)"
+
+# CROSSING RUNS
+# Outside CI. The shortest bench of each block once at every crossing corner of benches/crossings.toml.
+CROSSINGS ?= ss_cold_1v32,ff_hot_0v9,ss_cold_fast_passives,ff_hot_slow_passives
+CROSSING_BENCHES ?= phase_buffer snm quadrature trim
+CROSSING_CORES ?= 2
+crossing_runs: python-packages
+	rm -rf build/crossing_runs && mkdir -p build
+	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		-j $(CROSSING_CORES) --out build/crossing_runs > build/crossing_runs.log 2>&1
+	grep -E "^[a-z_]+ [a-z0-9_]+:|^row " build/crossing_runs.log
 
 pending:
 	@cat signoff/pending
