@@ -18,6 +18,7 @@ HARNESS = ROOT / "benches" / "selftest_cosim.inc"
 TARGET_HZ = 500e6
 TRIM_STEPS = 4
 STOP_TIME = "1.3u"
+COSIM_STEP = "15p"
 
 # A guarded ring that halts never settles, and the logic then ends the run by
 # its own 48-period watchdog at about 2.45 us. The guarded run is long enough
@@ -99,13 +100,21 @@ xclock_load clock_load st_clk vdd 0 sg13g2_buf_1
 xselftest st_clk clk_ref st_start st_rst_n guard {outputs} done pass vdd 0 selftest_cosim
 
 .control
+option reltol={RELTOL}
 {pin_settings(code, vdd, guard)}
 save v(st_start) v(st_clk) v(done) v(pass) {count_traces}
+
+* ANALOG STEP CONTROL
+* With any XSPICE A device ngspice lowers trtol from 7 to 1 for the whole circuit, which
+* halves the ring's time step. The bridges and d_cosim integrate nothing, so trtol stays 7.
+* The step cap of 15 ps must bind nearly everywhere: where the step control rejects a step
+* after the logic has advanced, the Icarus shim reports a time reversal and the run is void.
+set xtrtol=7
 
 * STOP AT ST_DONE
 * The run goes on for 2 ns after st_done so that st_pass, which rises with it, has settled.
 stop when v(done) > {vdd / 2}
-tran 10p {stop_time}
+tran {COSIM_STEP} {stop_time}
 let last = length(time) - 1
 if v(done)[last] > {vdd / 2}
   let resume_until = time[last] + 2n

@@ -11,6 +11,7 @@ Each change keeps every row's figure within the stated bound of its earlier valu
 | Bench | Change |
 |---|---|
 | trim, selftest (search runs) | reltol 1e-3 and a 20 ps step cap, from 1e-4 and 10 ps |
+| selftest (d_cosim run) | reltol 1e-3, trtol 7 kept beside the XSPICE devices (xtrtol), and a 15 ps step cap, from reltol 1e-4, trtol 1 and 10 ps |
 | startup, guard, quadrature (trim search) | reltol 1e-3 and a 20 ps step cap, from 1e-4 and 10 ps; each step runs to 11 ns and only a code slower than about 415 MHz is run again to 14 ns |
 | startup, guard (preset runs) | 20 ps step cap, from 10 ps, reltol 1e-4 kept |
 | quadrature (phases run) | 7 cycles after the 11 ns settle, from 16 (measure.phases uses the last 5 in both); reltol 2e-4 and a 10 ps step cap, from 1e-4 and 5 ps |
@@ -32,12 +33,54 @@ Each change keeps every row's figure within the stated bound of its earlier valu
 | trim | f15_over_f0 | 0.01 | 1.860 | 1.857 | no figure | 1.521 |
 | selftest | code | same | 4 | 4 | 12 | 12 |
 | selftest | trim_freq_mhz | 0.2% | 504.1 | 503.7 | 499.8 | 499.3 |
+| selftest | count | 1 count | 101 | 101 | 100 | 100 |
+| selftest | clock_mhz | 0.2% | 504.3 | 504.1 | 500.1 | 499.8 |
+| selftest | done_ns | same | 1130 | 1130 | 1130 | 1130 |
 
 Notes on the table:
 - The quadrature error moves by up to 0.065 deg, which comes from the shorter window and not from the tolerance. The same deck with a 10 ps step cap at reltol 1e-4 gave 0.062 deg at tt, and reltol 2e-4 gave 0.063. The ring still speeds up by about 0.3% a cycle between 15 and 25 ns while the bias settles, and the spacings see that drift. It raises the error, so the row stays on the safe side.
 - At ss_cold the trim bench of commit 429ead2 printed no figure, because the operating point of code 1 failed at reltol 1e-4 (doc/failures/trim-op-ss-cold.md). The after column at ss_cold has no earlier run to compare with, and its figures agree with the self-test's own search at the same corner (code 12, 499.8 MHz).
 - The noise-free start-up row is the one most sensitive to numerics, because the symmetric presets leave their tie on numerical noise alone. Its check is a standalone run of the ss_cold deck at noise_scale 0 with only the preset runs' step cap changed. reltol 3e-4 there moved single presets by up to 0.56 cycles, so the preset runs keep reltol 1e-4.
 - The trim search frequency moves by 0.1%, and the searched code is the same at all five corners.
+- The count is exact to one. The self-test's after column at ss_cold is a standalone ngspice run of the bench's own d_cosim deck at that corner with the 15 ps cap, because the bench run at ss_cold with a 20 ps cap was voided by time reversals in the Icarus shim (doc/failures/cosim-time-reversal.md). The d_cosim run must keep its step cap binding, so its cap stays below the 20 ps of the other runs. The bench at ff_hot counted 101 at 503.9 MHz with no reversal.
+
+## One run of each bench
+
+Each figure is the user plus system time of `/usr/bin/time signoff sim signoff/edequa.toml BENCH --corner CORNER --samples 0 -j 1`, schematic, one run at the bench's own settings (noise_scale 1 and guard_steps 1 where the bench has them, guard_steps 0 for the self-test). The snm and phase_buffer figures are one call over all five corners divided by five. The cells are those of commit 429ead2. Other jobs shared the machine (load average 6 to 10 on 8 cores), which adds an uncertainty of some 10% to every figure. On this machine the snm run at tt took 28.7 CPU s, so its figures stand for the budget's host as they are.
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Before, tt | Runs per CI | CPU s per CI |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| quadrature | 25.3 | 22.0 | 21.4 | 25.7 | 24.4 | 59.6 | 60 | 1430 |
+| snm | 24.5 | 24.5 | 24.5 | 24.5 | 24.5 | 28.7 | 65 | 1590 |
+| phase_buffer | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 | | 24 | 15 |
+| startup | 121.5 | 81.0 | 76.7 | 123.3 | 108.8 | about 155 | 12 | 1070 |
+| guard | 393 | | | | | 852 | 7 | see below |
+| trim | 104.4 | 139.2 | 99.9 | 132.5 | 115.5 | 229.0 | 5 | 590 |
+| selftest | SELFTEST_ROW | 1338 | 6 | SELFTEST_TOTAL |
+
+The CPU s per CI multiply each corner's run by its number of runs there. Mismatch samples cost about as much as the nominal run (two quadrature samples at ss_cold took 39.8 CPU s). The startup figure at each corner is the nominal run, and the runs at 0.8 V and without noise are longer (the noise-free run at ss_cold took 99 CPU s).
+
+The guard bench's time follows the design. On commit 429ead2 every preset state with one guard step at tt neither starts nor halts, so all 16 run the whole 40 cycles (393 CPU s, void, and 852 before). A guard run in which the states start or halt as intended stops as early as a startup run, about 80 to 120 CPU s.
+
+## Runs per CI
+
+A row runs its bench at every corner it names (all five by default) and at every combination of its `at` values. A row with `samples = N` runs N mismatch samples there in place of the nominal run, and rows that share a bench, corner, settings and samples share their runs. Counted from signoff/edequa.toml and signoff/edequa.limits.toml on commit 429ead2:
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Total |
+|---|---:|---:|---:|---:|---:|---:|
+| quadrature | 12 | 12 | 12 | 12 | 12 | 60 |
+| snm | 1 | 31 | 31 | 1 | 1 | 65 |
+| phase_buffer | | 12 | 12 | | | 24 |
+| startup | 1 | 5 | 4 | 1 | 1 | 12 |
+| guard | 1 | 3 | 1 | 1 | 1 | 7 |
+| trim | 1 | 1 | 1 | 1 | 1 | 5 |
+| selftest | 1 | 2 | 1 | 1 | 1 | 6 |
+
+The lead is adding own rows to the snm bench (step currents, more corners and `at` combinations) and to the guard bench, so these two counts are from the file on commit 429ead2 and will grow. Every snm run adds about 25 CPU s.
+
+## Whole run
+
+WHOLE_RUN
 
 ## Earlier whole runs
 
