@@ -42,7 +42,7 @@ Notes on the table:
 - At ss_cold the trim bench of commit 429ead2 printed no figure, because the operating point of code 1 failed at reltol 1e-4 (doc/failures/trim-op-ss-cold.md). The after column at ss_cold has no earlier run to compare with, and its figures agree with the self-test's own search at the same corner (code 12, 499.8 MHz).
 - The noise-free start-up row is the one most sensitive to numerics, because the symmetric presets leave their tie on numerical noise alone. Its check is a standalone run of the ss_cold deck at noise_scale 0 with only the preset runs' step cap changed. reltol 3e-4 there moved single presets by up to 0.56 cycles, so the preset runs keep reltol 1e-4.
 - The trim search frequency moves by 0.1%, and the searched code is the same at all five corners.
-- The count is exact to one. The self-test's after column at ss_cold is a standalone ngspice run of the bench's own d_cosim deck at that corner with the 15 ps cap, because the bench run at ss_cold with a 20 ps cap was voided by time reversals in the Icarus shim (doc/failures/cosim-time-reversal.md). The d_cosim run must keep its step cap binding, so its cap stays below the 20 ps of the other runs. The bench at ff_hot counted 101 at 503.9 MHz with no reversal.
+- The count is exact to one. The d_cosim run keeps a 15 ps cap, below the 20 ps of the other runs, because with 20 ps the bench at ss_cold was voided by time reversals in the Icarus shim (doc/failures/cosim-time-reversal.md). With 15 ps it ran with no reversal at all five corners.
 
 ## One run of each bench
 
@@ -56,7 +56,7 @@ Each figure is the user plus system time of `/usr/bin/time signoff sim signoff/e
 | startup | 121.5 | 81.0 | 76.7 | 123.3 | 108.8 | about 155 | 12 | 1070 |
 | guard | 393 | | | | | 852 | 7 | see below |
 | trim | 104.4 | 139.2 | 99.9 | 132.5 | 115.5 | 229.0 | 5 | 590 |
-| selftest | SELFTEST_ROW | 1338 | 6 | SELFTEST_TOTAL |
+| selftest | 452 | 463 | 414 | 492 | 470 | 1338 | 6 | 2750 |
 
 The CPU s per CI multiply each corner's run by its number of runs there. Mismatch samples cost about as much as the nominal run (two quadrature samples at ss_cold took 39.8 CPU s). The startup figure at each corner is the nominal run, and the runs at 0.8 V and without noise are longer (the noise-free run at ss_cold took 99 CPU s).
 
@@ -76,11 +76,18 @@ A row runs its bench at every corner it names (all five by default) and at every
 | trim | 1 | 1 | 1 | 1 | 1 | 5 |
 | selftest | 1 | 2 | 1 | 1 | 1 | 6 |
 
-The lead is adding own rows to the snm bench (step currents, more corners and `at` combinations) and to the guard bench, so these two counts are from the file on commit 429ead2 and will grow. Every snm run adds about 25 CPU s.
+Own rows are being added to the snm bench (step currents, more corners and `at` combinations) and to the guard bench, so these two counts are from the file on commit 429ead2 and will grow. Every snm run adds about 25 CPU s.
 
 ## Whole run
 
-WHOLE_RUN
+The runs above add up to about 7,450 CPU s without the guard bench. `make check` adds about 35 CPU s and `make demo` one quadrature run at tt, 25 CPU s. With guard runs that start or halt as intended (7 runs of about 100 CPU s) the whole `.ci/run` comes to about 8,200 CPU s on this machine, which stands for the budget's host. That is about 3% over the 8,000 CPU s, within the 10% uncertainty of the figures, and before the new snm and guard rows. With the guard bench of commit 429ead2, whose runs all go to 40 cycles, it comes to about 10,300 CPU s. The same sum for commit 429ead2 before these changes is about 20,000 CPU s, mostly the self-test (about 1,100 CPU s a run) and the void guard runs.
+
+The self-test is still the longest single run, about 490 CPU s at ff_cold, of which 406 are the 1.13 us d_cosim run. Further savings that keep every row, sample and noise level, none of them made yet:
+- The trim bench and the self-test time their settled runs from 60 to 80 ns. Ending them at 70 ns would save about 40 CPU s in each self-test run and some 10% of each trim run.
+- A guard run whose presets neither start nor halt goes to 40 cycles. Once the guard step is fixed, its runs cost as much as startup runs.
+
+A measured whole CI run on these changes is still to be added here.
+
 
 ## Earlier whole runs
 

@@ -10,4 +10,4 @@ The reversals came every 8.006 ns, four ring periods, so at the edges of the div
 
 ## Fix
 
-The d_cosim run caps its step at 15 ps, which binds nearly everywhere at reltol 1e-3 and trtol 7. The same deck at ss_cold then ran with no reversal and counted 100 at 499.8 MHz, and the bench at ff_hot and tt ran clean too (doc/cpu.md). A cap of 10 ps, or reltol 3e-4 with 10 ps, also ran clean at ss_cold and took longer. trtol 1 with a 20 ps cap ran clean there as well, but its step was set by the truncation error for much of the run, which leaves the hazard in place.
+The d_cosim run caps its step at 15 ps, which binds nearly everywhere at reltol 1e-3 and trtol 7. The same deck at ss_cold then ran with no reversal and counted 100 at 499.8 MHz, and the bench then ran clean at all five corners (doc/cpu.md). A cap of 10 ps, or reltol 3e-4 with 10 ps, also ran clean at ss_cold and took longer. trtol 1 with a 20 ps cap ran clean there as well, but its step was set by the truncation error for much of the run, which leaves the hazard in place.
