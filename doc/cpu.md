@@ -82,9 +82,7 @@ Own rows are being added to the snm bench (step currents, more corners and `at` 
 
 The runs above add up to about 7,450 CPU s without the guard bench. `make check` adds about 35 CPU s and `make demo` one quadrature run at tt, 25 CPU s. With guard runs that start or halt as intended (7 runs of about 100 CPU s) the whole `.ci/run` comes to about 8,200 CPU s on this machine, which stands for the budget's host. That is about 3% over the 8,000 CPU s, within the 10% uncertainty of the figures, and before the new snm and guard rows. With the guard bench of commit 429ead2, whose runs all go to 40 cycles, it comes to about 10,300 CPU s. The same sum for commit 429ead2 before these changes is about 20,000 CPU s, mostly the self-test (about 1,100 CPU s a run) and the void guard runs.
 
-The self-test is still the longest single run, about 490 CPU s at ff_cold, of which 406 are the 1.13 us d_cosim run. Further savings that keep every row, sample and noise level, none of them made yet:
-- The trim bench and the self-test time their settled runs from 60 to 80 ns. Ending them at 70 ns would save about 40 CPU s in each self-test run and some 10% of each trim run.
-- A guard run whose presets neither start nor halt goes to 40 cycles. Once the guard step is fixed, its runs cost as much as startup runs.
+The self-test is still the longest single run, about 490 CPU s at ff_cold, of which 406 are the 1.13 us d_cosim run. Its count window is 16 clk_ref periods of the design, so that run cannot be shortened, and its step cap must bind. The largest saving left is in the guard bench, whose presets go to 40 cycles while they neither start nor halt. Once its states start or halt as intended, its runs cost as much as startup runs.
 
 A measured whole CI run on these changes is still to be added here.
 
