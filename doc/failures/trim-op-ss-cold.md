@@ -1,13 +1,15 @@
-# Trim sweep stopped by a failed operating point at ss_cold
+# Trim sweep lost its operating point at ss_cold
 
 ## What was seen
 
-One run of `signoff sim signoff/edequa.toml trim --corner ss_cold` on the cells of commit 429ead2 (schematic) stopped with "Transient op failed, timestep too small" at code 1, with ngspice naming node iref. Code 0 and codes 2 to 15 ran in the same deck (code 15 at 505.1 MHz in the 14 ns sweep), and the bench exited with 1, so trim_error and power printed no figure at ss_cold.
+On commit 429ead2, `signoff sim signoff/edequa.toml trim --corner ss_cold` (schematic) stopped at code 1 with "Transient op failed, timestep too small" and trouble at node iref. Dynamic gmin, true gmin and source stepping had all failed before the transient operating point was tried, so the bench printed no figure.
 
 ## Cause
 
-Not found. Gmin and source stepping both failed for that code only. The later runs of the same bench at ss_cold on the new cells (inverting phase buffers, then the narrower pbias diode) ran every code.
+The operating point of code 1 is solved right after the 14 ns run of code 0 in the same ngspice process, at the deck's reltol of 1e-4. We did not trace why only this code fails. The reference node is fed by a 10 uA source with 5 MOhm beside it and carries the gates of all the DAC's unit sinks, so a poor starting guess leaves it far from its solution.
 
 ## Fix
 
-None in the bench. The failure is recorded because a missed operating point fails the trim rows, and a rerun of the whole signoff run will show whether it comes back.
+The trim bench now runs at reltol 1e-3 with a 20 ps step cap (doc/cpu.md). The same sweep then finds the operating point of every code at ss_cold and chooses code 12. The case stays as a run of the trim bench at ss_cold, which CI makes.
+
+The failure did not recur at reltol 1e-4 either once the phase buffers and the pbias diode had changed, so the change of tolerance is not shown to be what cured it.
