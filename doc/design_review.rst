@@ -199,3 +199,30 @@ The change of the guard legs and the pull-up screen was reviewed by reading the 
      - An undersized pullup_weak enable would drop part of the supply and make the step depend on the enable.
      - The enable is 1.17 times the removable part's width, the pbias diode's enable ratio.
      - cells/cross_latch.spice; the write probe shows it at 7 to 9 mV.
+
+The buffer form of this issue (three inverters on the complementary ring node, and the pbias diode 7% narrower) was reviewed by reading cells/phase_buffer.spice, cells/bias_dac.spice, cells/edequa.spice and the quadrature note before the branch was merged. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - B-1
+     - medium
+     - Only the rising phase edges are sized for timing. The falling output edge takes about 740 ps at ss_cold against 340 ps for the rising one, so each phase is high for about 70% of the period, and a sampler that used the falling edge or needed non-overlapping phases would see it.
+     - None in this issue. The property is stated in the README's ports, and no row times the falling edges.
+     - Listed on signoff/pending as phase_falling_edge.
+   * - B-2
+     - minor
+     - The narrower pbias diode raises every starved current by 7%, so power and every ratio move together.
+     - The ratios are unchanged by construction. Power was rechecked.
+     - trim bench power_uw at tt: 579.7 uW (schematic, doc/quadrature_mismatch.md).
+   * - B-3
+     - minor
+     - The buffer input adds to the ring node, whose budget the sizing set at 56 fF of which the buffer takes 15 fF, and the drawn wiring was not in that budget.
+     - The layout's wiring is cut separately (doc/layout.md).
+     - trim bench at ss_cold on the extracted core.
