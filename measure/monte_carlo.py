@@ -107,18 +107,23 @@ def table(values, corners=CORNERS, figures=FIGURES):
     return "\n".join(rows)
 
 
-def report(values, command, source, plot_name, corners=CORNERS):
+def report(values, command, source, plot_name, corners=CORNERS, figures=FIGURES):
     counts = {values[key].size for key in values}
     count = counts.pop() if len(counts) == 1 else "unequal numbers of"
+    benches = sorted({bench for bench, *_ in figures})
+    names = " and ".join({"quadrature": "quadrature", "snm": "SNM"}[bench] for bench in benches)
+    plural = "benches" if len(benches) > 1 else "bench"
+    closing = (f"The histogram of the quadrature error is in {plot_name}." if "quadrature" in benches
+               else "The quadrature bench was not part of this run, so no histogram was drawn.")
     return f"""# Monte Carlo
 
 This file is written by measure/monte_carlo.py from `{command}` on {source}. It holds {count} mismatch samples
-per corner of the quadrature and SNM benches at {' and '.join(corners)}. Worst is the largest quadrature error
+per corner of the {names} {plural} at {' and '.join(corners)}. Worst is the largest quadrature error
 and the smallest margin or SNM. Sigma is the sample standard deviation.
 
-{table(values, corners)}
+{table(values, corners, figures)}
 
-The histogram of the quadrature error is in {plot_name}.
+{closing}
 """
 
 
@@ -145,15 +150,19 @@ def main(argv=None):
     parser.add_argument("markdown", type=Path)
     parser.add_argument("plot", type=Path)
     parser.add_argument("--command", default="make monte_carlo")
+    parser.add_argument("--benches", nargs="+", choices=("quadrature", "snm"), default=["quadrature", "snm"])
     arguments = parser.parse_args(argv)
+    figures = tuple(entry for entry in FIGURES if entry[0] in arguments.benches)
     try:
-        values = collect(arguments.out)
-        text = report(values, arguments.command, f"{commit()}, {netlist_kind(arguments.out)}", arguments.plot.name)
+        values = collect(arguments.out, figures=figures)
+        text = report(values, arguments.command, f"{commit()}, {netlist_kind(arguments.out)}", arguments.plot.name,
+                      figures=figures)
     except MeasureError as error:
         print(f"measure.monte_carlo: error: {error}", file=sys.stderr)
         return error.status
     arguments.markdown.write_text(text)
-    histogram(values, arguments.plot)
+    if "quadrature" in arguments.benches:
+        histogram(values, arguments.plot)
     return 0
 
 

@@ -99,3 +99,15 @@ def test_missing_corner_fails(tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(MeasureError):
         collect(tmp_path / "none")
+
+
+def test_snm_alone(tmp_path):
+    out = write_out(tmp_path / "out")
+    shutil.rmtree(out / "spec" / "quadrature")
+    markdown, plot = tmp_path / "monte_carlo.md", tmp_path / "quadrature_mc.png"
+    assert main([str(out), str(markdown), str(plot), "--benches", "snm"]) == 0
+    text = markdown.read_text()
+    assert "| snm.margin_mv | ss_hot | 3 | 90.000 | 5.000 | 85.000 | mV |" in text
+    assert "quadrature.error_deg" not in text and "no histogram" in text
+    assert not plot.exists()
+    assert main([str(out), str(markdown), str(plot)]) != 0

@@ -63,7 +63,7 @@ The rows that are not met, and the parts that are not built, are listed in signo
 | guard | input | adds one guard step to both latches |
 | guard2 | input | adds a second step, for characterisation of the screen |
 | pullup_weak | input | removes a fixed part of both latch pull-ups, for the pull-up screen |
-| ph0, ph90, ph180, ph270 | output | buffered phases |
+| ph0, ph90, ph180, ph270 | output | buffered phases, timed on their rising edges; each is high for about 70% of the period at 0.9 V slow |
 | st_clk | output | ph0 after its tap cell, to the self-test |
 
 These are the pins of the analog top level, cells/edequa.spice. The self-test logic adds clk_ref, st_start, st_rst_n and st_guard (tied to guard by the tester), and gives st_count[7:0], st_done and st_pass. Its sequence and verdicts are in doc/selftest.md, and the trim DAC's code table in doc/trim.md.
@@ -83,11 +83,13 @@ The guard legs strengthen the latch pull-up as well, so the second step alone wo
 | Path | Contents |
 |---|---|
 | cells/ | hand-written SPICE subcircuits, one block a file (ipi_inverter, cross_latch, ring_core, bias_dac, phase_buffer, edequa) |
+| layout/ | the KLayout script that draws ring_core from the cell netlists, and the own rule checks |
 | rtl/ | the self-test logic in SystemVerilog |
-| benches/ | ngspice decks and the command benches (trim, selftest), and the guard-step sweep |
+| benches/ | ngspice decks, the command benches (trim, selftest), the design margin diagram (`make dmd`) and the crossing corners |
 | measure/ | the waveform measurements that the benches call, with their tests in tests/ |
 | sizing/ | the gm/ID and delay tables of the kit's devices (`make tables`), generated |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| signoff/ | the sign-off configurations (edequa, ring_core), the specification's limits and the pending list |
+| tests/ | the project's tests, their input cases and the planted faults |
 | doc/ | design notes, the design review, and a note on each design failure in doc/failures/ |
 
 ## Use
@@ -98,6 +100,8 @@ make demo       # the ring at tt, and doc/phases_tt.png
 make signoff    # signoff run on each configuration in signoff/
 make pending    # rows not yet met and parts not yet built
 ```
+
+Three longer runs stay outside CI: `make dmd` (the design margin diagram, doc/margin_diagram.md), `make monte_carlo` (200 mismatch samples of the quadrature and snm benches at ss_cold and ss_hot, doc/monte_carlo.md) and `make crossing_runs` (doc/crossing_runs.md).
 
 The benches and `.ci/run` need ngspice with the kit's OSDI models, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT and the Python packages in requirements.txt (pytest, numpy and matplotlib). `make check`, `make demo` and `make signoff` install those packages into the python3 found first on PATH, which is also the one that runs signoff's post scripts, so a virtual environment placed first on PATH works as well. `.ci/run` installs make, then runs `make check`, `make demo`, `signoff run` on every configuration and prints signoff/pending.
 
