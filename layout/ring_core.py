@@ -19,30 +19,36 @@ METAL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIA = ["Via1", "Via2", "Via3", "Via4"]
 
 # FLOORPLAN
-# Devices left to right in each row. The ring-node devices sit at the right end, next to the gap
-# in which the ring and latch wires leave the tile.
+# Devices left to right in each row. Every device on a ring node (out drains, in and lat gates)
+# sits in the ring cluster at the tile corner next to the array centre, so the ring nets stay
+# short; the rest of the tile is the main band to its left. The guard NAND of lat goes with it.
 P_ROW = ["i.XMnsp", "i.XMprp", "l.XMgnp", "l.Xgp.XMpa", "l.Xgp.XMpb", "l.XMpwe", "l.XMpws", "l.XMpst",
-         "l.XMpg1e", "l.XMpg1s", "l.XMpg2e", "l.XMpg2s", "i.XMpd1", "i.XMpen", "i.XMpst",
-         "i.XMpsw", "i.XMpd2", "l.XMpsw", "l.XMpg1w", "l.XMpg2w", "l.Xin.XMpb", "l.Xin.XMpa"]
+         "l.XMpg1e", "l.XMpg1s", "l.XMpg2e", "l.XMpg2s", "i.XMpd1", "i.XMpen", "i.XMpst"]
 N_ROW = ["i.XMnsn", "i.XMprn", "l.XMgnn", "l.Xgp.XMna", "l.Xgp.XMnb", "l.XMnst", "l.XMng1e", "l.XMng1s",
-         "l.XMng2e", "l.XMng2s", "i.XMnd1", "i.XMnen", "i.XMnst",
-         "i.XMnsw", "i.XMnd2", "l.XMnsw", "l.XMng1w", "l.XMng2w", "l.Xin.XMnb", "l.Xin.XMna"]
+         "l.XMng2e", "l.XMng2s", "i.XMnd1", "i.XMnen", "i.XMnst"]
+RING_P_ROW = ["l.Xin.XMpb", "i.XMpd2", "l.XMpg1w", "l.XMpg2w", "i.XMpsw", "l.XMpsw", "l.Xin.XMpa"]
+RING_N_ROW = ["l.Xin.XMnb", "i.XMnd2", "l.XMng1w", "l.XMng2w", "i.XMnsw", "l.XMnsw", "l.Xin.XMna"]
 GC_P_ROW = ["Xa1.XMpa", "Xa1.XMpb", "XMi1p", "Xa2.XMpa", "Xa2.XMpb", "XMi2p", "Xor.XMpa", "Xor.XMpb"]
 GC_N_ROW = ["Xa1.XMnb", "Xa1.XMna", "XMi1n", "Xa2.XMnb", "Xa2.XMna", "XMi2n", "Xor.XMnb", "Xor.XMna"]
 
 # CHANNEL TRACKS
 # Bottom (n row side) up, one list per metal. Nets that only the n row reaches run on Metal1 and
-# nets that only the p row reaches on Metal5, so the channel is as tall as the longest list. A
-# ring node has a track next to each row (NET:n, NET:p) to keep its columns short; the two meet
-# in its wire to the pin. Nets that share a track must not overlap.
+# nets that only the p row reaches on Metal5, so the channel is as tall as the longest list. Nets
+# that share a track must not overlap. In the ring cluster each ring node has a track next to each
+# row (NET:n, NET:p), joined in its wire to the pin; inner nets leave the cluster to the left and
+# meet their main-band track on a jog.
 TRACKS = {
-    "Metal1": [["out:n"], [], [], ["lat:n"], [], [], ["in:n"], [],
-               ["i.xn2"], ["i.xn1"], ["i.xd2"], ["l.ng2e", "l.ng2"], ["l.ng1e", "l.ng1"],
-               ["l.Xgp.xa", "l.pd", "l.Xin.xa"], ["nbias"], ["en1"], ["en2"]],
-    "Metal3": [["i.nsb"], ["l.gn"], ["nodeset"], ["any"], ["preset"], ["i.prb"], ["l.gp"], ["l.inb"]],
+    "Metal1": [["nbias"], ["en1"], ["en2"], ["i.xn2"], ["i.xn1"], ["i.xd2"], ["l.ng2e", "l.ng2"],
+               ["l.ng1e", "l.ng1"], ["l.Xgp.xa", "l.pd"]],
+    "Metal3": [["nodeset"], ["any"], ["i.nsb"], ["l.gn"], ["preset"], ["i.prb"], ["l.gp"], ["l.inb"]],
     "Metal5": [["en2b"], ["en1b"], ["pbias"], ["pullup_weak"], ["l.pw", "l.pg1e", "l.pg1"], ["l.pu"],
-               ["l.pg2e", "l.pg2"], ["i.xd1"], ["i.xp1"], ["i.xp2"],
-               [], ["in:p"], [], [], ["lat:p"], [], [], ["out:p"]],
+               ["l.pg2e", "l.pg2"], ["i.xd1"], ["i.xp1"], ["i.xp2"]],
+}
+RING_TRACKS = {
+    "Metal1": [["out:n"], [], ["l.ng1", "in:n"], [], ["i.xd2", "lat:n"], ["l.ng2"], ["i.xn2"], ["l.pd"],
+               ["l.Xin.xa"]],
+    "Metal3": [["i.nsb"], ["l.gn"], ["any"], ["l.inb"], ["nodeset"], ["l.gp"]],
+    "Metal5": [["l.pu"], ["i.xp2"], ["l.pg2"], ["i.xd1", "lat:p"], [], ["l.pg1", "in:p"], [], ["out:p"]],
 }
 GC_TRACKS = {"Metal3": [["Xa1.xa", "Xa2.xa", "Xor.xa"], ["guard"], ["guard2"], ["nodeset"], ["en1"], ["en2"],
                         ["any"], ["en1b"], ["en2b"]]}
@@ -57,6 +63,8 @@ TRACK_PITCH = 0.5
 DEVICE_GAP = 0.8        # activ to activ
 RAIL = 0.6
 MARGIN = 8.0            # left of the tiles, for the supplies and the links between the rows of tiles
+STRIP = 7.6             # between main band and ring cluster, for the vdd strap and the jogs
+JOG_PITCH = 0.5
 DUMMY = {"w": 1e-6, "l": 0.13e-6, "ng": 2, "dummy": True}
 
 # Ring and latch wires: pins on each tile's diagonal at radius OUT, IN and LATCH from the array
@@ -298,38 +306,80 @@ def build(path, cells=ROOT / "cells"):
     top = layout.create_cell("ring_core")
 
     # STAGE TILE
-    # Built with its inner corner (towards the array centre) at the origin.
+    # Built with its inner corner (towards the array centre) at the origin. The ring cluster ends
+    # at that corner, above the main channel; the main band lies to its left.
     tile = layout.create_cell("stage_tile")
     band_cell = layout.create_cell("stage_band")
-    band = Band(layout, band_cell, tile_devices(subckts), P_ROW, N_ROW, TRACKS)
-    far_left = -band.width - MARGIN + 0.4
+    cluster_cell = layout.create_cell("ring_cluster")
+    devices = tile_devices(subckts)
+    ring_names = set(RING_P_ROW + RING_N_ROW)
+    band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
+    cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
+                   RING_P_ROW, RING_N_ROW, RING_TRACKS)
+    x_main = -cluster.width - STRIP
+    width = band.width - x_main
+    lift = band.channel_top + 0.5
+    height = max(band.top, lift + cluster.top)
+    far_left = -width - MARGIN + 0.4
     stub = {"out": GAP - OUT, "in": GAP - IN, "lat": GAP - LATCH}
+
+    # jogs between the main band and the cluster
+    shared = [n for n in cluster.track_y if n in band.track_y]
+    jog_x, count = {}, {"Metal2": 0, "Metal4": 0}
+    for net in shared:
+        if band.track_metal[net] != cluster.track_metal[net]:
+            raise RuntimeError(f"net {net} changes metal between band and cluster")
+        metal = "Metal4" if band.track_metal[net] == "Metal5" else "Metal2"
+        jog_x[net] = (metal, x_main + 1.5 + JOG_PITCH * count[metal])
+        count[metal] += 1
+    if max(count.values()) * JOG_PITCH + 2.0 > STRIP:
+        raise RuntimeError("the jogs do not fit between band and cluster")
+
     extend_left = {n: far_left for n in GLOBAL + ["preset"]}
-    extend_right = {**{n: GAP for n in GLOBAL}, **{f"{n}:{side}": x for n, x in stub.items() for side in "np"}}
-    shift = db.DTrans(db.DVector(0, -band.top))
-    draw = band.draw(0.0, extend_left, extend_right)
+    extend_right = {**{n: GAP for n in GLOBAL}, **{n: x for n, (_, x) in jog_x.items() if n not in GLOBAL}}
+    shift = db.DTrans(db.DVector(0, -height))
+    draw = band.draw(x_main, extend_left, extend_right)
+    cluster.draw(0.0, {n: x for n, (_, x) in jog_x.items()},
+                 {f"{n}:{side}": x for n, x in stub.items() for side in "np"})
+    band_cell.insert(db.DCellInstArray(cluster_cell.cell_index(), db.DTrans(db.DVector(0, lift))))
     tile.insert(db.DCellInstArray(band_cell.cell_index(), shift))
     tile_draw = Drawing(layout, tile, shift)
+    via_below = {"Metal1": 0, "Metal3": 1, "Metal5": 3}
+    for net, (metal, x) in jog_x.items():
+        low, high = band.track_y[net], lift + cluster.track_y[net]
+        draw.vertical(metal, x, low, high)
+        draw.via(via_below[band.track_metal[net]], x, low)
+        draw.via(via_below[band.track_metal[net]], x, high)
 
     # supplies run on to the array axis and to their links in the margin
-    tile_draw.box("Metal1", -band.width - 1.9, 0, GAP, RAIL)
-    tile_draw.box("Metal1", -band.width - 1.1, band.y_p + 0.78, GAP, band.y_p + 0.78 + RAIL)
+    vdd_main, vdd_cluster = band.y_p + 0.78, lift + cluster.y_p + 0.78
+    strap = x_main + 0.7
+    tile_draw.box("Metal1", -width - 1.9, 0, GAP, RAIL)
+    tile_draw.box("Metal1", -width - 1.1, vdd_main, strap + 0.2, vdd_main + RAIL)
+    tile_draw.box("Metal1", strap - 0.2, vdd_cluster, GAP, vdd_cluster + RAIL)
+    draw.vertical("Metal2", strap, vdd_main + RAIL / 2, vdd_cluster + RAIL / 2, width=0.3)
+    draw.via(0, strap, vdd_main + RAIL / 2)
+    draw.via(0, strap, vdd_cluster + RAIL / 2)
+    for x in (-cluster.n_row.width + 0.3, -0.3):
+        draw.vertical("Metal2", x, RAIL / 2, lift + RAIL / 2, width=0.3)
+        draw.via(0, x, RAIL / 2)
+        draw.via(0, x, lift + RAIL / 2)
 
     # outer dummy row on the substrate tie
     pitch = pcell(layout, {**DUMMY, "model": "sg13_lv_nmos"})[1]["width"] + DEVICE_GAP
-    dummy_row = Row(layout, [{**DUMMY, "model": "sg13_lv_nmos"}] * int((band.width - 0.55 + DEVICE_GAP) // pitch))
-    dummy_row.draw(band_cell, -band.width, band.dummy_y, True, "vss", False, tie=False)
+    dummy_row = Row(layout, [{**DUMMY, "model": "sg13_lv_nmos"}] * int((width - 0.55 + DEVICE_GAP) // pitch))
+    dummy_row.draw(band_cell, -width, band.dummy_y, True, "vss", False, tie=False)
 
     # ring wire stubs up to the pins on the tile diagonal
     for net, offset in stub.items():
-        low, high = band.track_y[net + ":n"], band.track_y[net + ":p"]
-        draw.vertical("Metal2", offset, low, band.top + offset)
+        low, high = lift + cluster.track_y[net + ":n"], lift + cluster.track_y[net + ":p"]
+        draw.vertical("Metal2", offset, low, height + offset)
         draw.via(0, offset, low)
         draw.stack(offset, high, 1, 4)
-        draw.stack(offset, band.top + offset, 1, 4)
-        draw.box("Metal5", offset - 0.2, band.top + offset - 0.2, offset + 0.2, band.top + offset + 0.2)
+        draw.stack(offset, height + offset, 1, 4)
+        draw.box("Metal5", offset - 0.2, height + offset - 0.2, offset + 0.2, height + offset + 0.2)
 
-    side = max(band.width, band.top - band.bottom)
+    side = max(width, height - band.bottom)
     Drawing(layout, tile).box("prBoundary", -side, -side, 0, 0)
 
     # ARRAY
@@ -342,21 +392,21 @@ def build(path, cells=ROOT / "cells"):
         top.insert(db.DCellInstArray(tile.cell_index(), trans))
     out = Drawing(layout, top)
     for stage, trans in placements.items():
-        y = band.track_y["preset"] - band.top
+        y = band.track_y["preset"] - height
         point = trans * db.DPoint(far_left, y)
         out.label("Metal3", f"preset{stage}", point.x, point.y)
 
     # LINKS BETWEEN THE ROWS OF TILES
     # In the margin left of S1 and S4, away from the ring nodes.
-    x_tiles = -GAP - band.width
+    x_tiles = -GAP - width
     x_vss, x_vdd = x_tiles - 1.6, x_tiles - 0.8
-    y_vss, y_vdd = GAP + band.top - RAIL / 2, GAP + band.top - band.y_p - 0.78 - RAIL / 2
+    y_vss, y_vdd = GAP + height - RAIL / 2, GAP + height - band.y_p - 0.78 - RAIL / 2
     for x, y in ((x_vss, y_vss), (x_vss, -y_vss), (x_vdd, y_vdd), (x_vdd, -y_vdd)):
         out.via(0, x, y)
     link_x, link_metal = {}, {}
     for index, net in enumerate(GLOBAL):
         x = x_tiles - 2.4 - 0.6 * index
-        y = GAP + band.top - band.track_y[net]
+        y = GAP + height - band.track_y[net]
         link_x[net] = x
         metal = band.track_metal[net]
         link_metal[net] = "Metal2" if metal == "Metal1" else "Metal4"
