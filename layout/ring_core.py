@@ -17,6 +17,7 @@ LAYER = {
 }
 METAL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIA = ["Via1", "Via2", "Via3", "Via4"]
+VIA_TO = {("Metal2", "Metal1"): 0, ("Metal2", "Metal3"): 1, ("Metal4", "Metal3"): 2, ("Metal4", "Metal5"): 3}
 
 # FLOORPLAN
 # Devices left to right in each row. Every device on a ring node (out drains, in and lat gates)
@@ -26,8 +27,8 @@ P_ROW = ["i.XMnsp", "i.XMprp", "l.XMgnp", "l.Xgp.XMpa", "l.Xgp.XMpb", "l.XMpwe",
          "l.XMpg1e", "l.XMpg1s", "l.XMpg2e", "l.XMpg2s", "i.XMpd1", "i.XMpen", "i.XMpst"]
 N_ROW = ["i.XMnsn", "i.XMprn", "l.XMgnn", "l.Xgp.XMna", "l.Xgp.XMnb", "l.XMnst", "l.XMng1e", "l.XMng1s",
          "l.XMng2e", "l.XMng2s", "i.XMnd1", "i.XMnen", "i.XMnst"]
-RING_P_ROW = ["l.Xin.XMpb", "i.XMpd2", "l.XMpg1w", "l.XMpg2w", "i.XMpsw", "l.XMpsw", "l.Xin.XMpa"]
-RING_N_ROW = ["l.Xin.XMnb", "i.XMnd2", "l.XMng1w", "l.XMng2w", "i.XMnsw", "l.XMnsw", "l.Xin.XMna"]
+RING_P_ROW = ["l.Xin.XMpb", "i.XMpd2", "l.XMpg1w", "l.XMpg2w", "l.XMpsw", "l.Xin.XMpa", "i.XMpsw"]
+RING_N_ROW = ["l.Xin.XMnb", "i.XMnd2", "l.XMng1w", "l.XMng2w", "l.XMnsw", "l.Xin.XMna", "i.XMnsw"]
 GC_P_ROW = ["Xa1.XMpa", "Xa1.XMpb", "XMi1p", "Xa2.XMpa", "Xa2.XMpb", "XMi2p", "Xor.XMpa", "Xor.XMpb"]
 GC_N_ROW = ["Xa1.XMnb", "Xa1.XMna", "XMi1n", "Xa2.XMnb", "Xa2.XMna", "XMi2n", "Xor.XMnb", "Xor.XMna"]
 
@@ -45,10 +46,11 @@ TRACKS = {
                ["l.pg2e", "l.pg2"], ["i.xd1"], ["i.xp1"], ["i.xp2"]],
 }
 RING_TRACKS = {
-    "Metal1": [["out:n"], [], ["l.ng1", "in:n"], [], ["i.xd2", "lat:n"], ["l.ng2"], ["i.xn2"], ["l.pd"],
-               ["l.Xin.xa"]],
-    "Metal3": [["i.nsb"], ["l.gn"], ["any"], ["l.inb"], ["nodeset"], ["l.gp"]],
-    "Metal5": [["l.pu"], ["i.xp2"], ["l.pg2"], ["i.xd1", "lat:p"], [], ["l.pg1", "in:p"], [], ["out:p"]],
+    "Metal1": [["out:n"], [], ["i.xd2", "in:n"], [], ["l.ng1", "lat:n"], ["l.ng2"], ["i.xn2"], ["l.pd"],
+               ["l.Xin.xa"],
+               ["l.inb:p"], ["nodeset", "lat:p"], [], ["l.gp", "in:p"], [], ["out:p"]],
+    "Metal3": [["i.nsb"], ["l.gn"], ["any:n"], ["l.inb:n"], [], [], [], [], [],
+               ["l.pu"], ["i.xp2"], ["l.pg2"], ["i.xd1"], ["l.pg1"], ["any:p"]],
 }
 GC_TRACKS = {"Metal3": [["Xa1.xa", "Xa2.xa", "Xor.xa"], ["guard"], ["guard2"], ["nodeset"], ["en1"], ["en2"],
                         ["any"], ["en1b"], ["en2b"]]}
@@ -147,7 +149,7 @@ class Row:
         dummy = {**DUMMY, "model": devices[0]["model"]}
         return cls(layout, [dummy] + [by_name[n] for n in order] + [dummy])
 
-    def draw(self, cell, x_left, y_activ, mirror, rail_net, pmos, tie=True):
+    def draw(self, cell, x_left, y_activ, mirror, rail_net, pmos, tie=True, stacked=None):
         """Places the row with its gate pads from x_left; y_activ is the rail-side activ edge of its tallest device."""
         self.columns = []
         self.rail_net = rail_net
@@ -158,7 +160,8 @@ class Row:
             y = y_activ - drop if mirror else y_activ + drop
             trans = db.DTrans(db.DVector(x0, y)) * (db.DTrans.M0 if mirror else db.DTrans())
             cell.insert(db.DCellInstArray(pcell_cell.cell_index(), trans))
-            self.place(Drawing(self.layout, cell, trans), device, geo, pmos, -0.78 - drop)
+            self.place(Drawing(self.layout, cell, trans), device, geo, pmos if stacked is None else stacked,
+                       -0.78 - drop)
             x0 += geo["width"] + DEVICE_GAP
         frame = Drawing(self.layout, cell, db.DTrans(db.DVector(0, y_activ)) * (db.DTrans.M0 if mirror else db.DTrans()))
 
@@ -178,7 +181,7 @@ class Row:
             frame.box("pSD", x1, -1.33, x2, -0.83)
         return frame
 
-    def place(self, draw, device, geo, pmos, rail_top):
+    def place(self, draw, device, geo, stacked, rail_top):
         height = geo["height"]
         dummy = device.get("dummy", False)
 
@@ -190,7 +193,7 @@ class Row:
             draw.box("Metal1", -0.55, rail_top, -0.25, -0.18)
         else:
             draw.via(0, -0.40, -0.33)
-            if pmos:
+            if stacked:
                 draw.via(1, -0.40, -0.33)
                 draw.via(2, -0.40, -0.33)
                 draw.box("Metal2", -0.55, -0.48, -0.25, 0.02)
@@ -207,7 +210,7 @@ class Row:
             y = height + 0.345
             draw.box("Metal1", centre - 0.13, height - 0.1, centre + 0.13, height + 0.49)
             draw.via(0, centre, y)
-            if pmos:
+            if stacked:
                 draw.via(1, centre, y)
                 draw.via(2, centre, y)
                 draw.box("Metal2", centre - 0.13, height - 0.1, centre + 0.13, height + 0.49)
@@ -218,12 +221,13 @@ class Row:
 class Band:
     """An n row on its substrate tie, a channel of tracks, and a p row under its well tie."""
 
-    def __init__(self, layout, cell, devices, p_order, n_order, tracks):
+    def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4"):
         self.layout, self.cell = layout, cell
         pmos = [d for d in devices if d["model"].endswith("pmos")]
         nmos = [d for d in devices if d["model"].endswith("nmos")]
         self.p_row, self.n_row = Row.ordered(layout, pmos, p_order), Row.ordered(layout, nmos, n_order)
         self.tracks = tracks
+        self.p_column = p_column
         self.width = max(self.p_row.width, self.n_row.width)
 
         self.y_n = RAIL + 0.78
@@ -249,13 +253,15 @@ class Band:
         """Draws the band with its rows ending at x_right; extend_* give each net's track ends."""
         draw = Drawing(self.layout, self.cell)
         self.n_row.draw(self.cell, x_right - self.n_row.width, self.y_n, False, "vss", False)
-        self.p_row.draw(self.cell, x_right - self.p_row.width, self.y_p, True, "vdd", True)
+        self.p_row.draw(self.cell, x_right - self.p_row.width, self.y_p, True, "vdd", True,
+                        stacked=self.p_column == "Metal4")
         self.x_left, self.x_right = x_right - self.width, x_right
 
         # tracks and columns
         spans = {}
-        vias = {("n", "Metal1"): 0, ("n", "Metal3"): 1, ("p", "Metal3"): 2, ("p", "Metal5"): 3}
-        for row, metal, side in ((self.n_row, "Metal2", "n"), (self.p_row, "Metal4", "p")):
+        segments = []
+        for row, metal, side in ((self.n_row, "Metal2", "n"), (self.p_row, self.p_column, "p")):
+            vias = {(side, m): VIA_TO[metal, m] for m in METAL if (metal, m) in VIA_TO}
             for net, column_draw, x, y in row.columns:
                 point = column_draw.trans * db.DPoint(x, y)
                 net = f"{net}:{side}" if f"{net}:{side}" in self.track_y else net
@@ -264,6 +270,14 @@ class Band:
                 spans.setdefault(net, []).append(point.x)
                 draw.vertical(metal, point.x, point.y, self.track_y[net])
                 draw.via(vias[side, self.track_metal[net]], point.x, self.track_y[net])
+                segments.append((metal, point.x, min(point.y, self.track_y[net]), max(point.y, self.track_y[net]), net))
+
+        # both rows on one column metal must not meet
+        for index, (metal, x, low, high, net) in enumerate(segments):
+            for other_metal, other_x, other_low, other_high, other in segments[index + 1:]:
+                if (metal == other_metal and net.split(":")[0] != other.split(":")[0] and abs(x - other_x) < 0.5
+                        and low < other_high + 0.5 and other_low < high + 0.5):
+                    raise RuntimeError(f"columns of {net} and {other} meet at x {x:.2f}")
         self.spans = {}
         for net, xs in spans.items():
             left = min([min(xs)] + [x for x in [extend_left.get(net)] if x is not None])
@@ -315,7 +329,7 @@ def build(path, cells=ROOT / "cells"):
     ring_names = set(RING_P_ROW + RING_N_ROW)
     band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
     cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
-                   RING_P_ROW, RING_N_ROW, RING_TRACKS)
+                   RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2")
     x_main = -cluster.width - STRIP
     width = band.width - x_main
     lift = band.channel_top + 0.5
@@ -324,12 +338,13 @@ def build(path, cells=ROOT / "cells"):
     stub = {"out": GAP - OUT, "in": GAP - IN, "lat": GAP - LATCH}
 
     # jogs between the main band and the cluster
-    shared = [n for n in cluster.track_y if n in band.track_y]
+    ends = {n: [c for c in (n, n + ":n", n + ":p") if c in cluster.track_y] for n in band.track_y}
     jog_x, count = {}, {"Metal2": 0, "Metal4": 0}
-    for net in shared:
-        if band.track_metal[net] != cluster.track_metal[net]:
-            raise RuntimeError(f"net {net} changes metal between band and cluster")
+    for net in [n for n in band.track_y if ends[n]]:
         metal = "Metal4" if band.track_metal[net] == "Metal5" else "Metal2"
+        for end in ends[net]:
+            if (metal, cluster.track_metal[end]) not in VIA_TO:
+                raise RuntimeError(f"no jog from {band.track_metal[net]} to {cluster.track_metal[end]} for {end}")
         jog_x[net] = (metal, x_main + 1.5 + JOG_PITCH * count[metal])
         count[metal] += 1
     if max(count.values()) * JOG_PITCH + 2.0 > STRIP:
@@ -339,17 +354,17 @@ def build(path, cells=ROOT / "cells"):
     extend_right = {**{n: GAP for n in GLOBAL}, **{n: x for n, (_, x) in jog_x.items() if n not in GLOBAL}}
     shift = db.DTrans(db.DVector(0, -height))
     draw = band.draw(x_main, extend_left, extend_right)
-    cluster.draw(0.0, {n: x for n, (_, x) in jog_x.items()},
+    cluster.draw(0.0, {end: x for n, (_, x) in jog_x.items() for end in ends[n]},
                  {f"{n}:{side}": x for n, x in stub.items() for side in "np"})
     band_cell.insert(db.DCellInstArray(cluster_cell.cell_index(), db.DTrans(db.DVector(0, lift))))
     tile.insert(db.DCellInstArray(band_cell.cell_index(), shift))
     tile_draw = Drawing(layout, tile, shift)
-    via_below = {"Metal1": 0, "Metal3": 1, "Metal5": 3}
     for net, (metal, x) in jog_x.items():
-        low, high = band.track_y[net], lift + cluster.track_y[net]
-        draw.vertical(metal, x, low, high)
-        draw.via(via_below[band.track_metal[net]], x, low)
-        draw.via(via_below[band.track_metal[net]], x, high)
+        heights = [lift + cluster.track_y[end] for end in ends[net]]
+        draw.vertical(metal, x, band.track_y[net], max(heights))
+        draw.via(VIA_TO[metal, band.track_metal[net]], x, band.track_y[net])
+        for end, y in zip(ends[net], heights):
+            draw.via(VIA_TO[metal, cluster.track_metal[end]], x, y)
 
     # supplies run on to the array axis and to their links in the margin
     vdd_main, vdd_cluster = band.y_p + 0.78, lift + cluster.y_p + 0.78
@@ -374,8 +389,11 @@ def build(path, cells=ROOT / "cells"):
     for net, offset in stub.items():
         low, high = lift + cluster.track_y[net + ":n"], lift + cluster.track_y[net + ":p"]
         draw.vertical("Metal2", offset, low, height + offset)
-        draw.via(0, offset, low)
-        draw.stack(offset, high, 1, 4)
+        for end, y in ((net + ":n", low), (net + ":p", high)):
+            if cluster.track_metal[end] == "Metal5":
+                draw.stack(offset, y, 1, 4)
+            else:
+                draw.via(VIA_TO["Metal2", cluster.track_metal[end]], offset, y)
         draw.stack(offset, height + offset, 1, 4)
         draw.box("Metal5", offset - 0.2, height + offset - 0.2, offset + 0.2, height + offset + 0.2)
 
