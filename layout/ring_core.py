@@ -46,11 +46,11 @@ TRACKS = {
                ["l.pg2e", "l.pg2"], ["i.xd1"], ["i.xp1"], ["i.xp2"]],
 }
 RING_TRACKS = {
-    "Metal1": [["out:n"], [], ["i.xd2", "in:n"], [], ["l.ng1", "lat:n"], ["l.ng2"], ["i.xn2"], ["l.pd"],
-               ["l.Xin.xa"],
-               ["l.inb:p"], ["nodeset", "lat:p"], [], ["l.gp", "in:p"], [], ["out:p"]],
-    "Metal3": [["i.nsb"], ["l.gn"], ["any:n"], ["l.inb:n"], [], [], [], [], [],
-               ["l.pu"], ["i.xp2"], ["l.pg2"], ["i.xd1"], ["l.pg1"], ["any:p"]],
+    "Metal1": [["out:n"], [], ["i.xd2", "in:n"], [], ["l.ng1", "lat:n"], [], ["l.ng2"], ["l.pd"],
+               ["i.xn2"], ["l.Xin.xa"], ["l.inb:p"], [],
+               ["nodeset", "lat:p"], [], ["l.gp", "in:p"], [], ["out:p"]],
+    "Metal3": [["i.nsb"], ["l.gn"], ["any:n"], [], [], [], [], [], ["l.inb:n"], ["i.xp2"], [],
+               ["l.pu"], [], ["l.pg2"], ["i.xd1"], ["l.pg1"], ["any:p"]],
 }
 GC_TRACKS = {"Metal3": [["Xa1.xa", "Xa2.xa", "Xor.xa"], ["guard"], ["guard2"], ["nodeset"], ["en1"], ["en2"],
                         ["any"], ["en1b"], ["en2b"]]}
@@ -386,15 +386,15 @@ def build(path, cells=ROOT / "cells"):
     dummy_row.draw(band_cell, -width, band.dummy_y, True, "vss", False, tie=False)
 
     # ring wire stubs up to the pins on the tile diagonal
+    # Metal3 keeps them away from the substrate and from the Metal1 tracks that they cross.
+    level = {"Metal1": 0, "Metal3": 2, "Metal5": 4}
     for net, offset in stub.items():
         low, high = lift + cluster.track_y[net + ":n"], lift + cluster.track_y[net + ":p"]
-        draw.vertical("Metal2", offset, low, height + offset)
+        draw.vertical("Metal3", offset, low, height + offset)
         for end, y in ((net + ":n", low), (net + ":p", high)):
-            if cluster.track_metal[end] == "Metal5":
-                draw.stack(offset, y, 1, 4)
-            else:
-                draw.via(VIA_TO["Metal2", cluster.track_metal[end]], offset, y)
-        draw.stack(offset, height + offset, 1, 4)
+            bottom = level[cluster.track_metal[end]]
+            draw.stack(offset, y, min(bottom, 2), max(bottom, 2))
+        draw.stack(offset, height + offset, 2, 4)
         draw.box("Metal5", offset - 0.2, height + offset - 0.2, offset + 0.2, height + offset + 0.2)
 
     side = max(width, height - band.bottom)
