@@ -63,9 +63,10 @@ GAP = 5.9               # half the space between tiles, which holds the ring and
 WIRE_PITCH = 1.4        # of the wires in that space
 TRACK_PITCH = 0.5
 DEVICE_GAP = 0.8        # activ to activ
+RING_GAP = 1.2          # the same in the ring cluster, where neighbours couple to the ring nodes
 RAIL = 0.6
 MARGIN = 8.0            # left of the tiles, for the supplies and the links between the rows of tiles
-STRIP = 7.6             # between main band and ring cluster, for the vdd strap and the jogs
+STRIP = 6.1             # between main band and ring cluster, for the vdd strap and the jogs
 JOG_PITCH = 0.5
 DUMMY = {"w": 1e-6, "l": 0.13e-6, "ng": 2, "dummy": True}
 
@@ -133,21 +134,22 @@ def pcell(layout, device):
 class Row:
     """Devices side by side. In a device's own frame the rail lies below and the channel above."""
 
-    def __init__(self, layout, devices):
+    def __init__(self, layout, devices, gap=DEVICE_GAP):
         self.layout = layout
         self.devices = devices
+        self.gap = gap
         self.cells = [pcell(layout, d) for d in devices]
-        self.width = sum(geo["width"] for _, geo in self.cells) + DEVICE_GAP * (len(self.cells) - 1) + 0.55
+        self.width = sum(geo["width"] for _, geo in self.cells) + gap * (len(self.cells) - 1) + 0.55
         self.tallest = max(geo["height"] for _, geo in self.cells)
 
     @classmethod
-    def ordered(cls, layout, devices, order):
+    def ordered(cls, layout, devices, order, gap=DEVICE_GAP):
         """The netlist's devices in the floorplan's order, with a dummy at each end."""
         by_name = {d["name"]: d for d in devices}
         if sorted(order) != sorted(by_name):
             raise RuntimeError(f"row order and netlist differ: {sorted(set(order) ^ set(by_name))}")
         dummy = {**DUMMY, "model": devices[0]["model"]}
-        return cls(layout, [dummy] + [by_name[n] for n in order] + [dummy])
+        return cls(layout, [dummy] + [by_name[n] for n in order] + [dummy], gap)
 
     def draw(self, cell, x_left, y_activ, mirror, rail_net, pmos, tie=True, stacked=None):
         """Places the row with its gate pads from x_left; y_activ is the rail-side activ edge of its tallest device."""
@@ -162,7 +164,7 @@ class Row:
             cell.insert(db.DCellInstArray(pcell_cell.cell_index(), trans))
             self.place(Drawing(self.layout, cell, trans), device, geo, pmos if stacked is None else stacked,
                        -0.78 - drop)
-            x0 += geo["width"] + DEVICE_GAP
+            x0 += geo["width"] + self.gap
         frame = Drawing(self.layout, cell, db.DTrans(db.DVector(0, y_activ)) * (db.DTrans.M0 if mirror else db.DTrans()))
 
         # rail and well or substrate tie
@@ -221,11 +223,11 @@ class Row:
 class Band:
     """An n row on its substrate tie, a channel of tracks, and a p row under its well tie."""
 
-    def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4"):
+    def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4", gap=DEVICE_GAP):
         self.layout, self.cell = layout, cell
         pmos = [d for d in devices if d["model"].endswith("pmos")]
         nmos = [d for d in devices if d["model"].endswith("nmos")]
-        self.p_row, self.n_row = Row.ordered(layout, pmos, p_order), Row.ordered(layout, nmos, n_order)
+        self.p_row, self.n_row = Row.ordered(layout, pmos, p_order, gap), Row.ordered(layout, nmos, n_order, gap)
         self.tracks = tracks
         self.p_column = p_column
         self.width = max(self.p_row.width, self.n_row.width)
@@ -329,7 +331,7 @@ def build(path, cells=ROOT / "cells"):
     ring_names = set(RING_P_ROW + RING_N_ROW)
     band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
     cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
-                   RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2")
+                   RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2", gap=RING_GAP)
     x_main = -cluster.width - STRIP
     width = band.width - x_main
     lift = band.channel_top + 0.5
@@ -341,7 +343,9 @@ def build(path, cells=ROOT / "cells"):
     ends = {n: [c for c in (n, n + ":n", n + ":p") if c in cluster.track_y] for n in band.track_y}
     jog_x, count = {}, {"Metal2": 0, "Metal4": 0}
     for net in [n for n in band.track_y if ends[n]]:
-        metal = "Metal4" if band.track_metal[net] == "Metal5" else "Metal2"
+        metal = "Metal2" if band.track_metal[net] == "Metal1" else "Metal4"
+        if any((metal, cluster.track_metal[end]) not in VIA_TO for end in ends[net]):
+            metal = "Metal2"
         for end in ends[net]:
             if (metal, cluster.track_metal[end]) not in VIA_TO:
                 raise RuntimeError(f"no jog from {band.track_metal[net]} to {cluster.track_metal[end]} for {end}")
