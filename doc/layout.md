@@ -4,11 +4,11 @@ The core is drawn by `layout/ring_core.py`, a KLayout script that places the kit
 
 ![ring_core layout](ring_core_layout.png)
 
-The picture is the GDS of commit 7b7605e, drawn with the kit's layer properties.
+The picture is the GDS of commit 8ba34d7, drawn with the kit's layer properties by `layout/picture.py build/ring_core.gds doc/ring_core_layout.png`.
 
 ## Floorplan
 
-Four identical stage tiles form a two-by-two array with S1 and S2 below and S4 and S3 above. S2 is S1 mirrored about the vertical axis, S4 is S1 mirrored about the horizontal axis and S3 is mirrored about both, so every gate keeps its orientation. Each tile outline is a 50.2 um square (prBoundary), of which the devices fill the 50.2 um by 25.5 um next to the array centre.
+Four identical stage tiles form a two-by-two array with S1 and S2 below and S4 and S3 above. S2 is S1 mirrored about the vertical axis, S4 is S1 mirrored about the horizontal axis and S3 is mirrored about both, so every gate keeps its orientation. Each tile outline is a 63.5 um square (prBoundary). The devices fill 63.5 um by 35.5 um of it, next to the array centre.
 
 - The centre holds the ring and latch wires. Each tile brings its ring node (out), its inverter input (in) and its latch input (lat) to pins on the tile diagonal, 2.1, 3.5 and 4.9 um from the array centre.
 - The wires of n1 (S1 out to S2 in, and S1 out to S3 lat) are drawn once and turned by quarter turns for n2, n3 and n4, horizontal on Metal4 and vertical on Metal5. Every node then gets the same wire, and the two latch wires run across the centre between diagonally opposite tiles.
@@ -18,58 +18,70 @@ Four identical stage tiles form a two-by-two array with S1 and S2 below and S4 a
 
 ## Tile
 
-A tile holds ipi_inverter k and the latch half that drives nk, with its guard legs, its pullup_weak part and its two gating NANDs (42 devices).
+A tile holds ipi_inverter k and the latch half that drives nk, with its guard legs, its pullup_weak part and its two gating NANDs (42 devices). The 14 devices that touch a ring node (the ten drains on out, the gates on in and lat, and the guard NAND that reads lat) form the ring cluster at the tile corner next to the array centre. The other 28 form the main band to its left.
 
 | Part | Contents |
 |---|---|
-| n row | 20 nmos and two dummies on a substrate tie and vss rail |
-| channel | 18 track rows, Metal1 for nets that only the n row reaches, Metal5 for nets that only the p row reaches, Metal3 for the others |
-| p row | 22 pmos and two dummies in one well, under a well tie and vdd rail |
+| main band, n row | 13 nmos and two dummies on a substrate tie and vss rail |
+| main band, channel | 10 track rows, Metal1 for nets that only the n row reaches, Metal5 for nets that only the p row reaches, Metal3 for the others |
+| main band, p row | 15 pmos and two dummies in one well, under a well tie and vdd rail |
+| strip, 6.1 um | vdd strap from the main band to the cluster, and one jog for every net that the cluster shares with the main band |
+| ring cluster, 20.1 um by 18.0 um | 7 nmos and 7 pmos with dummies, 1.2 um apart, over its own substrate tie and under its own well tie, with a 17-row channel between them |
 
-Each device has a poly bar and gate contact on its rail side and one column per strip towards the channel (Metal2 from the n row, Metal4 from the p row). Sources on a rail are strapped to it in Metal1. Every device meets the channel with its activ edge, so the columns of short devices do not run through the height of the row. The ring-node devices sit at the inner end of the rows, and each ring net has a Metal1 track beside the n row and a Metal5 track beside the p row, joined in its wire to the pin.
+In the main band every device has a poly bar and gate contact on its rail side and one column per strip towards the channel (Metal2 from the n row, Metal4 from the p row). Sources on a rail are strapped to it in Metal1, and every device meets the channel with its activ edge.
+
+The cluster sits above the main channel, so the global tracks pass beneath it to the array axis. Both of its rows use Metal2 columns without via stacks. Its channel is split in two halves so that the columns of the two rows never meet: the n row reaches the lower half and the p row the upper half, with Metal1 and Metal3 tracks in each. Every ring node has a Metal1 track next to each row. A stub on Metal3 in the gap beside the cluster joins the two tracks and rises to the pin. The inner nets of the cluster (sources of the switches and guard legs, the guard gates, inb, any, nodeset and nsb) run left to the strip, where a Metal2 or Metal4 jog takes each one down to its track in the main channel. The cluster's vss rail is strapped down to the tile's vss rail at both ends of its n row.
 
 ## Results
 
-The layout script of commit 7b7605e was checked by `signoff run signoff/ring_core.toml --only faults,drc,lvs,pex` and by `make layout-rules`, which runs `signoff extract signoff/ring_core.toml ring_core` and then `layout/rules.py` on the GDS and on that extraction (the netlist that signoff simulates).
+The layout script of commit 8ba34d7 was checked by `signoff run signoff/ring_core.toml --only faults,drc,lvs,pex` and by `make layout-rules`, which runs `signoff extract signoff/ring_core.toml ring_core` and then `layout/rules.py` on the GDS and on that extraction (the netlist that signoff simulates).
 
 | Check | Outcome |
 |---|---|
 | kit DRC deck | 0 errors |
 | LVS against cells/ring_core.spice | match |
-| extraction, parasitics "c" | done, 504 devices with dummies |
-| area | 16395 um2 |
-| LU.b, largest distance from N+ activ to a substrate tie | 9.08 um (limit 20) |
+| extraction, parasitics "c" | done, 592 devices with dummies |
+| area | 23968 um2 (limit 25000) |
+| LU.b, largest distance from N+ activ to a substrate tie | 13.46 um (limit 20) |
 | Metal1 beside lines wider than 0.3 um, run above 1 um | 0.32 um (limit 0.22) |
 | Metal2 beside lines wider than 0.39 um, run above 1 um | 0.40 um (limit 0.24) |
 | Metal4 and Metal5 beside lines wider than 0.39 um | 1.20 um (limit 0.24) |
 | lines wider than 10 um, TopMetal2 | none drawn |
-| planted fault (one via of the n3 latch wire dropped) | LVS fails: port n3 lacks 2 nmos and 2 pmos gates |
+| planted fault (one via of the n3 latch wire dropped) | LVS fails |
 
-The extracted wiring capacitance of each ring node, summed over its coupling to every other net, is given below (extracted layout, `make layout-rules`).
+The extracted wiring capacitance of each ring node, summed over its coupling to every other net, is given below (extracted layout, `make layout-rules`). The first layout, with the ring devices at the inner end of the rows, is in the first column (commit 006719e).
 
-| Node | Capacitance |
+| Node | 006719e | 8ba34d7 |
+|---|---|---|
+| n1 | 36.625 fF | 27.957 fF |
+| n2 | 36.601 fF | 27.894 fF |
+| n3 | 36.625 fF | 27.957 fF |
+| n4 | 36.601 fF | 27.894 fF |
+| spread over the mean (limit 0.5%) | 0.066% | 0.225% |
+
+Of the 28.0 fF on n1, 8.8 fF is to the rails and the substrate, 7.3 fF to the other ring nodes, 11.7 fF to inner nets of the tiles and 0.1 fF to the global nets. We split n1 at its stubs (vias left out in a copy of the script, extracted by Magic alone) to see where it sits:
+
+| Part of n1 | Capacitance |
 |---|---|
-| n1 | 36.625 fF |
-| n2 | 36.601 fF |
-| n3 | 36.625 fF |
-| n4 | 36.601 fF |
-| spread over the mean | 0.066% (limit 0.5%) |
+| centre wires and the three stubs | 5.5 fF |
+| out tracks, columns and drains in S1 | 12.2 fF |
+| lat tracks, columns and gates in S3 | 6.3 fF |
+| in tracks, columns and gates in S2 | 3.9 fF |
 
-Of the 36.6 fF on n1, 9.0 fF is to the rails, 7.9 fF to the other ring nodes, 17.5 fF to inner nets of the tiles (mostly the sources and gates beside the drain strips) and 2.2 fF to the global nets.
+The bare PCells of the ten drains on a node carry 3.6 fF between their drain and source strips, so the rest is wiring. Much of it is the per-strip column scheme, where each drain column runs at 0.31 um beside the source columns of its own device, and the parallel stubs at 1.4 um pitch.
 
 ## Ring on the extracted core
 
-The core is now simulated as extracted in every bench of signoff/edequa.toml that holds it. The schematic lost its estimated wire loads of 4 fF per ring node, which the layout exceeds nine times.
+The core is simulated as extracted in every bench of signoff/edequa.toml that holds it. The schematic lost its estimated wire loads of 4 fF per ring node, which the layout still exceeds seven times.
 
-| Run | Core | Trim code | Frequency |
-|---|---|---|---|
-| `signoff sim signoff/edequa.toml quadrature --corner tt --samples 0` at commit 429ead2 | schematic with wire estimates | 4 | 502.8 MHz, 0.023 deg |
-| `make demo` (the same bench at tt with the probe names of the extracted core) | extracted | 15 | 499.5 MHz, 0.242 deg |
-| `signoff sim signoff/ring_core.toml core_run --corner tt` | extracted | 15 (fixed) | 491.6 MHz |
-| the same at ss_cold, ss_hot | extracted | 15 (fixed) | 335.3 MHz, 354.1 MHz |
-| the same at ff_cold, ff_hot | extracted | 15 (fixed) | 504.3 MHz, 511.4 MHz |
-| `signoff sim signoff/edequa.toml trim --corner ss_cold` | extracted | 15 (best) | 343.8 MHz, error 31.24% (limit 5%) |
+| Run | Commit | Core | Trim code | Frequency |
+|---|---|---|---|---|
+| `signoff sim signoff/edequa.toml quadrature --corner tt --samples 0` | 429ead2 | schematic with wire estimates | 4 | 502.8 MHz, 0.023 deg |
+| `make demo` (the same bench at tt with the probe names of the extracted core) | fcabd6e | extracted | 15 | 499.5 MHz, 0.242 deg |
+| `signoff sim signoff/ring_core.toml core_run --corner ss_cold` | 006719e | extracted | 15 (fixed) | 335.3 MHz |
+| the same | 8ba34d7 | extracted | 15 (fixed) | 376.8 MHz |
+| `signoff sim signoff/edequa.toml trim --corner ss_cold` | 006719e | extracted | 15 (best) | 343.8 MHz, error 31.24% (limit 5%) |
 
-At tt the ring needs the top code, and at 0.9 V slow the top code leaves it 30% short of 500 MHz, so the trim row is missed with this sizing (doc/failures/layout-node-capacitance.md). The quadrature deck had to name the two stage-1 nets of its enable-drop measure as the flat extracted netlist does (doc/failures/extracted-probe-names.md). The snm bench stays on the schematic by design (`signoff sim signoff/edequa.toml snm --corner tt --samples 0`: margin 190.6 mV, schematic).
+At 0.9 V slow the top code still leaves the ring well short of 500 MHz, so the trim row is missed with this sizing (doc/failures/layout-node-capacitance.md). The quadrature deck had to name the two stage-1 nets of its enable-drop measure as the flat extracted netlist does (doc/failures/extracted-probe-names.md). The snm bench stays on the schematic by design (`signoff sim signoff/edequa.toml snm --corner tt --samples 0`: margin 190.6 mV, schematic).
 
-Not run here: the whole `signoff run` of either configuration, the other corners of the ring benches on the extracted core, and mismatch samples.
+Not run on commit 8ba34d7: the whole `signoff run` of either configuration, `make demo`, the ring benches at corners other than ss_cold, and mismatch samples.

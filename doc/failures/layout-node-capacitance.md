@@ -1,4 +1,4 @@
-# Extracted ring nodes carry nine times the estimated wiring
+# Extracted ring nodes carry several times the estimated wiring
 
 ## What was seen
 
@@ -11,8 +11,21 @@ Three parts of the first floorplan added to each other.
 - The devices of a row were aligned on their rail side. A 1.3 um device in a 6 um row therefore ran its columns 4.7 um through the row at the minimum strip pitch, where the sidewall coupling of Metal2 and Metal4 is about 0.15 fF/um on each side.
 - The ring devices were spread over half the row, so each ring track ran about 37 um to the centre.
 
-## Fix
+## First fix
 
 The ring devices now sit at the inner end of the rows, nets that only one row reaches run on Metal1 or Metal5 so the channel shrank to 18 rows, each ring node has a track beside each row, and every device meets the channel with its activ edge. The ring nodes now carry 36.6 fF each, matched to 0.066% (`make layout-rules`, extracted).
 
-That is still nine times the estimate. Most of it (17.5 fF) is coupling to the sources and gates beside the drain strips of the ten devices on each out net, which any layout of these multi-finger devices carries. On the extracted core the ring needs code 15 at tt (499.5 MHz) and gives only 335.3 MHz at ss_cold and 354.1 MHz at ss_hot at code 15 (`signoff sim signoff/ring_core.toml core_run --corner ...`, extracted), so the trim row is missed at 0.9 V slow. The trim bench at ss_cold confirms it: its best code is 15 at 343.8 MHz, an error of 31.24% (`signoff sim signoff/edequa.toml trim --corner ss_cold`, extracted core). The sizing or the DAC range has to take the drawn node capacitance into its budget; that is not done here.
+That is still nine times the estimate. Most of it (17.5 fF) is coupling to the sources and gates beside the drain strips of the ten devices on each out net, which any layout of these multi-finger devices carries. On the extracted core the ring needs code 15 at tt (499.5 MHz) and gives only 335.3 MHz at ss_cold and 354.1 MHz at ss_hot at code 15 (`signoff sim signoff/ring_core.toml core_run --corner ...`, extracted), so the trim row is missed at 0.9 V slow. The trim bench at ss_cold confirms it: its best code is 15 at 343.8 MHz, an error of 31.24% (`signoff sim signoff/edequa.toml trim --corner ss_cold`, extracted core).
+
+## Second attempt
+
+We aimed at 10 fF per node. Three parts of the first fix still cost most of the 36.6 fF.
+- Each ring node had a track beside the n row and one beside the p row of a 50 um band, and a stub that crossed the whole band, 24 um tall, to reach its pin.
+- The p row brought every strip to Metal4 through Metal2 and Metal3 pads, so the drain stack of each pmos sat 0.25 um from the stacks of its sources on three metals.
+- The ring tracks ran next to inner tracks that cross the ring region, such as the switch sources.
+
+The 14 devices on the ring nodes now form a cluster of their own at the tile corner, with Metal2 columns on both rows, a channel split into an n half and a p half, spare rows beside every ring track and 1.2 um between devices. The stubs are on Metal3, and the inner nets reach the main band by jogs in a strip between the two. The nodes carry 28.0 fF, matched to 0.225% (`make layout-rules` on commit 8ba34d7, extracted), and the ring at code 15 runs at 376.8 MHz at ss_cold instead of 335.3 MHz (`signoff sim signoff/ring_core.toml core_run --corner ss_cold`, extracted core).
+
+Other changes made it worse. Closing the spare rows raised the nodes to 33.7 fF, and a denser cluster (0.7 um between devices), stubs on Metal5 and a wider pitch of the centre wires each added up to 1 fF.
+
+We see no way to 10 fF with one column per strip. The bare PCells of the ten drains already carry 3.6 fF, and the split of n1 gives 12.2 fF for its own out tracks and drains, 6.3 fF for the lat gates, 3.9 fF for the in gates and 5.5 fF for the stubs and centre wires. Further cuts need a ring cluster whose ring tracks sit at the tile edge with the devices below them (no stub through a row), drains strapped on Metal1 away from the source columns, or devices drawn by hand with shared drain diffusion. The sizing or the DAC range has to take the drawn node capacitance into its budget. Neither is done here.
