@@ -68,6 +68,7 @@ RAIL = 0.6
 MARGIN = 8.0            # left of the tiles, for the supplies and the links between the rows of tiles
 STRIP = 6.1             # between main band and ring cluster, for the vdd strap and the jogs
 JOG_PITCH = 0.5
+STUB_X = (3.8, 1.8, -0.5)  # out, in and lat stubs in the gap, spread wider than their pins
 DUMMY = {"w": 1e-6, "l": 0.13e-6, "ng": 2, "dummy": True}
 
 # Ring and latch wires: pins on each tile's diagonal at radius OUT, IN and LATCH from the array
@@ -338,6 +339,7 @@ def build(path, cells=ROOT / "cells"):
     height = max(band.top, lift + cluster.top)
     far_left = -width - MARGIN + 0.4
     stub = {"out": GAP - OUT, "in": GAP - IN, "lat": GAP - LATCH}
+    stub_x = {"out": STUB_X[0], "in": STUB_X[1], "lat": STUB_X[2]}
 
     # jogs between the main band and the cluster
     ends = {n: [c for c in (n, n + ":n", n + ":p") if c in cluster.track_y] for n in band.track_y}
@@ -359,7 +361,7 @@ def build(path, cells=ROOT / "cells"):
     shift = db.DTrans(db.DVector(0, -height))
     draw = band.draw(x_main, extend_left, extend_right)
     cluster.draw(0.0, {end: x for n, (_, x) in jog_x.items() for end in ends[n]},
-                 {f"{n}:{side}": x for n, x in stub.items() for side in "np"})
+                 {f"{n}:{side}": x for n, x in stub_x.items() for side in "np"})
     band_cell.insert(db.DCellInstArray(cluster_cell.cell_index(), db.DTrans(db.DVector(0, lift))))
     tile.insert(db.DCellInstArray(band_cell.cell_index(), shift))
     tile_draw = Drawing(layout, tile, shift)
@@ -394,10 +396,12 @@ def build(path, cells=ROOT / "cells"):
     level = {"Metal1": 0, "Metal3": 2, "Metal5": 4}
     for net, offset in stub.items():
         low, high = lift + cluster.track_y[net + ":n"], lift + cluster.track_y[net + ":p"]
-        draw.vertical("Metal3", offset, low, height + offset)
+        x = stub_x[net]
+        draw.vertical("Metal3", x, low, height + offset)
+        draw.horizontal("Metal3", height + offset, x, offset)
         for end, y in ((net + ":n", low), (net + ":p", high)):
             bottom = level[cluster.track_metal[end]]
-            draw.stack(offset, y, min(bottom, 2), max(bottom, 2))
+            draw.stack(x, y, min(bottom, 2), max(bottom, 2))
         draw.stack(offset, height + offset, 2, 4)
         draw.box("Metal5", offset - 0.2, height + offset - 0.2, offset + 0.2, height + offset + 0.2)
 
