@@ -139,6 +139,7 @@ class Row:
         self.layout = layout
         self.devices = devices
         self.gap = gap
+        self.gates_up = False
         self.cells = [pcell(layout, d) for d in devices]
         self.width = sum(geo["width"] for _, geo in self.cells) + gap * (len(self.cells) - 1) + 0.55
         self.tallest = max(geo["height"] for _, geo in self.cells)
@@ -189,19 +190,21 @@ class Row:
         dummy = device.get("dummy", False)
 
         # gate bar and contact
-        draw.box("GatPoly", -0.55, -0.48, geo["fingers"][-1][1], -0.18)
-        draw.box("Cont", -0.48, -0.41, -0.32, -0.25)
-        draw.box("Metal1", -0.55, -0.48, -0.25, -0.18)
+        # On the channel side (cluster rows) the gate column stays out of the row.
+        low = height + 0.18 if self.gates_up and not dummy else -0.48
+        draw.box("GatPoly", -0.55, low, geo["fingers"][-1][1], low + 0.3)
+        draw.box("Cont", -0.48, low + 0.07, -0.32, low + 0.23)
+        draw.box("Metal1", -0.55, low, -0.25, low + 0.3)
         if dummy:
             draw.box("Metal1", -0.55, rail_top, -0.25, -0.18)
         else:
-            draw.via(0, -0.40, -0.33)
+            draw.via(0, -0.40, low + 0.15)
             if stacked:
-                draw.via(1, -0.40, -0.33)
-                draw.via(2, -0.40, -0.33)
-                draw.box("Metal2", -0.55, -0.48, -0.25, 0.02)
-                draw.box("Metal3", -0.55, -0.48, -0.25, 0.02)
-            self.columns.append((device["g"], draw, -0.40, -0.33))
+                draw.via(1, -0.40, low + 0.15)
+                draw.via(2, -0.40, low + 0.15)
+                draw.box("Metal2", -0.55, low, -0.25, low + 0.5)
+                draw.box("Metal3", -0.55, low, -0.25, low + 0.5)
+            self.columns.append((device["g"], draw, -0.40, low + 0.15))
 
         # source and drain strips
         for index, (a, b) in enumerate(geo["strips"]):
@@ -333,6 +336,7 @@ def build(path, cells=ROOT / "cells"):
     band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
     cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
                    RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2", gap=RING_GAP)
+    cluster.p_row.gates_up = cluster.n_row.gates_up = True
     x_main = -cluster.width - STRIP
     width = band.width - x_main
     lift = band.channel_top + 0.5
