@@ -4,7 +4,7 @@ The core is drawn by `layout/ring_core.py`, a KLayout script that places the kit
 
 ![ring_core layout](ring_core_layout.png)
 
-The picture is the GDS of commit 4752f76, drawn with the kit's layer properties by `layout/picture.py build/ring_core.gds doc/ring_core_layout.png`.
+The picture is the GDS of commit 181a76c, drawn with the kit's layer properties by `layout/picture.py build/ring_core.gds doc/ring_core_layout.png`.
 
 ## Floorplan
 
@@ -30,11 +30,11 @@ A tile holds ipi_inverter k and the latch half that drives nk, with its guard le
 
 In the main band every device has a poly bar and gate contact on its rail side and one column per strip towards the channel (Metal2 from the n row, Metal4 from the p row). Sources on a rail are strapped to it in Metal1, and every device meets the channel with its activ edge.
 
-The cluster sits above the main channel, so the global tracks pass beneath it to the array axis. Both of its rows use Metal2 columns without via stacks. Its channel is split in two halves so that the columns of the two rows never meet: the n row reaches the lower half and the p row the upper half, with Metal1 and Metal3 tracks in each. Every ring node has a Metal1 track next to each row. A stub on Metal3 in the gap beside the cluster joins the two tracks and rises to the pin. The three stubs of a tile stand 2.0 and 2.3 um apart, wider than their pins, and a short Metal3 jog at the top brings each one to its pin. The inner nets of the cluster (sources of the switches and guard legs, the guard gates, inb, any, nodeset and nsb) run left to the strip, where a Metal2 or Metal4 jog takes each one down to its track in the main channel. The cluster's vss rail is strapped down to the tile's vss rail at both ends of its n row.
+The cluster sits above the main channel, so the global tracks pass beneath it to the array axis. Both of its rows use Metal2 columns without via stacks, and its devices have their gate bar and contact on the channel side, so no gate column runs through a row. Its channel is split in two halves so that the columns of the two rows never meet: the n row reaches the lower half and the p row the upper half, with Metal1 and Metal3 tracks in each. Every ring node has a Metal1 track next to each row. A stub on Metal3 in the gap beside the cluster joins the two tracks and rises to the pin. The three stubs of a tile stand 2.0 and 2.3 um apart, wider than their pins, and a short Metal3 jog at the top brings each one to its pin. The inner nets of the cluster (sources of the switches and guard legs, the guard gates, inb, any, nodeset and nsb) run left to the strip, where a Metal2 or Metal4 jog takes each one down to its track in the main channel. The cluster's vss rail is strapped down to the tile's vss rail at both ends of its n row.
 
 ## Results
 
-The layout script of commit 4752f76 was checked by `signoff run signoff/ring_core.toml --only faults,drc,lvs,pex` and by `make layout-rules`, which runs `signoff extract signoff/ring_core.toml ring_core` and then `layout/rules.py` on the GDS and on that extraction (the netlist that signoff simulates).
+The layout script of commit 181a76c was checked by `signoff run signoff/ring_core.toml --only faults,drc,lvs,pex` and by `make layout-rules`, which runs `signoff extract signoff/ring_core.toml ring_core` and then `layout/rules.py` on the GDS and on that extraction (the netlist that signoff simulates).
 
 | Check | Outcome |
 |---|---|
@@ -49,24 +49,24 @@ The layout script of commit 4752f76 was checked by `signoff run signoff/ring_cor
 | lines wider than 10 um, TopMetal2 | none drawn |
 | planted fault (one via of the n3 latch wire dropped) | LVS fails |
 
-The extracted wiring capacitance of each ring node, summed over its coupling to every other net, is given below (extracted layout, `make layout-rules`). The first column is the layout with the ring devices at the inner end of the rows, the second the ring cluster and the third the cluster with spread stubs.
+The extracted wiring capacitance of each ring node, summed over its coupling to every other net, is given below (extracted layout, `make layout-rules`). The first column is the layout with the ring devices at the inner end of the rows, the second the ring cluster, the third the cluster with spread stubs and the last its gates moved to the channel side.
 
-| Node | 006719e | 8ba34d7 | 4752f76 |
-|---|---|---|---|
-| n1 | 36.625 fF | 27.957 fF | 27.175 fF |
-| n2 | 36.601 fF | 27.894 fF | 27.106 fF |
-| n3 | 36.625 fF | 27.957 fF | 27.175 fF |
-| n4 | 36.601 fF | 27.894 fF | 27.106 fF |
-| spread over the mean (limit 0.5%) | 0.066% | 0.225% | 0.252% |
+| Node | 006719e | 8ba34d7 | 4752f76 | 181a76c |
+|---|---|---|---|---|
+| n1 | 36.625 fF | 27.957 fF | 27.175 fF | 26.568 fF |
+| n2 | 36.601 fF | 27.894 fF | 27.106 fF | 26.500 fF |
+| n3 | 36.625 fF | 27.957 fF | 27.175 fF | 26.568 fF |
+| n4 | 36.601 fF | 27.894 fF | 27.106 fF | 26.500 fF |
+| spread over the mean (limit 0.5%) | 0.066% | 0.225% | 0.252% | 0.258% |
 
-Of the 27.2 fF on n1 (commit 4752f76), 9.0 fF is to the rails and the substrate, 6.3 fF to the other ring nodes, 11.8 fF to inner nets of the tiles and 0.1 fF to the global nets. We split n1 at its stubs (vias left out in a copy of the script, extracted by Magic alone) to see where it sits:
+Of the 26.6 fF on n1 (commit 181a76c), 8.4 fF is to the rails and the substrate, 6.3 fF to the other ring nodes, 11.8 fF to inner nets of the tiles and 0.1 fF to the global nets. We split n1 at its stubs (vias left out in a copy of the script, extracted by Magic alone) to see where it sits:
 
 | Part of n1 | Capacitance |
 |---|---|
 | centre wires and the three stubs | 5.2 fF |
 | out tracks, columns and drains in S1 | 12.1 fF |
-| lat tracks, columns and gates in S3 | 6.0 fF |
-| in tracks, columns and gates in S2 | 3.8 fF |
+| lat tracks, columns and gates in S3 | 5.7 fF |
+| in tracks, columns and gates in S2 | 3.5 fF |
 
 The bare PCells of the ten drains on a node carry 3.6 fF between their drain and source strips, so the rest is wiring. Much of it is the per-strip column scheme, where each drain column runs at 0.31 um beside the source columns of its own device, and the three parallel stubs of every tile.
 
@@ -81,8 +81,9 @@ The core is simulated as extracted in every bench of signoff/edequa.toml that ho
 | `signoff sim signoff/ring_core.toml core_run --corner ss_cold` | 006719e | extracted | 15 (fixed) | 335.3 MHz |
 | the same | 8ba34d7 | extracted | 15 (fixed) | 376.8 MHz |
 | the same | 4752f76 | extracted | 15 (fixed) | 380.9 MHz |
+| the same | 181a76c | extracted | 15 (fixed) | 383.7 MHz |
 | `signoff sim signoff/edequa.toml trim --corner ss_cold` | 006719e | extracted | 15 (best) | 343.8 MHz, error 31.24% (limit 5%) |
 
 At 0.9 V slow the top code still leaves the ring well short of 500 MHz, so the trim row is missed with this sizing (doc/failures/layout-node-capacitance.md). The quadrature deck had to name the two stage-1 nets of its enable-drop measure as the flat extracted netlist does (doc/failures/extracted-probe-names.md). The snm bench stays on the schematic by design (`signoff sim signoff/edequa.toml snm --corner tt --samples 0`: margin 190.6 mV, schematic).
 
-Not run on commit 4752f76: the whole `signoff run` of either configuration, `make demo`, the ring benches at corners other than ss_cold, and mismatch samples.
+Not run on commit 181a76c: the whole `signoff run` of either configuration, `make demo`, the ring benches at corners other than ss_cold, and mismatch samples.
