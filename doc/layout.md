@@ -72,7 +72,7 @@ The bare PCells of the ten drains on a node carry 3.6 fF between their drain and
 
 ## Ring on the extracted core
 
-The core is simulated as extracted in every bench of signoff/edequa.toml that holds it. The schematic lost its estimated wire loads of 4 fF per ring node, which the layout still exceeds seven times.
+The core is simulated as extracted in every bench of signoff/edequa.toml that holds it. The schematic lost its estimated wire loads of 4 fF per ring node, and the layout puts more than six times as much on each.
 
 | Run | Commit | Core | Trim code | Frequency |
 |---|---|---|---|---|
