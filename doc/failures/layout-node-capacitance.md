@@ -28,4 +28,4 @@ The 14 devices on the ring nodes now form a cluster of their own at the tile cor
 
 Other changes made it worse. Closing the spare rows raised the nodes to 33.7 fF, and a denser cluster (0.7 um between devices), stubs on Metal5 and a wider pitch of the centre wires each added up to 1 fF. A gate bar moved clear of the strip ends, joined to the fingers by poly extensions, kept Magic's extraction running for more than ten minutes, so it was dropped.
 
-We see no way to 10 fF with one column per strip. The bare PCells of the ten drains already carry 3.6 fF, and the split of n1 on commit 181a76c gives 12.1 fF for its own out tracks and drains, 5.7 fF for the lat gates, 3.5 fF for the in gates and 5.2 fF for the stubs and centre wires. Further cuts need a ring cluster whose ring tracks sit at the tile edge with the devices below them (no stub through a row), drains strapped on Metal1 away from the source columns, or devices drawn by hand with shared drain diffusion. The sizing or the DAC range has to take the drawn node capacitance into its budget. Neither is done here.
+We see no way to 10 fF with one column per strip. The bare PCells of the ten drains already carry 3.6 fF, and the split of n1 on commit 181a76c gives 12.1 fF for its own out tracks and drains, 5.7 fF for the lat gates, 3.5 fF for the in gates and 5.2 fF for the stubs and centre wires. Further cuts need a ring cluster whose ring tracks sit at the tile edge with the devices below them (no stub through a row), drains strapped on Metal1 away from the source columns, or devices drawn by hand with shared drain diffusion. The sizing or the DAC range has to take the drawn node capacitance into its budget. None of this is done here.
