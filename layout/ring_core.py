@@ -17,32 +17,40 @@ LAYER = {
 }
 METAL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIA = ["Via1", "Via2", "Via3", "Via4"]
+VIA_TO = {("Metal2", "Metal1"): 0, ("Metal2", "Metal3"): 1, ("Metal4", "Metal3"): 2, ("Metal4", "Metal5"): 3}
 
 # FLOORPLAN
-# Devices left to right in each row. The ring-node devices sit at the right end, next to the gap
-# in which the ring and latch wires leave the tile.
+# Devices left to right in each row. Every device on a ring node (out drains, in and lat gates)
+# sits in the ring cluster at the tile corner next to the array centre, so the ring nets stay
+# short; the rest of the tile is the main band to its left. The guard NAND of lat goes with it.
 P_ROW = ["i.XMnsp", "i.XMprp", "l.XMgnp", "l.Xgp.XMpa", "l.Xgp.XMpb", "l.XMpwe", "l.XMpws", "l.XMpst",
-         "l.XMpg1e", "l.XMpg1s", "l.XMpg2e", "l.XMpg2s", "i.XMpd1", "i.XMpen", "i.XMpst",
-         "i.XMpsw", "i.XMpd2", "l.XMpsw", "l.XMpg1w", "l.XMpg2w", "l.Xin.XMpb", "l.Xin.XMpa"]
+         "l.XMpg1e", "l.XMpg1s", "l.XMpg2e", "l.XMpg2s", "i.XMpd1", "i.XMpen", "i.XMpst"]
 N_ROW = ["i.XMnsn", "i.XMprn", "l.XMgnn", "l.Xgp.XMna", "l.Xgp.XMnb", "l.XMnst", "l.XMng1e", "l.XMng1s",
-         "l.XMng2e", "l.XMng2s", "i.XMnd1", "i.XMnen", "i.XMnst",
-         "i.XMnsw", "i.XMnd2", "l.XMnsw", "l.XMng1w", "l.XMng2w", "l.Xin.XMnb", "l.Xin.XMna"]
+         "l.XMng2e", "l.XMng2s", "i.XMnd1", "i.XMnen", "i.XMnst"]
+RING_P_ROW = ["l.Xin.XMpb", "i.XMpd2", "l.XMpg1w", "l.XMpg2w", "l.XMpsw", "l.Xin.XMpa", "i.XMpsw"]
+RING_N_ROW = ["l.Xin.XMnb", "i.XMnd2", "l.XMng1w", "l.XMng2w", "l.XMnsw", "l.Xin.XMna", "i.XMnsw"]
 GC_P_ROW = ["Xa1.XMpa", "Xa1.XMpb", "XMi1p", "Xa2.XMpa", "Xa2.XMpb", "XMi2p", "Xor.XMpa", "Xor.XMpb"]
 GC_N_ROW = ["Xa1.XMnb", "Xa1.XMna", "XMi1n", "Xa2.XMnb", "Xa2.XMna", "XMi2n", "Xor.XMnb", "Xor.XMna"]
 
 # CHANNEL TRACKS
 # Bottom (n row side) up, one list per metal. Nets that only the n row reaches run on Metal1 and
-# nets that only the p row reaches on Metal5, so the channel is as tall as the longest list. A
-# ring node has a track next to each row (NET:n, NET:p) to keep its columns short; the two meet
-# in its wire to the pin. Nets that share a track must not overlap.
+# nets that only the p row reaches on Metal5, so the channel is as tall as the longest list. Nets
+# that share a track must not overlap. In the ring cluster each ring node has a track next to each
+# row (NET:n, NET:p), joined in its wire to the pin; inner nets leave the cluster to the left and
+# meet their main-band track on a jog.
 TRACKS = {
-    "Metal1": [["out:n"], [], [], ["lat:n"], [], [], ["in:n"], [],
-               ["i.xn2"], ["i.xn1"], ["i.xd2"], ["l.ng2e", "l.ng2"], ["l.ng1e", "l.ng1"],
-               ["l.Xgp.xa", "l.pd", "l.Xin.xa"], ["nbias"], ["en1"], ["en2"]],
-    "Metal3": [["i.nsb"], ["l.gn"], ["nodeset"], ["any"], ["preset"], ["i.prb"], ["l.gp"], ["l.inb"]],
+    "Metal1": [["nbias"], ["en1"], ["en2"], ["i.xn2"], ["i.xn1"], ["i.xd2"], ["l.ng2e", "l.ng2"],
+               ["l.ng1e", "l.ng1"], ["l.Xgp.xa", "l.pd"]],
+    "Metal3": [["nodeset"], ["any"], ["i.nsb"], ["l.gn"], ["preset"], ["i.prb"], ["l.gp"], ["l.inb"]],
     "Metal5": [["en2b"], ["en1b"], ["pbias"], ["pullup_weak"], ["l.pw", "l.pg1e", "l.pg1"], ["l.pu"],
-               ["l.pg2e", "l.pg2"], ["i.xd1"], ["i.xp1"], ["i.xp2"],
-               [], ["in:p"], [], [], ["lat:p"], [], [], ["out:p"]],
+               ["l.pg2e", "l.pg2"], ["i.xd1"], ["i.xp1"], ["i.xp2"]],
+}
+RING_TRACKS = {
+    "Metal1": [["out:n"], [], ["i.xd2", "in:n"], [], ["l.ng1", "lat:n"], [], ["l.ng2"], ["l.pd"],
+               ["i.xn2"], ["l.Xin.xa"], ["l.inb:p"], [],
+               ["nodeset", "lat:p"], [], ["l.gp", "in:p"], [], ["out:p"]],
+    "Metal3": [["i.nsb"], ["l.gn"], ["any:n"], [], [], [], [], [], ["l.inb:n"], ["i.xp2"], [],
+               ["l.pu"], [], ["l.pg2"], ["i.xd1"], ["l.pg1"], ["any:p"]],
 }
 GC_TRACKS = {"Metal3": [["Xa1.xa", "Xa2.xa", "Xor.xa"], ["guard"], ["guard2"], ["nodeset"], ["en1"], ["en2"],
                         ["any"], ["en1b"], ["en2b"]]}
@@ -55,8 +63,12 @@ GAP = 5.9               # half the space between tiles, which holds the ring and
 WIRE_PITCH = 1.4        # of the wires in that space
 TRACK_PITCH = 0.5
 DEVICE_GAP = 0.8        # activ to activ
+RING_GAP = 1.2          # the same in the ring cluster, where neighbours couple to the ring nodes
 RAIL = 0.6
 MARGIN = 8.0            # left of the tiles, for the supplies and the links between the rows of tiles
+STRIP = 6.1             # between main band and ring cluster, for the vdd strap and the jogs
+JOG_PITCH = 0.5
+STUB_X = (3.8, 1.8, -0.5)  # out, in and lat stubs in the gap, spread wider than their pins
 DUMMY = {"w": 1e-6, "l": 0.13e-6, "ng": 2, "dummy": True}
 
 # Ring and latch wires: pins on each tile's diagonal at radius OUT, IN and LATCH from the array
@@ -123,23 +135,25 @@ def pcell(layout, device):
 class Row:
     """Devices side by side. In a device's own frame the rail lies below and the channel above."""
 
-    def __init__(self, layout, devices):
+    def __init__(self, layout, devices, gap=DEVICE_GAP):
         self.layout = layout
         self.devices = devices
+        self.gap = gap
+        self.gates_up = False
         self.cells = [pcell(layout, d) for d in devices]
-        self.width = sum(geo["width"] for _, geo in self.cells) + DEVICE_GAP * (len(self.cells) - 1) + 0.55
+        self.width = sum(geo["width"] for _, geo in self.cells) + gap * (len(self.cells) - 1) + 0.55
         self.tallest = max(geo["height"] for _, geo in self.cells)
 
     @classmethod
-    def ordered(cls, layout, devices, order):
+    def ordered(cls, layout, devices, order, gap=DEVICE_GAP):
         """The netlist's devices in the floorplan's order, with a dummy at each end."""
         by_name = {d["name"]: d for d in devices}
         if sorted(order) != sorted(by_name):
             raise RuntimeError(f"row order and netlist differ: {sorted(set(order) ^ set(by_name))}")
         dummy = {**DUMMY, "model": devices[0]["model"]}
-        return cls(layout, [dummy] + [by_name[n] for n in order] + [dummy])
+        return cls(layout, [dummy] + [by_name[n] for n in order] + [dummy], gap)
 
-    def draw(self, cell, x_left, y_activ, mirror, rail_net, pmos, tie=True):
+    def draw(self, cell, x_left, y_activ, mirror, rail_net, pmos, tie=True, stacked=None):
         """Places the row with its gate pads from x_left; y_activ is the rail-side activ edge of its tallest device."""
         self.columns = []
         self.rail_net = rail_net
@@ -150,8 +164,9 @@ class Row:
             y = y_activ - drop if mirror else y_activ + drop
             trans = db.DTrans(db.DVector(x0, y)) * (db.DTrans.M0 if mirror else db.DTrans())
             cell.insert(db.DCellInstArray(pcell_cell.cell_index(), trans))
-            self.place(Drawing(self.layout, cell, trans), device, geo, pmos, -0.78 - drop)
-            x0 += geo["width"] + DEVICE_GAP
+            self.place(Drawing(self.layout, cell, trans), device, geo, pmos if stacked is None else stacked,
+                       -0.78 - drop)
+            x0 += geo["width"] + self.gap
         frame = Drawing(self.layout, cell, db.DTrans(db.DVector(0, y_activ)) * (db.DTrans.M0 if mirror else db.DTrans()))
 
         # rail and well or substrate tie
@@ -170,24 +185,26 @@ class Row:
             frame.box("pSD", x1, -1.33, x2, -0.83)
         return frame
 
-    def place(self, draw, device, geo, pmos, rail_top):
+    def place(self, draw, device, geo, stacked, rail_top):
         height = geo["height"]
         dummy = device.get("dummy", False)
 
         # gate bar and contact
-        draw.box("GatPoly", -0.55, -0.48, geo["fingers"][-1][1], -0.18)
-        draw.box("Cont", -0.48, -0.41, -0.32, -0.25)
-        draw.box("Metal1", -0.55, -0.48, -0.25, -0.18)
+        # On the channel side (cluster rows) the gate column stays out of the row.
+        low = height + 0.18 if self.gates_up and not dummy else -0.48
+        draw.box("GatPoly", -0.55, low, geo["fingers"][-1][1], low + 0.3)
+        draw.box("Cont", -0.48, low + 0.07, -0.32, low + 0.23)
+        draw.box("Metal1", -0.55, low, -0.25, low + 0.3)
         if dummy:
             draw.box("Metal1", -0.55, rail_top, -0.25, -0.18)
         else:
-            draw.via(0, -0.40, -0.33)
-            if pmos:
-                draw.via(1, -0.40, -0.33)
-                draw.via(2, -0.40, -0.33)
-                draw.box("Metal2", -0.55, -0.48, -0.25, 0.02)
-                draw.box("Metal3", -0.55, -0.48, -0.25, 0.02)
-            self.columns.append((device["g"], draw, -0.40, -0.33))
+            draw.via(0, -0.40, low + 0.15)
+            if stacked:
+                draw.via(1, -0.40, low + 0.15)
+                draw.via(2, -0.40, low + 0.15)
+                draw.box("Metal2", -0.55, low, -0.25, low + 0.5)
+                draw.box("Metal3", -0.55, low, -0.25, low + 0.5)
+            self.columns.append((device["g"], draw, -0.40, low + 0.15))
 
         # source and drain strips
         for index, (a, b) in enumerate(geo["strips"]):
@@ -199,7 +216,7 @@ class Row:
             y = height + 0.345
             draw.box("Metal1", centre - 0.13, height - 0.1, centre + 0.13, height + 0.49)
             draw.via(0, centre, y)
-            if pmos:
+            if stacked:
                 draw.via(1, centre, y)
                 draw.via(2, centre, y)
                 draw.box("Metal2", centre - 0.13, height - 0.1, centre + 0.13, height + 0.49)
@@ -210,12 +227,13 @@ class Row:
 class Band:
     """An n row on its substrate tie, a channel of tracks, and a p row under its well tie."""
 
-    def __init__(self, layout, cell, devices, p_order, n_order, tracks):
+    def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4", gap=DEVICE_GAP):
         self.layout, self.cell = layout, cell
         pmos = [d for d in devices if d["model"].endswith("pmos")]
         nmos = [d for d in devices if d["model"].endswith("nmos")]
-        self.p_row, self.n_row = Row.ordered(layout, pmos, p_order), Row.ordered(layout, nmos, n_order)
+        self.p_row, self.n_row = Row.ordered(layout, pmos, p_order, gap), Row.ordered(layout, nmos, n_order, gap)
         self.tracks = tracks
+        self.p_column = p_column
         self.width = max(self.p_row.width, self.n_row.width)
 
         self.y_n = RAIL + 0.78
@@ -241,13 +259,15 @@ class Band:
         """Draws the band with its rows ending at x_right; extend_* give each net's track ends."""
         draw = Drawing(self.layout, self.cell)
         self.n_row.draw(self.cell, x_right - self.n_row.width, self.y_n, False, "vss", False)
-        self.p_row.draw(self.cell, x_right - self.p_row.width, self.y_p, True, "vdd", True)
+        self.p_row.draw(self.cell, x_right - self.p_row.width, self.y_p, True, "vdd", True,
+                        stacked=self.p_column == "Metal4")
         self.x_left, self.x_right = x_right - self.width, x_right
 
         # tracks and columns
         spans = {}
-        vias = {("n", "Metal1"): 0, ("n", "Metal3"): 1, ("p", "Metal3"): 2, ("p", "Metal5"): 3}
-        for row, metal, side in ((self.n_row, "Metal2", "n"), (self.p_row, "Metal4", "p")):
+        segments = []
+        for row, metal, side in ((self.n_row, "Metal2", "n"), (self.p_row, self.p_column, "p")):
+            vias = {(side, m): VIA_TO[metal, m] for m in METAL if (metal, m) in VIA_TO}
             for net, column_draw, x, y in row.columns:
                 point = column_draw.trans * db.DPoint(x, y)
                 net = f"{net}:{side}" if f"{net}:{side}" in self.track_y else net
@@ -256,6 +276,14 @@ class Band:
                 spans.setdefault(net, []).append(point.x)
                 draw.vertical(metal, point.x, point.y, self.track_y[net])
                 draw.via(vias[side, self.track_metal[net]], point.x, self.track_y[net])
+                segments.append((metal, point.x, min(point.y, self.track_y[net]), max(point.y, self.track_y[net]), net))
+
+        # both rows on one column metal must not meet
+        for index, (metal, x, low, high, net) in enumerate(segments):
+            for other_metal, other_x, other_low, other_high, other in segments[index + 1:]:
+                if (metal == other_metal and net.split(":")[0] != other.split(":")[0] and abs(x - other_x) < 0.5
+                        and low < other_high + 0.5 and other_low < high + 0.5):
+                    raise RuntimeError(f"columns of {net} and {other} meet at x {x:.2f}")
         self.spans = {}
         for net, xs in spans.items():
             left = min([min(xs)] + [x for x in [extend_left.get(net)] if x is not None])
@@ -298,38 +326,90 @@ def build(path, cells=ROOT / "cells"):
     top = layout.create_cell("ring_core")
 
     # STAGE TILE
-    # Built with its inner corner (towards the array centre) at the origin.
+    # Built with its inner corner (towards the array centre) at the origin. The ring cluster ends
+    # at that corner, above the main channel; the main band lies to its left.
     tile = layout.create_cell("stage_tile")
     band_cell = layout.create_cell("stage_band")
-    band = Band(layout, band_cell, tile_devices(subckts), P_ROW, N_ROW, TRACKS)
-    far_left = -band.width - MARGIN + 0.4
+    cluster_cell = layout.create_cell("ring_cluster")
+    devices = tile_devices(subckts)
+    ring_names = set(RING_P_ROW + RING_N_ROW)
+    band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
+    cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
+                   RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2", gap=RING_GAP)
+    cluster.p_row.gates_up = cluster.n_row.gates_up = True
+    x_main = -cluster.width - STRIP
+    width = band.width - x_main
+    lift = band.channel_top + 0.5
+    height = max(band.top, lift + cluster.top)
+    far_left = -width - MARGIN + 0.4
     stub = {"out": GAP - OUT, "in": GAP - IN, "lat": GAP - LATCH}
+    stub_x = {"out": STUB_X[0], "in": STUB_X[1], "lat": STUB_X[2]}
+
+    # jogs between the main band and the cluster
+    ends = {n: [c for c in (n, n + ":n", n + ":p") if c in cluster.track_y] for n in band.track_y}
+    jog_x, count = {}, {"Metal2": 0, "Metal4": 0}
+    for net in [n for n in band.track_y if ends[n]]:
+        metal = "Metal2" if band.track_metal[net] == "Metal1" else "Metal4"
+        if any((metal, cluster.track_metal[end]) not in VIA_TO for end in ends[net]):
+            metal = "Metal2"
+        for end in ends[net]:
+            if (metal, cluster.track_metal[end]) not in VIA_TO:
+                raise RuntimeError(f"no jog from {band.track_metal[net]} to {cluster.track_metal[end]} for {end}")
+        jog_x[net] = (metal, x_main + 1.5 + JOG_PITCH * count[metal])
+        count[metal] += 1
+    if max(count.values()) * JOG_PITCH + 2.0 > STRIP:
+        raise RuntimeError("the jogs do not fit between band and cluster")
+
     extend_left = {n: far_left for n in GLOBAL + ["preset"]}
-    extend_right = {**{n: GAP for n in GLOBAL}, **{f"{n}:{side}": x for n, x in stub.items() for side in "np"}}
-    shift = db.DTrans(db.DVector(0, -band.top))
-    draw = band.draw(0.0, extend_left, extend_right)
+    extend_right = {**{n: GAP for n in GLOBAL}, **{n: x for n, (_, x) in jog_x.items() if n not in GLOBAL}}
+    shift = db.DTrans(db.DVector(0, -height))
+    draw = band.draw(x_main, extend_left, extend_right)
+    cluster.draw(0.0, {end: x for n, (_, x) in jog_x.items() for end in ends[n]},
+                 {f"{n}:{side}": x for n, x in stub_x.items() for side in "np"})
+    band_cell.insert(db.DCellInstArray(cluster_cell.cell_index(), db.DTrans(db.DVector(0, lift))))
     tile.insert(db.DCellInstArray(band_cell.cell_index(), shift))
     tile_draw = Drawing(layout, tile, shift)
+    for net, (metal, x) in jog_x.items():
+        heights = [lift + cluster.track_y[end] for end in ends[net]]
+        draw.vertical(metal, x, band.track_y[net], max(heights))
+        draw.via(VIA_TO[metal, band.track_metal[net]], x, band.track_y[net])
+        for end, y in zip(ends[net], heights):
+            draw.via(VIA_TO[metal, cluster.track_metal[end]], x, y)
 
     # supplies run on to the array axis and to their links in the margin
-    tile_draw.box("Metal1", -band.width - 1.9, 0, GAP, RAIL)
-    tile_draw.box("Metal1", -band.width - 1.1, band.y_p + 0.78, GAP, band.y_p + 0.78 + RAIL)
+    vdd_main, vdd_cluster = band.y_p + 0.78, lift + cluster.y_p + 0.78
+    strap = x_main + 0.7
+    tile_draw.box("Metal1", -width - 1.9, 0, GAP, RAIL)
+    tile_draw.box("Metal1", -width - 1.1, vdd_main, strap + 0.2, vdd_main + RAIL)
+    tile_draw.box("Metal1", strap - 0.2, vdd_cluster, GAP, vdd_cluster + RAIL)
+    draw.vertical("Metal2", strap, vdd_main + RAIL / 2, vdd_cluster + RAIL / 2, width=0.3)
+    draw.via(0, strap, vdd_main + RAIL / 2)
+    draw.via(0, strap, vdd_cluster + RAIL / 2)
+    for x in (-cluster.n_row.width + 0.3, -0.3):
+        draw.vertical("Metal2", x, RAIL / 2, lift + RAIL / 2, width=0.3)
+        draw.via(0, x, RAIL / 2)
+        draw.via(0, x, lift + RAIL / 2)
 
     # outer dummy row on the substrate tie
     pitch = pcell(layout, {**DUMMY, "model": "sg13_lv_nmos"})[1]["width"] + DEVICE_GAP
-    dummy_row = Row(layout, [{**DUMMY, "model": "sg13_lv_nmos"}] * int((band.width - 0.55 + DEVICE_GAP) // pitch))
-    dummy_row.draw(band_cell, -band.width, band.dummy_y, True, "vss", False, tie=False)
+    dummy_row = Row(layout, [{**DUMMY, "model": "sg13_lv_nmos"}] * int((width - 0.55 + DEVICE_GAP) // pitch))
+    dummy_row.draw(band_cell, -width, band.dummy_y, True, "vss", False, tie=False)
 
     # ring wire stubs up to the pins on the tile diagonal
+    # Metal3 keeps them away from the substrate and from the Metal1 tracks that they cross.
+    level = {"Metal1": 0, "Metal3": 2, "Metal5": 4}
     for net, offset in stub.items():
-        low, high = band.track_y[net + ":n"], band.track_y[net + ":p"]
-        draw.vertical("Metal2", offset, low, band.top + offset)
-        draw.via(0, offset, low)
-        draw.stack(offset, high, 1, 4)
-        draw.stack(offset, band.top + offset, 1, 4)
-        draw.box("Metal5", offset - 0.2, band.top + offset - 0.2, offset + 0.2, band.top + offset + 0.2)
+        low, high = lift + cluster.track_y[net + ":n"], lift + cluster.track_y[net + ":p"]
+        x = stub_x[net]
+        draw.vertical("Metal3", x, low, height + offset)
+        draw.horizontal("Metal3", height + offset, x, offset)
+        for end, y in ((net + ":n", low), (net + ":p", high)):
+            bottom = level[cluster.track_metal[end]]
+            draw.stack(x, y, min(bottom, 2), max(bottom, 2))
+        draw.stack(offset, height + offset, 2, 4)
+        draw.box("Metal5", offset - 0.2, height + offset - 0.2, offset + 0.2, height + offset + 0.2)
 
-    side = max(band.width, band.top - band.bottom)
+    side = max(width, height - band.bottom)
     Drawing(layout, tile).box("prBoundary", -side, -side, 0, 0)
 
     # ARRAY
@@ -342,21 +422,21 @@ def build(path, cells=ROOT / "cells"):
         top.insert(db.DCellInstArray(tile.cell_index(), trans))
     out = Drawing(layout, top)
     for stage, trans in placements.items():
-        y = band.track_y["preset"] - band.top
+        y = band.track_y["preset"] - height
         point = trans * db.DPoint(far_left, y)
         out.label("Metal3", f"preset{stage}", point.x, point.y)
 
     # LINKS BETWEEN THE ROWS OF TILES
     # In the margin left of S1 and S4, away from the ring nodes.
-    x_tiles = -GAP - band.width
+    x_tiles = -GAP - width
     x_vss, x_vdd = x_tiles - 1.6, x_tiles - 0.8
-    y_vss, y_vdd = GAP + band.top - RAIL / 2, GAP + band.top - band.y_p - 0.78 - RAIL / 2
+    y_vss, y_vdd = GAP + height - RAIL / 2, GAP + height - band.y_p - 0.78 - RAIL / 2
     for x, y in ((x_vss, y_vss), (x_vss, -y_vss), (x_vdd, y_vdd), (x_vdd, -y_vdd)):
         out.via(0, x, y)
     link_x, link_metal = {}, {}
     for index, net in enumerate(GLOBAL):
         x = x_tiles - 2.4 - 0.6 * index
-        y = GAP + band.top - band.track_y[net]
+        y = GAP + height - band.track_y[net]
         link_x[net] = x
         metal = band.track_metal[net]
         link_metal[net] = "Metal2" if metal == "Metal1" else "Metal4"
