@@ -125,8 +125,8 @@ The plan was reviewed before design work by reading and hand calculation, and by
    * - R3-3
      - serious
      - The whole CI run took 13,256 CPU s, past CI's limit on a small host.
-     - A budget of 8,000 CPU s for this issue. Shorter windows and tolerances only where the figures are shown not to move, 5 mV SNM sweeps.
-     - doc/cpu.md from one measured whole run.
+     - A budget of 8,000 CPU s for this issue. Shorter windows and tolerances only where the figures are shown not to move (doc/cpu.md), 5 mV SNM sweeps, a 15 ps step cap in the self-test's d_cosim run.
+     - doc/cpu.md from one measured whole run. The extracted core makes every ring bench slower, and the budget is not met (see doc/cpu.md).
    * - R3-4
      - serious
      - Quadrature is 5.95 deg worst of 60 samples, and the buffer's delay sigma is 3.99 ps.
@@ -145,8 +145,8 @@ The plan was reviewed before design work by reading and hand calculation, and by
    * - R3-7
      - medium
      - The ring benches' 14 ns search runs read the ring about 2% slow, so startup and quadrature may run one code above the trim bench's choice.
-     - Searched code compared with the trim bench's at every corner.
-     - doc/trim.md.
+     - Searched code compared with the trim bench's at every corner. They agree at four corners. At ss_cold the search lands at code 15 against 12, and the quadrature and start-up figures were run at both codes: the ones that move are worse at the searched code, so the rows are judged on the safe side. The search was not made to time the settled ring, which would cost about 1,200 CPU s in CI.
+     - doc/trim.md (schematic, cells of commit 429ead2).
 
 The change of the guard legs and the pull-up screen was reviewed by reading the proposed cells and their SNM-stage runs before the cells were committed. Its findings:
 
