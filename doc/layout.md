@@ -84,8 +84,9 @@ The core is simulated as extracted in every bench of signoff/edequa.toml that ho
 | the same | 181a76c | extracted | 15 (fixed) | 383.7 MHz |
 | `signoff sim signoff/edequa.toml trim --corner ss_cold` | 006719e | extracted | 15 (best) | 343.8 MHz, error 31.24% (limit 5%) |
 | the same with `--samples 0`, patience 3 | 4752f76 | extracted | 15 (best) | 390.4 MHz, error 21.92% |
+| the same | 181a76c | extracted | 15 (best) | 393.3 MHz, error 21.34% |
 
-On the shared machine the trim bench overran its 20 minutes once, so the later run went through a scratch configuration that includes signoff/edequa.toml and only sets patience = 3. The bias DAC, phase buffers and loads stay schematic in that bench.
+On the shared machine the trim bench overran its 20 minutes once, so the later runs went through a scratch configuration that includes signoff/edequa.toml and only sets patience = 3. The bias DAC, phase buffers and loads stay schematic in that bench.
 
 At 0.9 V slow the top code still leaves the ring well short of 500 MHz, so the trim row is missed with this sizing (doc/failures/layout-node-capacitance.md). The quadrature deck had to name the two stage-1 nets of its enable-drop measure as the flat extracted netlist does (doc/failures/extracted-probe-names.md). The snm bench stays on the schematic by design (`signoff sim signoff/edequa.toml snm --corner tt --samples 0`: margin 190.6 mV, schematic).
 

@@ -24,7 +24,7 @@ We aimed at 10 fF per node. Three parts of the first fix still cost most of the 
 - The p row brought every strip to Metal4 through Metal2 and Metal3 pads, so the drain stack of each pmos sat 0.25 um from the stacks of its sources on three metals.
 - The ring tracks ran next to inner tracks that cross the ring region, such as the switch sources.
 
-The 14 devices on the ring nodes now form a cluster of their own at the tile corner, with Metal2 columns on both rows, a channel split into an n half and a p half, spare rows beside every ring track and 1.2 um between devices. The stubs are on Metal3, spread wider than their pins, the gates of the cluster are contacted on the channel side, and the inner nets reach the main band by jogs in a strip between the two. The nodes carry 28.0 fF on commit 8ba34d7 and 26.6 fF on commit 181a76c, matched to 0.258% (`make layout-rules`, extracted). On commit 181a76c the ring at code 15 runs at 383.7 MHz at ss_cold instead of 335.3 MHz (`signoff sim signoff/ring_core.toml core_run --corner ss_cold`, extracted core). The trim bench at ss_cold on commit 4752f76 still ends at code 15, with 390.4 MHz and an error of 21.92%.
+The 14 devices on the ring nodes now form a cluster of their own at the tile corner, with Metal2 columns on both rows, a channel split into an n half and a p half, spare rows beside every ring track and 1.2 um between devices. The stubs are on Metal3, spread wider than their pins, the gates of the cluster are contacted on the channel side, and the inner nets reach the main band by jogs in a strip between the two. The nodes carry 28.0 fF on commit 8ba34d7 and 26.6 fF on commit 181a76c, matched to 0.258% (`make layout-rules`, extracted). On commit 181a76c the ring at code 15 runs at 383.7 MHz at ss_cold instead of 335.3 MHz (`signoff sim signoff/ring_core.toml core_run --corner ss_cold`, extracted core). The trim bench at ss_cold on commit 181a76c still ends at code 15, with 393.3 MHz and an error of 21.34% (limit 5%).
 
 Other changes made it worse. Closing the spare rows raised the nodes to 33.7 fF, and a denser cluster (0.7 um between devices), stubs on Metal5 and a wider pitch of the centre wires each added up to 1 fF. A gate bar moved clear of the strip ends, joined to the fingers by poly extensions, kept Magic's extraction running for more than ten minutes, so it was dropped.
 
