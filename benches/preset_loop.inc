@@ -1,5 +1,6 @@
 * Runs each of the 16 preset states and writes preset_NN.dat and info.txt
-* A run is checked every ring period and stops three periods after all four nodes reach full swing.
+* A run is checked every ring period and stops once all four nodes have kept full swing for three periods
+* more, so a ring that swings once on its way to a halt runs on.
 * A run with static nodes stops after 20 periods, any other after 40.
 * Against a 10 ps step cap, 20 ps moves the noise-free start-up at ss_cold by 0.03 cycles (doc/cpu.md).
 * Where the trim search found no running code, info.txt says freq_mhz 0 and the measure fails the run.
@@ -37,6 +38,7 @@ while $state < 16
   let tmp = 1n + 2*$period
   set tcheck = "$&tmp"
   set tstop = 0
+  set tfull = 0
   delete all
   stop when time > $tcheck
   tran 20p $tlong
@@ -50,9 +52,16 @@ while $state < 16
     let smin = min(s1, min(s2, min(s3, s4)))
     let smax = max(s1, max(s2, max(s3, s4)))
     if smin > 0.9*$vddv
-      let tmp = $tcheck + 3*$period
-      set tstop = "$&tmp"
+      if $tfull = 0
+        let tmp = $tcheck + 3*$period
+        set tfull = "$&tmp"
+      else
+        if $tcheck > $tfull
+          set tstop = "$tcheck"
+        end
+      end
     else
+      set tfull = 0
       if smax < 0.01*$vddv
         if $tcheck > $tstatic
           set tstop = "$tcheck"

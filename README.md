@@ -21,33 +21,35 @@ The plot is the ring at tt, 1.2 V, 27 C with the extracted core and the other bl
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, from the whole run `signoff run signoff/edequa.toml` on commit dabacac. That run predates the layout of the core, so no row in it is signed off on extracted transistors. The drawn core and its first figures on the extracted netlist are in doc/layout.md. The limits are the specification's, and the last six rows are the project's own.
+The figures below come from the CI run (`.ci/run` on a fresh clone) of commit 76710ca. Every ring row there runs on the extracted core (ring_core drawn and extracted with its wiring capacitance), with the DAC, buffers and loads on their schematics. The SNM stage stays on the schematic by design. The limits are the specification's, and the rows after the model and logic are the project's own.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| Start from all 16 preset states, tt | 16 | 16 | met |
-| Start from all 16 preset states, every corner | 16 | 16 at all five corners | met |
-| Cycles to full swing from the worst preset, 0.9 V, slow | 20 | 4.54 (ss_cold), 2.78 (ss_hot) | met |
-| Trim error at the best code | 5% | 0.02% (tt, code 3) to 2.10% (ss_cold, code 10) | met |
-| Power at tt, 1.2 V, 27 C, 500 MHz, buffers and loads | 600 uW | 545.1 uW | met |
-| Untrimmed quadrature error, 12 mismatch samples, every corner | 3 deg | 5.95 deg (ss_cold) | not met |
-| SNM margin sigma over mean, 0.9 V, slow, 30 samples | 0.2 | 0.184 (ss_cold) | met |
-| SNM margin, worst of 30 samples, 0.9 V, slow | 0 mV | 29.4 mV (ss_cold) | met |
-| Start with one guard step, every corner | 16 | 16 at all five corners | met |
-| States that start with two guard steps, ss, 0.9 V, 27 C | 0 | 16 | not met |
-| Self-test count at the best code, every corner | 95 to 105 | 99 to 101 | met |
-| Model frequency against the transistors | 8% | model not built | open |
-| Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | open |
-| Start at 0.8 V, slow, -20 C (stretch) | 16 | 16 | met |
-| Untrimmed quadrature error (stretch) | 1 deg | 5.95 deg | not met |
-| SNM margin, nominal, every corner | 0 mV | 42.7 mV (ss_hot) to 284.5 mV | met |
-| Cycles to full swing with node noise at 0, 0.3 and 3 times its estimate, slow | 20 | 15.97 (ss_cold, no noise) | met |
-| Guarded self-test verdict, ss, 0.9 V, 27 C | pass | pass, 91 counts (457 MHz) | met |
-| Peak enable drop, 12 samples, every corner | 20 mV | 16.7 mV (ss_hot) | met |
-| Phase buffer delay sigma, 12 samples, slow | 1.5 ps | 3.99 ps | not met |
-| States halted with two guard steps, ss, 0.9 V, 27 C | 16 | 0 | not met |
+| Row | Limit | Figure | Netlist | Status |
+|---|---|---|---|---|
+| Start from all 16 preset states, tt | 16 | 16 | extracted | met |
+| Start from all 16 preset states, every corner | 16 | 16 at all five corners | extracted | met |
+| Cycles to full swing from the worst preset, 0.9 V, slow | 20 | 4.35 (ss_cold), 3.53 (ss_hot) | extracted | met |
+| Trim error at the best code | 5% | 0.36% to 0.88% at tt and the fast corners; 22.1% (ss_cold) and 19.4% (ss_hot) at code 15 | extracted | not met |
+| Power at tt, 1.2 V, 27 C, 500 MHz, buffers and loads | 600 uW | 652.5 uW | extracted | not met |
+| Untrimmed quadrature error, 12 mismatch samples, every corner | 3 deg | 3.35 deg (ss_cold), 3.21 (ff_cold), 3.07 (tt), 3.00 (ff_hot), 2.87 (ss_hot) | extracted | not met |
+| SNM margin sigma over mean, 0.9 V, slow, 30 samples | 0.2 | 0.182 (ss_cold) | schematic | met |
+| SNM margin, worst of 30 samples, 0.9 V, slow | 0 mV | 19.6 mV (ss_cold) | schematic | met |
+| Start with one guard step, every corner | 16 | 16 at all five corners | extracted | met |
+| States that start with two guard steps, ss, 0.9 V, 27 C | 0 | no figure in the CI run, whose run was void (doc/failures/guard-halt-early-stop.md); 0 started and 16 halted, held at 0.136 and 0.719 V, with the mended preset loop of the next commit (`signoff sim signoff/edequa.toml guard --corner ss_cold --at temp=27 --at guard_steps=2`) | extracted | met with the mended bench, not yet in a CI run |
+| Self-test count at the best code, every corner | 95 to 105 | 99 (tt), 100 (ff_hot), 78 (ss_cold), 81 (ss_hot) | extracted | not met |
+| Model frequency against the transistors | 8% | model not built | | open |
+| Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | open |
+| SNM margin, nominal, every corner | 0 mV | 35.0 mV (ss_hot) to 272.6 mV | schematic | met |
+| One guard step: pull-down and pull-up added, in inverter currents | 0.45 to 0.75, 0.28 to 0.52 | 0.590 to 0.615, 0.359 to 0.417 | schematic | met |
+| One guard step: RSNM(L) shift | 50 to 200 mV | 72.9 to 140.5 mV | schematic | met |
+| pullup_weak: pull-up removed, in inverter currents | 0.1 to 0.7 | 0.147 to 0.509 | schematic | met |
+| pullup_weak: RSNM(L) shift, slow and other corners | 22 to 60 mV, 45 to 250 mV | 26.4 to 41.8 mV, 69.5 to 152.2 mV | schematic | met |
+| Twice the pullup_weak step, RSNM(L), slow | -1000 to 0 mV | -900 mV at ss_cold and ss_hot | schematic | met |
+| Start with pullup_weak high, every corner | 16 | 16 | extracted | met |
+| Cycles to full swing with node noise at 0, 0.3 and 3 times its estimate, slow | 20 | 22.78 (ss_cold, no noise) | extracted | not met |
+| Peak enable drop, 12 samples, every corner | 20 mV | 18.9 mV (ss_hot) | extracted | met |
+| Phase buffer delay sigma, 12 samples, slow | 1.5 ps | 2.43 ps (ss_cold, from the buffer's own runs on the schematic) | schematic | not met |
 
-The trim codes are 3 at tt, 10 at ss_cold, 7 at ss_hot and 4 at both fast corners, all inside codes 1 to 14. The trim bench of that run looked only one code each side of its sweep's best, which at ss_cold is two codes slow. With the bench mended, `signoff sim signoff/edequa.toml trim --corner ss_cold` (schematic) gives code 9 at 500.2 MHz, an error of 0.04%, and the self-test of the whole run chose code 9 there too. The largest step between adjacent codes is 7.70% (ff_hot), and f(15)/f(0) runs from 1.44 (ss_hot) to 2.08 (ff_hot). The guard step and why no fixed step meets both guard rows are in doc/guard_step.md.
+The ring's trim reaches 500 MHz only at tt and the fast corners. Each drawn ring node carries 26.6 fF of wiring against the 4 fF the sizing assumed, so at 0.9 V slow the ring tops out near 390 to 400 MHz at code 15, the self-test counts too few there, and power at tt rises past its limit (doc/layout.md, doc/failures/layout-node-capacitance.md). The guard and pull-up screens, their steps and the design margin diagram are in doc/guard_step.md and doc/margin_diagram.md.
 
 The rows that are not met, and the parts that are not built, are listed in signoff/pending with their figures (`make pending`).
 

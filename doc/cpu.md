@@ -15,6 +15,7 @@ Each change keeps every row's figure within the stated bound of its earlier valu
 | startup, guard, quadrature (trim search) | reltol 1e-3 and a 20 ps step cap, from 1e-4 and 10 ps; each step runs to 11 ns and only a code slower than about 415 MHz is run again to 14 ns |
 | startup, guard (preset runs) | 20 ps step cap, from 10 ps, reltol 1e-4 kept |
 | quadrature (phases run) | 7 cycles after the 11 ns settle, from 16 (measure.phases uses the last 5 in both); reltol 2e-4 and a 10 ps step cap, from 1e-4 and 5 ps |
+| snm | 5 mV steps in every DC sweep, from 1 mV: every SNM and step figure within 0.2 mV at ss_cold (39.1 mV margin in both), about 15 CPU s a run from 29 |
 
 | Bench | Figure | Bound | tt before | tt after | ss_cold before | ss_cold after |
 |---|---|---|---:|---:|---:|---:|
