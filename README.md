@@ -21,7 +21,7 @@ The plot is the ring at tt, 1.2 V, 27 C with the extracted core and the other bl
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a fresh clone) of commit 76710ca. Every ring row there runs on the extracted core (ring_core drawn and extracted with its wiring capacitance), with the DAC, buffers and loads on their schematics. The SNM stage stays on the schematic by design. The limits are the specification's, and the rows after the model and logic are the project's own.
+The figures below come from the CI run (`.ci/run` on a fresh clone) of commit 76710ca, which ended SIGNOFF FAIL: two guard runs were void there because of a preset-loop fault mended in the next commit, and the guarded self-test failed; both now stand on signoff/pending with the other misses. Every ring row there runs on the extracted core (ring_core drawn and extracted with its wiring capacitance), with the DAC, buffers and loads on their schematics. The SNM stage stays on the schematic by design. The limits are the specification's, and the rows after the model and logic are the project's own.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ The figures below come from the CI run (`.ci/run` on a fresh clone) of commit 76
 | Untrimmed quadrature error, 12 mismatch samples, every corner | 3 deg | 3.35 deg (ss_cold), 3.21 (ff_cold), 3.07 (tt), 3.00 (ff_hot), 2.87 (ss_hot) | extracted | not met |
 | SNM margin sigma over mean, 0.9 V, slow, 30 samples | 0.2 | 0.182 (ss_cold) | schematic | met |
 | SNM margin, worst of 30 samples, 0.9 V, slow | 0 mV | 19.6 mV (ss_cold) | schematic | met |
-| Start with one guard step, every corner | 16 | 16 at all five corners | extracted | met |
+| Start with one guard step, every corner | 16 | 16 at tt, ss_cold, ff_cold and ff_hot; no figure at ss_hot, where the preset loop stopped 0101 too early (mended in the next commit) | extracted | not measured at ss_hot |
 | States that start with two guard steps, ss, 0.9 V, 27 C | 0 | no figure in the CI run, whose run was void (doc/failures/guard-halt-early-stop.md); 0 started and 16 halted, held at 0.136 and 0.719 V, with the mended preset loop of the next commit (`signoff sim signoff/edequa.toml guard --corner ss_cold --at temp=27 --at guard_steps=2`) | extracted | met with the mended bench, not yet in a CI run |
 | Self-test count at the best code, every corner | 95 to 105 | 99 (tt), 100 (ff_hot), 78 (ss_cold), 81 (ss_hot) | extracted | not met |
 | Model frequency against the transistors | 8% | model not built | | open |
@@ -46,8 +46,9 @@ The figures below come from the CI run (`.ci/run` on a fresh clone) of commit 76
 | Twice the pullup_weak step, RSNM(L), slow | -1000 to 0 mV | -900 mV at ss_cold and ss_hot | schematic | met |
 | Start with pullup_weak high, every corner | 16 | 16 | extracted | met |
 | Cycles to full swing with node noise at 0, 0.3 and 3 times its estimate, slow | 20 | 22.78 (ss_cold, no noise) | extracted | not met |
+| Guarded self-test verdict, ss, 0.9 V, 27 C | pass | fail: 16 counts, the guarded ring at 80.9 MHz | extracted | not met |
 | Peak enable drop, 12 samples, every corner | 20 mV | 18.9 mV (ss_hot) | extracted | met |
-| Phase buffer delay sigma, 12 samples, slow | 1.5 ps | 2.43 ps (ss_cold, from the buffer's own runs on the schematic) | schematic | not met |
+| Phase buffer delay sigma, 12 samples, slow | 1.5 ps | 2.43 ps (ss_cold), 2.32 ps (ss_hot) | schematic | not met |
 
 The ring's trim reaches 500 MHz only at tt and the fast corners. Each drawn ring node carries 26.6 fF of wiring against the 4 fF the sizing assumed, so at 0.9 V slow the ring tops out near 390 to 400 MHz at code 15, the self-test counts too few there, and power at tt rises past its limit (doc/layout.md, doc/failures/layout-node-capacitance.md). The guard and pull-up screens, their steps and the design margin diagram are in doc/guard_step.md and doc/margin_diagram.md.
 

@@ -85,7 +85,11 @@ The runs above add up to about 7,450 CPU s without the guard bench. `make check`
 
 The self-test is still the longest single run, about 490 CPU s at ff_cold, of which 406 are the 1.13 us d_cosim run. Its count window is 16 clk_ref periods of the design, so that run cannot be shortened, and its step cap must bind. The largest saving left is in the guard bench, whose presets go to 40 cycles while they neither start nor halt. Once its states start or halt as intended, its runs cost as much as startup runs.
 
-A measured whole CI run on these changes is still to be added here.
+## Whole CI run on the extracted core
+
+`.ci/run` on a fresh clone of commit 76710ca, with an empty HOME on this 8-core host, took 1 h 18 min 46 s of wall time and 29,333 CPU s (user 29,219, system 114). The spec check of signoff/edequa.toml reported 4,506 s, and signoff/ring_core.toml (DRC, LVS, extraction, the core_run bench and the planted via fault) a few minutes more. One other guard run shared the machine for about 15 minutes near its end.
+
+That is far over the budget of 8,000 CPU s. The estimate above was made on the schematic. With ring_core extracted (532 devices with the dummies and 2,057 coupling capacitors against 184 devices), a quadrature run at tt took 82 CPU s against 47 on the schematic, and a guard run at tt with one step about 680 CPU s. The self-test's d_cosim runs were the tail: the last one, at ss_cold with 27 C and the guard on, ran about 20 CPU minutes, because the guarded extracted ring runs at 81 MHz and its count window is long. The new snm, startup and guard rows of this issue add about 30 snm runs, five startup runs and their guard runs to the counts above. The budget stays on signoff/pending as cpu_budget.
 
 
 ## Earlier whole runs
