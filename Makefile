@@ -17,15 +17,21 @@ python-packages:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # LAYOUT
-# The drawn core is built from the cell netlists; the own rule checks read it and the extraction
-# that signoff simulates.
-layout: build/ring_core.gds
+# The drawn core is built from the cell netlists. Magic's extraction of it (signoff extract) is read
+# by the own rule checks and reduced by layout/reduce.py to the netlist that the ring benches simulate:
+# shorted dummies dropped and parallel fingers merged, every capacitor kept.
+layout: build/ring_core.gds build/ring_core_reduced.spice
 
 build/ring_core.gds: layout/ring_core.py layout/netlist.py cells/ipi_inverter.spice cells/cross_latch.spice
 	$(LAYOUT_PYTHON) layout/ring_core.py $@
 
-layout-rules: layout
+build/extracted/ring_core.spice: build/ring_core.gds cells/ring_core.spice signoff/ring_core.toml
 	$(SIGNOFF) extract signoff/ring_core.toml ring_core
+
+build/ring_core_reduced.spice: build/extracted/ring_core.spice layout/reduce.py
+	$(PYTHON) layout/reduce.py $< $@
+
+layout-rules: layout
 	$(PYTHON) layout/rules.py --gds build/ring_core.gds --netlist build/extracted/ring_core.spice
 
 # TESTS
