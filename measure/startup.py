@@ -44,8 +44,21 @@ def ordered_edges(t, phases, vdd, since):
     return [time for time, _ in edges], in_order
 
 
+def ring_period(t, phase, vdd, since, nominal):
+    """Period of the running ring from its last rising phase edges; the nominal one where it runs faster
+    or has too few edges."""
+    rises = crossings(t, phase, vdd / 2, "rise")
+    rises = rises[rises > since]
+    if rises.size < 3:
+        return nominal
+    return max(nominal, float(np.median(np.diff(rises[-4:]))))
+
+
 def start_outcome(t, data, vdd, release, freq):
-    period = 1 / freq
+    # A guarded ring near its halt runs several times slower than the trimmed one, so swing and
+    # edges are judged over its own period where that is the longer.
+    nominal = 1 / freq
+    period = ring_period(t, data[PHASES[0]], vdd, release, nominal)
     nodes = [data[name] for name in NODES]
     full = t >= release
     for v in nodes:
@@ -73,7 +86,10 @@ def start_outcome(t, data, vdd, release, freq):
         return Outcome("neither", f"phases stop at {edges[-1] * 1e9:.3f} ns")
 
     swing = min(last_swing(t, v, period) for v in nodes) / vdd * 100
-    return Outcome("started", f"full swing after {cycles:.2f} cycles, swing {swing:.1f}%", cycles, swing)
+    note = f"full swing after {cycles:.2f} cycles, swing {swing:.1f}%"
+    if period > 1.5 * nominal:
+        note += f", running at {1e-6 / period:.1f} MHz"
+    return Outcome("started", note, cycles, swing)
 
 
 def halt_outcome(t, data, vdd, release, freq):

@@ -22,10 +22,12 @@ def wave(cycles, lag, swing=1.0):
     return VDD / 2 * (1 + swing * np.clip(4 * np.sin(2 * np.pi * (cycles - lag)), -1, 1))
 
 
-def ring(state, start=None, stop=None, end=24, order=("ph0", "ph90", "ph180", "ph270"), swing=1.0, current=-10e-6):
-    """Preset state released at RELEASE, half swing until cycle start, full swing after, latched from cycle stop."""
-    t = np.arange(0, RELEASE + end / FREQ, STEP)
-    cycles = np.maximum(t - RELEASE, 0) * FREQ
+def ring(state, start=None, stop=None, end=24, order=("ph0", "ph90", "ph180", "ph270"), swing=1.0, current=-10e-6,
+         rate=1.0):
+    """Preset state released at RELEASE, half swing until cycle start, full swing after, latched from cycle stop;
+    cycles of a ring running at rate times FREQ."""
+    t = np.arange(0, RELEASE + end / (FREQ * rate), STEP)
+    cycles = np.maximum(t - RELEASE, 0) * FREQ * rate
     running = t > RELEASE
     if stop is not None:
         running &= cycles < stop
@@ -117,6 +119,27 @@ def test_smallest_swing(tmp_path, capsys):
     status, values, err = figures(write_run(tmp_path / "run", states), capsys)
     assert status == 0, err
     assert float(values["min_swing_pct"]) == pytest.approx(95, abs=0.3)
+
+
+# SLOW RINGS
+# With the guard on near its halt the ring runs several times slower than the trimmed frequency.
+@pytest.mark.parametrize("rate", [0.25, 0.5])
+def test_slow_ring_started(tmp_path, capsys, rate):
+    states = {state: ring(state, start=2, end=10, rate=rate) for state in range(16)}
+    status, values, err = figures(write_run(tmp_path / "run", states), capsys)
+    assert status == 0, err
+    assert values["started_states"] == "16"
+    assert float(values["worst_cycles"]) == pytest.approx(2.54 / rate, abs=0.1)
+    assert float(values["min_swing_pct"]) == pytest.approx(100, abs=0.5)
+    assert f"running at {FREQ * rate / 1e6:.1f} MHz" in err
+
+
+def test_slow_ring_that_latches_is_halted(tmp_path, capsys):
+    states = {state: ring(state, start=2, end=10, rate=0.25) for state in range(16)}
+    states[6] = ring(6, start=2, stop=6, end=10, rate=0.25)
+    status, values, err = figures(write_run(tmp_path / "run", states), capsys)
+    assert status == 0, err
+    assert values["started_states"] == "15" and values["halted_states"] == "1"
 
 
 # HALTED STATES
