@@ -59,12 +59,14 @@ signoff: rtl python-packages layout
 # of signoff sim and fails by itself where a sample printed no figure.
 MC_SAMPLES ?= 200
 MC_CORES ?= 8
-monte_carlo: python-packages
+MC_BENCHES ?= quadrature snm
+MC_DOC ?= doc/monte_carlo.md
+monte_carlo: python-packages layout
 	rm -rf build/monte_carlo && mkdir -p build
-	-$(SIGNOFF) sim signoff/edequa.toml quadrature snm --corner ss_cold,ss_hot --samples $(MC_SAMPLES) \
+	-$(SIGNOFF) sim signoff/edequa.toml $(MC_BENCHES) --corner ss_cold,ss_hot --samples $(MC_SAMPLES) \
 		-j $(MC_CORES) --out build/monte_carlo > build/monte_carlo.log 2>&1
-	$(PYTHON) -m measure.monte_carlo build/monte_carlo doc/monte_carlo.md doc/quadrature_mc.png \
-		--command "make monte_carlo MC_SAMPLES=$(MC_SAMPLES)"
+	$(PYTHON) -m measure.monte_carlo build/monte_carlo $(MC_DOC) doc/quadrature_mc.png --benches $(MC_BENCHES) \
+		--command "make monte_carlo MC_SAMPLES=$(MC_SAMPLES) MC_BENCHES='$(MC_BENCHES)' MC_DOC=$(MC_DOC)"
 
 # CROSSING RUNS
 # Outside CI. The shortest bench of each block once at every crossing corner of benches/crossings.toml.

@@ -14,6 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "layout"))
+import netlist  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.snm import code_figures  # noqa: E402
 from measure.wavefile import read_info  # noqa: E402
@@ -36,17 +38,20 @@ SWEEP_STEP = 5e-3
 
 # The smallest width that a leg that is not wanted keeps, so the netlist stays the same.
 TINY = 0.15e-6
-SUFFIX = {"u": 1e-6, "n": 1e-9}
 
 
 def parameters(path, subckt):
-    """Default parameters (m) on the .subckt line of subckt and its continuations."""
-    text = Path(path).read_text()
-    match = re.search(rf"^\.subckt {subckt}\b[^\n]*((?:\n\+[^\n]*)*)", text, re.M)
-    if not match:
-        raise MeasureError(f"{path}: no .subckt {subckt}")
-    line = match.group(0)
-    return {name: float(number) * SUFFIX[suffix] for name, number, suffix in re.findall(r"(\w+)=([\d.]+)([un])\b", line)}
+    """Default parameters (m) on the .subckt line of subckt, read as the layout script reads them."""
+    try:
+        cells = netlist.read_subckts(path)
+        if subckt not in cells:
+            raise MeasureError(f"{path}: no .subckt {subckt}")
+        values = {}
+        for name, text in cells[subckt]["defaults"].items():
+            values[name] = netlist.value(text, values)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return values
 
 
 def widths():

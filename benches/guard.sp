@@ -19,6 +19,7 @@ set num_threads=1
 option method=gear reltol=1e-4
 set wr_singlescale
 set wr_vecnames
+set states_only = 1
 op
 let tmp = v(vdd)
 set vddv = "$&tmp"
@@ -41,22 +42,36 @@ echo "guard steps $steps"
 
 * GUARDED FREQUENCY
 * The guard slows the ring, so the preset runs are timed from its frequency with the guard on,
-* measured from 1100 as in the search. One step takes the ring to about 150 MHz, so the run
-* holds two periods down to about 120 MHz. A ring that does not run keeps the searched frequency.
+* measured from 1100 as in the search. Near the halt at 0.9 V slow the guarded ring leaves 1100
+* at about 400 MHz for four cycles and then runs at under 100 MHz (89 MHz at ss_hot, extracted),
+* so the period is taken between the seventh and eighth rising edges, and from the second to the
+* fourth where the ring is too slow for those. A ring that does not run keeps the searched frequency.
 if $steps > 0.5
   alter vp1 dc=$vddv
   alter vp2 dc=$vddv
   alter vp3 dc=0
   alter vp4 dc=0
-  tran 10p 32n
+  set deck_reltol = "$reltol"
+  option reltol=1e-3
+  tran 20p 60n
   let tsa = 0
   let tsb = 0
-  meas tran tsa when v(xdut.n1)=$vhalf rise=2
-  meas tran tsb when v(xdut.n1)=$vhalf rise=4
+  meas tran tsa when v(xdut.n1)=$vhalf rise=7
+  meas tran tsb when v(xdut.n1)=$vhalf rise=8
   if tsb > tsa
-    let tmp = 2/(tsb - tsa)
+    let tmp = 1/(tsb - tsa)
     set freq = "$&tmp"
+  else
+    let tsa = 0
+    let tsb = 0
+    meas tran tsa when v(xdut.n1)=$vhalf rise=2
+    meas tran tsb when v(xdut.n1)=$vhalf rise=4
+    if tsb > tsa
+      let tmp = 2/(tsb - tsa)
+      set freq = "$&tmp"
+    end
   end
+  option reltol=$deck_reltol
   echo "guard steps $steps: preset runs timed at $freq Hz"
   destroy all
 end

@@ -4,7 +4,13 @@
 * A run with static nodes stops after 20 periods, any other after 40.
 * Against a 10 ps step cap, 20 ps moves the noise-free start-up at ss_cold by 0.03 cycles (doc/cpu.md).
 * Where the trim search found no running code, info.txt says freq_mhz 0 and the measure fails the run.
+* A deck that sets states_only to 1 is judged by its started and halted states alone, and its preset runs
+* take reltol 1e-3. The others keep the deck's 1e-4, because the cycles from a tie preset are set by the
+* injected noise, and at 1e-3 the step error is of its order (0.4 mV a noise step at ss_cold).
 .control
+if $states_only = 1
+  option reltol=1e-3
+end
 if $freq = 0
   echo "vdd $vddv" > info.txt
   echo "release_ns 1.0" >> info.txt

@@ -1,6 +1,7 @@
 * Shared bench circuit for the ring benches: supplies, reference, pins and loads around the edequa top level
 .param code=7 preset=0 noise_scale=1 pullup_weak=0 trim_code=-1
 .csparam trim_code={trim_code}
+.csparam pullup_weak={pullup_weak}
 
 * SUPPLY AND REFERENCE
 * The reference is drawn from vdd through its own output resistance.

@@ -177,16 +177,16 @@ foreach code 0 $tdef 15
 
     * STEP CURRENTS AT N1 = VDD/2
     * unit: n1 inverter pulling up, then down, with n3 low; sink: n3 high, pin low then
-    * high; source: n3 low, pin low then high.
+    * high; source: n3 low, pin high. The source's pin-low point is the unit's first one.
     alter rya r=1
     alter vf dc=$&half
     alter vin3 dc=0
-    compose levels1 values 0 $vddv 0 0 0 0
-    compose levels3 values 0 0 $vddv $vddv 0 0
-    compose pins values 0 0 0 1 0 1
+    compose levels1 values 0 $vddv 0 0 0
+    compose levels3 values 0 0 $vddv $vddv 0
+    compose pins values 0 0 0 1 1
     echo "vdd $vddv" > steps_c{$code}.txt
     set point = 0
-    foreach name up down sink_off sink_on source_off source_on
+    foreach name up down sink_off sink_on source_on
       let level = levels1[$point]
       alter vin1 dc=$&level
       let level = levels3[$point]

@@ -22,6 +22,12 @@ op
 let tmp = v(vdd)
 set vddv = "$&tmp"
 destroy all
+
+* The pullup_weak rows count started states alone.
+set states_only = 0
+if pullup_weak >= 1
+  set states_only = 1
+end
 .endc
 .include $ROOT/benches/trim_search.inc
 .include $ROOT/benches/preset_loop.inc

@@ -14,7 +14,7 @@ RESOLUTION = 1e-6  # V
 
 # Pins whose one step the bench measures against a baseline sweep, with the sense of a working step
 STEP_PINS = {"guard": 1, "weak": -1}
-STEP_POINTS = ("up", "down", "sink_off", "sink_on", "source_off", "source_on")
+STEP_POINTS = ("up", "down", "sink_off", "sink_on", "source_on")
 
 
 def curve(inputs, outputs, name="curve"):
@@ -147,14 +147,15 @@ def step_currents(path):
     stage, so a stage that pulls n1 up reads negative. The unit is the mean of
     the inverter's pull-up and pull-down, taken with the latch pulling up in
     both. sink is the pull-down that the step adds with the latch pulling down
-    (n3 high), and source the pull-up it adds with the latch pulling up (n3 low).
+    (n3 high), and source the pull-up it adds with the latch pulling up (n3 low),
+    whose pin-low point is the unit's up point.
     """
     points = read_info(path, ("vdd",) + STEP_POINTS)
     unit = (points["down"] - points["up"]) / 2
     if unit <= 0:
         raise MeasureError(f"{path}: the n1 inverter pulls down no harder than it pulls up, so there is no current unit")
     return {"sink": (points["sink_on"] - points["sink_off"]) / unit,
-            "source": (points["source_off"] - points["source_on"]) / unit,
+            "source": (points["up"] - points["source_on"]) / unit,
             "unit_ua": 1e6 * unit}
 
 

@@ -173,7 +173,7 @@ def test_bad_input_fails(tmp_path, damage):
 # Stage currents at n1 = vdd/2 as the forcing source reads them: negative where n1 is pulled up.
 # The inverter pulls up 150 and down 50 with the latch at +40, so the unit is 100 uA.
 STEPS_GUARD = {"up": -190e-6, "down": -(40e-6 - 50e-6), "sink_off": -100e-6, "sink_on": -40e-6,
-               "source_off": -190e-6, "source_on": -220e-6}
+               "source_on": -220e-6}
 
 
 def write_steps(path, points):
@@ -190,7 +190,7 @@ def test_step_currents_known(tmp_path):
 
 def test_step_currents_swapped_pin_reads_negative(tmp_path):
     points = dict(STEPS_GUARD, sink_off=STEPS_GUARD["sink_on"], sink_on=STEPS_GUARD["sink_off"],
-                  source_off=STEPS_GUARD["source_on"], source_on=STEPS_GUARD["source_off"])
+                  source_on=STEPS_GUARD["up"] + 30e-6)
     step = step_currents(write_steps(tmp_path / "steps_c3.txt", points))
     assert step["sink"] == pytest.approx(-0.6)
     assert step["source"] == pytest.approx(-0.3)
