@@ -35,9 +35,7 @@ GC_N_ROW = ["Xa1.XMnb", "Xa1.XMna", "XMi1n", "Xa2.XMnb", "Xa2.XMna", "XMi2n", "X
 # CHANNEL TRACKS
 # Bottom (n row side) up, one list per metal. Nets that only the n row reaches run on Metal1 and
 # nets that only the p row reaches on Metal5, so the channel is as tall as the longest list. Nets
-# that share a track must not overlap. In the ring cluster each ring node has a track next to each
-# row (NET:n, NET:p), joined in its wire to the pin; inner nets leave the cluster to the left and
-# meet their main-band track on a jog.
+# that share a track must not overlap.
 TRACKS = {
     "Metal1": [["nbias"], ["en1"], ["en2"], ["i.xn2"], ["i.xn1"], ["i.xd2"], ["l.ng2e", "l.ng2"],
                ["l.ng1e", "l.ng1"], ["l.Xgp.xa", "l.pd"]],
@@ -45,12 +43,17 @@ TRACKS = {
     "Metal5": [["en2b"], ["en1b"], ["pbias"], ["pullup_weak"], ["l.pw", "l.pg1e", "l.pg1"], ["l.pu"],
                ["l.pg2e", "l.pg2"], ["i.xd1"], ["i.xp1"], ["i.xp2"]],
 }
-RING_TRACKS = {
-    "Metal1": [["out:n"], [], ["i.xd2", "in:n"], [], ["l.ng1", "lat:n"], [], ["l.ng2"], ["l.pd"],
-               ["i.xn2"], ["l.Xin.xa"], ["l.inb:p"], [],
-               ["nodeset", "lat:p"], [], ["l.gp", "in:p"], [], ["out:p"]],
-    "Metal3": [["i.nsb"], ["l.gn"], ["any:n"], [], [], [], [], [], ["l.inb:n"], ["i.xp2"], [],
-               ["l.pu"], [], ["l.pg2"], ["i.xd1"], ["l.pg1"], ["any:p"]],
+# The ring cluster's channel holds only the ring nodes, a spare row apart. Both rows reach out
+# on one track; in and lat have a track next to each row (NET:n, NET:p), joined in the wire to
+# the pin. Every other net of the cluster leaves a row through its rail side to a track behind
+# the rail, and meets its main-band track on a jog left of the cluster.
+RING_TRACKS = {"Metal1": [["lat:n"], [], ["in:n"], [], ["out"], [], ["in:p"], [], ["lat:p"]]}
+RING_NETS = {"out", "in", "lat"}
+RING_BACK = {
+    "n": {"Metal1": [["i.xn2"], ["l.pd"], ["l.ng1"], ["l.ng2"], ["i.xd2"]],
+          "Metal3": [["i.nsb"], ["l.gn"], ["any:n"], ["l.inb:n"], ["l.Xin.xa"]]},
+    "p": {"Metal1": [["l.inb:p"], ["any:p"], ["nodeset"]],
+          "Metal3": [["i.xp2"], ["l.pu"], ["l.pg2"], ["l.pg1"], ["i.xd1"], ["l.gp"]]},
 }
 GC_TRACKS = {"Metal3": [["Xa1.xa", "Xa2.xa", "Xor.xa"], ["guard"], ["guard2"], ["nodeset"], ["en1"], ["en2"],
                         ["any"], ["en1b"], ["en2b"]]}
@@ -139,7 +142,7 @@ class Row:
         self.layout = layout
         self.devices = devices
         self.gap = gap
-        self.gates_up = False
+        self.front = None       # nets taken to the channel side; None takes every net there
         self.cells = [pcell(layout, d) for d in devices]
         self.width = sum(geo["width"] for _, geo in self.cells) + gap * (len(self.cells) - 1) + 0.55
         self.tallest = max(geo["height"] for _, geo in self.cells)
@@ -190,8 +193,9 @@ class Row:
         dummy = device.get("dummy", False)
 
         # gate bar and contact
-        # On the channel side (cluster rows) the gate column stays out of the row.
-        low = height + 0.18 if self.gates_up and not dummy else -0.48
+        # A gate on a front net has its bar on the channel side, so its column stays out of the row.
+        up = self.front is not None and not dummy and device["g"] in self.front
+        low = height + 0.18 if up else -0.48
         draw.box("GatPoly", -0.55, low, geo["fingers"][-1][1], low + 0.3)
         draw.box("Cont", -0.48, low + 0.07, -0.32, low + 0.23)
         draw.box("Metal1", -0.55, low, -0.25, low + 0.3)
@@ -213,6 +217,12 @@ class Row:
             if dummy or net == self.rail_net:
                 draw.box("Metal1", a, rail_top, b, 0.0)
                 continue
+            if self.front is not None and net not in self.front:
+                # Inner nets of a front row leave through the rail side on Metal2.
+                draw.box("Metal1", centre - 0.13, -0.49, centre + 0.13, 0.1)
+                draw.via(0, centre, -0.345)
+                self.columns.append((net, draw, centre, -0.345))
+                continue
             y = height + 0.345
             draw.box("Metal1", centre - 0.13, height - 0.1, centre + 0.13, height + 0.49)
             draw.via(0, centre, y)
@@ -227,19 +237,38 @@ class Row:
 class Band:
     """An n row on its substrate tie, a channel of tracks, and a p row under its well tie."""
 
-    def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4", gap=DEVICE_GAP):
+    def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4", gap=DEVICE_GAP,
+                 back=None, front=None):
         self.layout, self.cell = layout, cell
         pmos = [d for d in devices if d["model"].endswith("pmos")]
         nmos = [d for d in devices if d["model"].endswith("nmos")]
         self.p_row, self.n_row = Row.ordered(layout, pmos, p_order, gap), Row.ordered(layout, nmos, n_order, gap)
-        self.tracks = tracks
+        self.p_row.front = self.n_row.front = front
+        self.tracks = {metal: list(lists) for metal, lists in tracks.items()}
         self.p_column = p_column
         self.width = max(self.p_row.width, self.n_row.width)
-
-        self.y_n = RAIL + 0.78
-        self.channel = self.y_n + self.n_row.tallest + 0.49 + 0.4
-        rows = max(len(lists) for lists in tracks.values())
         self.track_y, self.track_metal = {}, {}
+        back = back or {}
+
+        # tracks behind the n row, the channel, tracks behind the p row
+        base = self.place_tracks(back.get("n", {}), 0.0) + 0.2 if back.get("n") else 0.0
+        self.y_n = base + RAIL + 0.78
+        self.rail_n = base + RAIL / 2
+        self.channel = self.y_n + self.n_row.tallest + 0.49 + 0.4
+        self.channel_top = self.place_tracks(tracks, self.channel)
+        self.y_p = self.channel_top + 0.4 + 0.49 + self.p_row.tallest
+        self.top = self.y_p + 1.6
+        if back.get("p"):
+            self.top = self.place_tracks(back["p"], self.top + 0.05)
+        for side in back.values():
+            for metal, lists in side.items():
+                self.tracks[metal] = self.tracks.get(metal, []) + lists
+        self.dummy_y = self.y_n - 2.16
+        self.bottom = self.dummy_y - DUMMY["w"] / DUMMY["ng"] * 1e6 - 0.18
+
+    def place_tracks(self, tracks, bottom):
+        """Rows of tracks from bottom up; returns the top of the last row."""
+        rows = max(len(lists) for lists in tracks.values())
         for metal, lists in tracks.items():
             first = rows - len(lists) if metal == "Metal5" else 0
             offset = 0.25 if metal == "Metal3" else 0.0
@@ -247,13 +276,9 @@ class Band:
                 for net in nets:
                     if net in self.track_y:
                         raise RuntimeError(f"net {net} is on two tracks")
-                    self.track_y[net] = self.channel + 0.25 + offset + TRACK_PITCH * index
+                    self.track_y[net] = bottom + 0.25 + offset + TRACK_PITCH * index
                     self.track_metal[net] = metal
-        self.channel_top = self.channel + 0.25 + TRACK_PITCH * rows
-        self.y_p = self.channel_top + 0.4 + 0.49 + self.p_row.tallest
-        self.top = self.y_p + 1.6
-        self.dummy_y = self.y_n - 2.16
-        self.bottom = self.dummy_y - DUMMY["w"] / DUMMY["ng"] * 1e6 - 0.18
+        return bottom + 0.25 + TRACK_PITCH * rows
 
     def draw(self, x_right, extend_left, extend_right):
         """Draws the band with its rows ending at x_right; extend_* give each net's track ends."""
@@ -335,8 +360,8 @@ def build(path, cells=ROOT / "cells"):
     ring_names = set(RING_P_ROW + RING_N_ROW)
     band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
     cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
-                   RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2", gap=RING_GAP)
-    cluster.p_row.gates_up = cluster.n_row.gates_up = True
+                   RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2", gap=RING_GAP,
+                   back=RING_BACK, front=RING_NETS)
     x_main = -cluster.width - STRIP
     width = band.width - x_main
     lift = band.channel_top + 0.5
@@ -364,8 +389,9 @@ def build(path, cells=ROOT / "cells"):
     extend_right = {**{n: GAP for n in GLOBAL}, **{n: x for n, (_, x) in jog_x.items() if n not in GLOBAL}}
     shift = db.DTrans(db.DVector(0, -height))
     draw = band.draw(x_main, extend_left, extend_right)
+    ring_ends = {n: [c for c in (n, n + ":n", n + ":p") if c in cluster.track_y] for n in stub}
     cluster.draw(0.0, {end: x for n, (_, x) in jog_x.items() for end in ends[n]},
-                 {f"{n}:{side}": x for n, x in stub_x.items() for side in "np"})
+                 {end: stub_x[n] for n in stub for end in ring_ends[n]})
     band_cell.insert(db.DCellInstArray(cluster_cell.cell_index(), db.DTrans(db.DVector(0, lift))))
     tile.insert(db.DCellInstArray(band_cell.cell_index(), shift))
     tile_draw = Drawing(layout, tile, shift)
@@ -386,9 +412,9 @@ def build(path, cells=ROOT / "cells"):
     draw.via(0, strap, vdd_main + RAIL / 2)
     draw.via(0, strap, vdd_cluster + RAIL / 2)
     for x in (-cluster.n_row.width + 0.3, -0.3):
-        draw.vertical("Metal2", x, RAIL / 2, lift + RAIL / 2, width=0.3)
+        draw.vertical("Metal2", x, RAIL / 2, lift + cluster.rail_n, width=0.3)
         draw.via(0, x, RAIL / 2)
-        draw.via(0, x, lift + RAIL / 2)
+        draw.via(0, x, lift + cluster.rail_n)
 
     # outer dummy row on the substrate tie
     pitch = pcell(layout, {**DUMMY, "model": "sg13_lv_nmos"})[1]["width"] + DEVICE_GAP
@@ -399,11 +425,12 @@ def build(path, cells=ROOT / "cells"):
     # Metal3 keeps them away from the substrate and from the Metal1 tracks that they cross.
     level = {"Metal1": 0, "Metal3": 2, "Metal5": 4}
     for net, offset in stub.items():
-        low, high = lift + cluster.track_y[net + ":n"], lift + cluster.track_y[net + ":p"]
+        low = min(lift + cluster.track_y[end] for end in ring_ends[net])
         x = stub_x[net]
         draw.vertical("Metal3", x, low, height + offset)
         draw.horizontal("Metal3", height + offset, x, offset)
-        for end, y in ((net + ":n", low), (net + ":p", high)):
+        for end in ring_ends[net]:
+            y = lift + cluster.track_y[end]
             bottom = level[cluster.track_metal[end]]
             draw.stack(x, y, min(bottom, 2), max(bottom, 2))
         draw.stack(offset, height + offset, 2, 4)
