@@ -47,7 +47,7 @@ TRACKS = {
 # on one track; in and lat have a track next to each row (NET:n, NET:p), joined in the wire to
 # the pin. Every other net of the cluster leaves a row through its rail side to a track behind
 # the rail, and meets its main-band track on a jog left of the cluster.
-RING_TRACKS = {"Metal1": [["lat:n"], [], ["in:n"], [], ["out"], [], ["in:p"], [], ["lat:p"]]}
+RING_TRACKS = {"Metal3": [["out"], [], ["in"], [], ["lat"]]}
 RING_NETS = {"out", "in", "lat"}
 RING_BACK = {
     "n": {"Metal1": [["i.xn2"], ["l.pd"], ["l.ng1"], ["l.ng2"], ["i.xd2"]],
@@ -144,7 +144,8 @@ class Row:
         self.gap = gap
         self.front = None       # nets taken to the channel side; None takes every net there
         self.cells = [pcell(layout, d) for d in devices]
-        self.width = sum(geo["width"] for _, geo in self.cells) + gap * (len(self.cells) - 1) + 0.55
+        self.slots = [geo["width"] for _, geo in self.cells]
+        self.width = sum(self.slots) + gap * (len(self.cells) - 1) + 0.55
         self.tallest = max(geo["height"] for _, geo in self.cells)
 
     @classmethod
@@ -161,15 +162,15 @@ class Row:
         self.columns = []
         self.rail_net = rail_net
         x0 = x_left + 0.55
-        for device, (pcell_cell, geo) in zip(self.devices, self.cells):
+        for device, (pcell_cell, geo), slot in zip(self.devices, self.cells, self.slots):
             # Every device has its activ edge on the channel side, so its columns stay short.
             drop = self.tallest - geo["height"]
             y = y_activ - drop if mirror else y_activ + drop
-            trans = db.DTrans(db.DVector(x0, y)) * (db.DTrans.M0 if mirror else db.DTrans())
+            trans = db.DTrans(db.DVector(x0 + slot - geo["width"], y)) * (db.DTrans.M0 if mirror else db.DTrans())
             cell.insert(db.DCellInstArray(pcell_cell.cell_index(), trans))
             self.place(Drawing(self.layout, cell, trans), device, geo, pmos if stacked is None else stacked,
                        -0.78 - drop)
-            x0 += geo["width"] + self.gap
+            x0 += slot + self.gap
         frame = Drawing(self.layout, cell, db.DTrans(db.DVector(0, y_activ)) * (db.DTrans.M0 if mirror else db.DTrans()))
 
         # rail and well or substrate tie
@@ -193,22 +194,27 @@ class Row:
         dummy = device.get("dummy", False)
 
         # gate bar and contact
-        # A gate on a front net has its bar on the channel side, so its column stays out of the row.
+        # A gate on a front net has its bar on the channel side and its contact right of the device,
+        # towards the pins, so its column stays out of the row.
         up = self.front is not None and not dummy and device["g"] in self.front
         low = height + 0.18 if up else -0.48
-        draw.box("GatPoly", -0.55, low, geo["fingers"][-1][1], low + 0.3)
-        draw.box("Cont", -0.48, low + 0.07, -0.32, low + 0.23)
-        draw.box("Metal1", -0.55, low, -0.25, low + 0.3)
-        if dummy:
-            draw.box("Metal1", -0.55, rail_top, -0.25, -0.18)
+        x = geo["width"] + 0.40 if up else -0.40
+        if up:
+            draw.box("GatPoly", geo["fingers"][0][0], low, x + 0.15, low + 0.3)
         else:
-            draw.via(0, -0.40, low + 0.15)
+            draw.box("GatPoly", x - 0.15, low, geo["fingers"][-1][1], low + 0.3)
+        draw.box("Cont", x - 0.08, low + 0.07, x + 0.08, low + 0.23)
+        draw.box("Metal1", x - 0.15, low, x + 0.15, low + 0.3)
+        if dummy:
+            draw.box("Metal1", x - 0.15, rail_top, x + 0.15, -0.18)
+        else:
+            draw.via(0, x, low + 0.15)
             if stacked:
-                draw.via(1, -0.40, low + 0.15)
-                draw.via(2, -0.40, low + 0.15)
-                draw.box("Metal2", -0.55, low, -0.25, low + 0.5)
-                draw.box("Metal3", -0.55, low, -0.25, low + 0.5)
-            self.columns.append((device["g"], draw, -0.40, low + 0.15))
+                draw.via(1, x, low + 0.15)
+                draw.via(2, x, low + 0.15)
+                draw.box("Metal2", x - 0.15, low, x + 0.15, low + 0.5)
+                draw.box("Metal3", x - 0.15, low, x + 0.15, low + 0.5)
+            self.columns.append((device["g"], draw, x, low + 0.15))
 
         # source and drain strips
         for index, (a, b) in enumerate(geo["strips"]):
@@ -238,12 +244,20 @@ class Band:
     """An n row on its substrate tie, a channel of tracks, and a p row under its well tie."""
 
     def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4", gap=DEVICE_GAP,
-                 back=None, front=None):
+                 back=None, front=None, align=False):
         self.layout, self.cell = layout, cell
         pmos = [d for d in devices if d["model"].endswith("pmos")]
         nmos = [d for d in devices if d["model"].endswith("nmos")]
         self.p_row, self.n_row = Row.ordered(layout, pmos, p_order, gap), Row.ordered(layout, nmos, n_order, gap)
         self.p_row.front = self.n_row.front = front
+        if align:
+            # Matching slots in both rows, so the channel columns of a pair of devices line up.
+            if len(self.p_row.cells) != len(self.n_row.cells):
+                raise RuntimeError("aligned rows need as many devices in each")
+            slots = [max(a, b) for a, b in zip(self.p_row.slots, self.n_row.slots)]
+            for row in (self.p_row, self.n_row):
+                row.slots = slots
+                row.width = sum(slots) + gap * (len(slots) - 1) + 0.55
         self.tracks = {metal: list(lists) for metal, lists in tracks.items()}
         self.p_column = p_column
         self.width = max(self.p_row.width, self.n_row.width)
@@ -361,7 +375,7 @@ def build(path, cells=ROOT / "cells"):
     band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
     cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
                    RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2", gap=RING_GAP,
-                   back=RING_BACK, front=RING_NETS)
+                   back=RING_BACK, front=RING_NETS, align=True)
     x_main = -cluster.width - STRIP
     width = band.width - x_main
     lift = band.channel_top + 0.5
