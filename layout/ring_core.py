@@ -66,7 +66,6 @@ GAP = 5.9               # half the space between tiles, which holds the ring and
 WIRE_PITCH = 1.4        # of the wires in that space
 TRACK_PITCH = 0.5
 DEVICE_GAP = 0.8        # activ to activ
-RING_GAP = 1.2          # the same in the ring cluster, where neighbours couple to the ring nodes
 RAIL = 0.6
 MARGIN = 8.0            # left of the tiles, for the supplies and the links between the rows of tiles
 STRIP = 6.1             # between main band and ring cluster, for the vdd strap and the jogs
@@ -374,7 +373,7 @@ def build(path, cells=ROOT / "cells"):
     ring_names = set(RING_P_ROW + RING_N_ROW)
     band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
     cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
-                   RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2", gap=RING_GAP,
+                   RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2",
                    back=RING_BACK, front=RING_NETS, align=True)
     x_main = -cluster.width - STRIP
     width = band.width - x_main
