@@ -43,11 +43,12 @@ TRACKS = {
     "Metal5": [["en2b"], ["en1b"], ["pbias"], ["pullup_weak"], ["l.pw", "l.pg1e", "l.pg1"], ["l.pu"],
                ["l.pg2e", "l.pg2"], ["i.xd1"], ["i.xp1"], ["i.xp2"]],
 }
-# The ring cluster's channel holds only the ring nodes, a spare row apart. Both rows reach out
-# on one track; in and lat have a track next to each row (NET:n, NET:p), joined in the wire to
-# the pin. Every other net of the cluster leaves a row through its rail side to a track behind
-# the rail, and meets its main-band track on a jog left of the cluster.
-RING_TRACKS = {"Metal3": [["out"], [], ["in"], [], ["lat"]]}
+# The ring cluster's channel holds only the ring nodes, on Metal3 so that they run on into their
+# stubs. out lies next to the lower row and a spare row away from in and lat. The two rows of the
+# cluster are matched slot by slot, so the in and lat gates of both rows share one column. Every
+# other net of the cluster leaves a row through its rail side to a track behind the rail, and
+# meets its main-band track on a jog left of the cluster.
+RING_TRACKS = {"Metal3": [["out"], [], ["in"], ["lat"]]}
 RING_NETS = {"out", "in", "lat"}
 RING_BACK = {
     "n": {"Metal1": [["i.xn2"], ["l.pd"], ["l.ng1"], ["l.ng2"], ["i.xd2"]],
@@ -134,6 +135,19 @@ def pcell(layout, device):
                   "fingers": [(a * dbu, b * dbu) for a, b in fingers]}
 
 
+def draw_tie(frame, x1, x2, pmos, tallest=0.0):
+    """Well or substrate tie under the rail of a row frame."""
+    frame.box("Activ", x1 + 0.1, -1.23, x2 - 0.1, -0.93)
+    x = x1 + 0.3
+    while x + 0.16 < x2 - 0.2:
+        frame.box("Cont", x, -1.16, x + 0.16, -1.0)
+        x += 0.5
+    if pmos:
+        frame.box("NWell", x1 - 0.31, -1.6, x2 + 0.31, tallest + 0.31)
+    else:
+        frame.box("pSD", x1, -1.33, x2, -0.83)
+
+
 class Row:
     """Devices side by side. In a device's own frame the rail lies below and the channel above."""
 
@@ -175,17 +189,8 @@ class Row:
         # rail and well or substrate tie
         x1, x2 = x_left, x_left + self.width
         frame.box("Metal1", x1, -0.78 - RAIL, x2, -0.78)
-        if not tie:
-            return frame
-        frame.box("Activ", x1 + 0.1, -1.23, x2 - 0.1, -0.93)
-        x = x1 + 0.3
-        while x + 0.16 < x2 - 0.2:
-            frame.box("Cont", x, -1.16, x + 0.16, -1.0)
-            x += 0.5
-        if pmos:
-            frame.box("NWell", x1 - 0.31, -1.6, x2 + 0.31, self.tallest + 0.31)
-        else:
-            frame.box("pSD", x1, -1.33, x2, -0.83)
+        if tie:
+            draw_tie(frame, x1, x2, pmos, self.tallest)
         return frame
 
     def place(self, draw, device, geo, stacked, rail_top):
@@ -243,7 +248,7 @@ class Band:
     """An n row on its substrate tie, a channel of tracks, and a p row under its well tie."""
 
     def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4", gap=DEVICE_GAP,
-                 back=None, front=None, align=False):
+                 back=None, front=None, align=False, flip=False):
         self.layout, self.cell = layout, cell
         pmos = [d for d in devices if d["model"].endswith("pmos")]
         nmos = [d for d in devices if d["model"].endswith("nmos")]
@@ -263,16 +268,22 @@ class Band:
         self.track_y, self.track_metal = {}, {}
         back = back or {}
 
-        # tracks behind the n row, the channel, tracks behind the p row
-        base = self.place_tracks(back.get("n", {}), 0.0) + 0.2 if back.get("n") else 0.0
-        self.y_n = base + RAIL + 0.78
-        self.rail_n = base + RAIL / 2
-        self.channel = self.y_n + self.n_row.tallest + 0.49 + 0.4
+        # tracks behind the lower row, the channel, tracks behind the upper row
+        # The n row is the lower one unless flip puts the p row there.
+        self.flip = flip
+        lower, upper = ("p", "n") if flip else ("n", "p")
+        rows = {"n": self.n_row, "p": self.p_row}
+        base = self.place_tracks(back[lower], 0.0) + 0.2 if back.get(lower) else 0.0
+        y_lower = base + RAIL + 0.78
+        self.channel = y_lower + rows[lower].tallest + 0.49 + 0.4
         self.channel_top = self.place_tracks(tracks, self.channel)
-        self.y_p = self.channel_top + 0.4 + 0.49 + self.p_row.tallest
-        self.top = self.y_p + 1.6
-        if back.get("p"):
-            self.top = self.place_tracks(back["p"], self.top + 0.05)
+        y_upper = self.channel_top + 0.4 + 0.49 + rows[upper].tallest
+        self.top = y_upper + 1.6
+        if back.get(upper):
+            self.top = self.place_tracks(back[upper], self.top + 0.05)
+        self.y_n, self.y_p = (y_upper, y_lower) if flip else (y_lower, y_upper)
+        rails = {lower: base + RAIL / 2, upper: y_upper + 0.78 + RAIL / 2}
+        self.rail_y = {"vss": rails["n"], "vdd": rails["p"]}
         for side in back.values():
             for metal, lists in side.items():
                 self.tracks[metal] = self.tracks.get(metal, []) + lists
@@ -296,8 +307,8 @@ class Band:
     def draw(self, x_right, extend_left, extend_right):
         """Draws the band with its rows ending at x_right; extend_* give each net's track ends."""
         draw = Drawing(self.layout, self.cell)
-        self.n_row.draw(self.cell, x_right - self.n_row.width, self.y_n, False, "vss", False)
-        self.p_row.draw(self.cell, x_right - self.p_row.width, self.y_p, True, "vdd", True,
+        self.n_row.draw(self.cell, x_right - self.n_row.width, self.y_n, self.flip, "vss", False)
+        self.p_row.draw(self.cell, x_right - self.p_row.width, self.y_p, not self.flip, "vdd", True,
                         stacked=self.p_column == "Metal4")
         self.x_left, self.x_right = x_right - self.width, x_right
 
@@ -365,7 +376,8 @@ def build(path, cells=ROOT / "cells"):
 
     # STAGE TILE
     # Built with its inner corner (towards the array centre) at the origin. The ring cluster ends
-    # at that corner, above the main channel; the main band lies to its left.
+    # at that corner, above the main channel; the main band lies to its left. The cluster has its
+    # p row below and its shorter n row above the channel, so the stubs to the pins stay short.
     tile = layout.create_cell("stage_tile")
     band_cell = layout.create_cell("stage_band")
     cluster_cell = layout.create_cell("ring_cluster")
@@ -374,7 +386,7 @@ def build(path, cells=ROOT / "cells"):
     band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
     cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
                    RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2",
-                   back=RING_BACK, front=RING_NETS, align=True)
+                   back=RING_BACK, front=RING_NETS, align=True, flip=True)
     x_main = -cluster.width - STRIP
     width = band.width - x_main
     lift = band.channel_top + 0.5
@@ -416,7 +428,7 @@ def build(path, cells=ROOT / "cells"):
             draw.via(VIA_TO[metal, cluster.track_metal[end]], x, y)
 
     # supplies run on to the array axis and to their links in the margin
-    vdd_main, vdd_cluster = band.y_p + 0.78, lift + cluster.y_p + 0.78
+    vdd_main, vdd_cluster = band.y_p + 0.78, lift + cluster.rail_y["vdd"] - RAIL / 2
     strap = x_main + 0.7
     tile_draw.box("Metal1", -width - 1.9, 0, GAP, RAIL)
     tile_draw.box("Metal1", -width - 1.1, vdd_main, strap + 0.2, vdd_main + RAIL)
@@ -424,10 +436,23 @@ def build(path, cells=ROOT / "cells"):
     draw.vertical("Metal2", strap, vdd_main + RAIL / 2, vdd_cluster + RAIL / 2, width=0.3)
     draw.via(0, strap, vdd_main + RAIL / 2)
     draw.via(0, strap, vdd_cluster + RAIL / 2)
-    for x in (-cluster.n_row.width + 0.3, -0.3):
-        draw.vertical("Metal2", x, RAIL / 2, lift + cluster.rail_n, width=0.3)
+    vss_cluster = lift + cluster.rail_y["vss"]
+    if cluster.flip:
+        # The cluster's vss rail is on top, so its strap runs up the strip next to the vdd strap.
+        draw.vertical("Metal2", x_main + 0.1, RAIL / 2, vss_cluster, width=0.3)
+        draw.box("Metal1", x_main - 0.1, vss_cluster - RAIL / 2, -cluster.n_row.width + 0.1, vss_cluster + RAIL / 2)
+        straps = [x_main + 0.1]
+    else:
+        straps = [-cluster.n_row.width + 0.3, -0.3]
+        for x in straps:
+            draw.vertical("Metal2", x, RAIL / 2, vss_cluster, width=0.3)
+    for x in straps:
         draw.via(0, x, RAIL / 2)
-        draw.via(0, x, lift + cluster.rail_n)
+        draw.via(0, x, vss_cluster)
+
+    # The substrate tie of the main n row runs on under the cluster, so the outer dummies there
+    # stay within the latch-up distance of a tie.
+    draw_tie(Drawing(layout, band_cell, db.DTrans(db.DVector(0, band.y_n))), x_main - 0.3, 0.0, False)
 
     # outer dummy row on the substrate tie
     pitch = pcell(layout, {**DUMMY, "model": "sg13_lv_nmos"})[1]["width"] + DEVICE_GAP
