@@ -221,9 +221,12 @@ class Row:
             self.columns.append((device["g"], draw, x, low + 0.15))
 
         # source and drain strips
+        # A single finger contacted on the right takes its drain on the left strip, away from the
+        # gate column.
+        first, second = ("d", "s") if up and device["ng"] % 2 else ("s", "d")
         for index, (a, b) in enumerate(geo["strips"]):
             centre = (a + b) / 2
-            net = None if dummy else device["s"] if index % 2 == 0 else device["d"]
+            net = None if dummy else device[first] if index % 2 == 0 else device[second]
             if dummy or net == self.rail_net:
                 draw.box("Metal1", a, rail_top, b, 0.0)
                 continue
