@@ -67,6 +67,7 @@ GAP = 5.9               # half the space between tiles, which holds the ring and
 WIRE_PITCH = 1.4        # of the wires in that space
 TRACK_PITCH = 0.5
 DEVICE_GAP = 0.8        # activ to activ
+CLEARANCE = -0.4        # ring tracks on Metal3 may pass over the via pads of the rows
 RAIL = 0.6
 MARGIN = 8.0            # left of the tiles, for the supplies and the links between the rows of tiles
 STRIP = 6.1             # between main band and ring cluster, for the vdd strap and the jogs
@@ -251,7 +252,7 @@ class Band:
     """An n row on its substrate tie, a channel of tracks, and a p row under its well tie."""
 
     def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4", gap=DEVICE_GAP,
-                 back=None, front=None, align=False, flip=False):
+                 back=None, front=None, align=False, flip=False, clearance=0.4):
         self.layout, self.cell = layout, cell
         pmos = [d for d in devices if d["model"].endswith("pmos")]
         nmos = [d for d in devices if d["model"].endswith("nmos")]
@@ -278,9 +279,9 @@ class Band:
         rows = {"n": self.n_row, "p": self.p_row}
         base = self.place_tracks(back[lower], 0.0) + 0.2 if back.get(lower) else 0.0
         y_lower = base + RAIL + 0.78
-        self.channel = y_lower + rows[lower].tallest + 0.49 + 0.4
+        self.channel = y_lower + rows[lower].tallest + 0.49 + clearance
         self.channel_top = self.place_tracks(tracks, self.channel)
-        y_upper = self.channel_top + 0.4 + 0.49 + rows[upper].tallest
+        y_upper = self.channel_top + clearance + 0.49 + rows[upper].tallest
         self.top = y_upper + 1.6
         if back.get(upper):
             self.top = self.place_tracks(back[upper], self.top + 0.05)
@@ -389,7 +390,7 @@ def build(path, cells=ROOT / "cells"):
     band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
     cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
                    RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2",
-                   back=RING_BACK, front=RING_NETS, align=True, flip=True)
+                   back=RING_BACK, front=RING_NETS, align=True, flip=True, clearance=CLEARANCE)
     x_main = -cluster.width - STRIP
     width = band.width - x_main
     lift = band.channel_top + 0.5
