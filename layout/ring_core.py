@@ -66,13 +66,14 @@ GC_OUT = ["nodeset", "en1", "en1b", "en2", "en2b", "any"]
 GAP = 5.9               # half the space between tiles, which holds the ring and latch wires
 WIRE_PITCH = 1.4        # of the wires in that space
 TRACK_PITCH = 0.5
+BACK_PITCH = 0.42       # inner tracks behind the cluster rows, at the minimum Metal1 space
 DEVICE_GAP = 0.8        # activ to activ
 CLEARANCE = -0.4        # ring tracks on Metal3 may pass over the via pads of the rows
 RAIL = 0.6
 MARGIN = 8.0            # left of the tiles, for the supplies and the links between the rows of tiles
 STRIP = 6.1             # between main band and ring cluster, for the vdd strap and the jogs
 JOG_PITCH = 0.5
-STUB_X = (3.8, 1.8, -0.5)  # out, in and lat stubs in the gap, spread wider than their pins
+STUB_X = (3.8, 1.5, -1.0)  # out, in and lat stubs in the gap, spread wider than their pins
 DUMMY = {"w": 1e-6, "l": 0.13e-6, "ng": 2, "dummy": True}
 
 # Ring and latch wires: pins on each tile's diagonal at radius OUT, IN and LATCH from the array
@@ -277,14 +278,14 @@ class Band:
         self.flip = flip
         lower, upper = ("p", "n") if flip else ("n", "p")
         rows = {"n": self.n_row, "p": self.p_row}
-        base = self.place_tracks(back[lower], 0.0) + 0.2 if back.get(lower) else 0.0
+        base = self.place_tracks(back[lower], 0.0, BACK_PITCH) + 0.2 if back.get(lower) else 0.0
         y_lower = base + RAIL + 0.78
         self.channel = y_lower + rows[lower].tallest + 0.49 + clearance
         self.channel_top = self.place_tracks(tracks, self.channel)
         y_upper = self.channel_top + clearance + 0.49 + rows[upper].tallest
         self.top = y_upper + 1.6
         if back.get(upper):
-            self.top = self.place_tracks(back[upper], self.top + 0.05)
+            self.top = self.place_tracks(back[upper], self.top + 0.05, BACK_PITCH)
         self.y_n, self.y_p = (y_upper, y_lower) if flip else (y_lower, y_upper)
         rails = {lower: base + RAIL / 2, upper: y_upper + 0.78 + RAIL / 2}
         self.rail_y = {"vss": rails["n"], "vdd": rails["p"]}
@@ -294,19 +295,19 @@ class Band:
         self.dummy_y = self.y_n - 2.16
         self.bottom = self.dummy_y - DUMMY["w"] / DUMMY["ng"] * 1e6 - 0.18
 
-    def place_tracks(self, tracks, bottom):
+    def place_tracks(self, tracks, bottom, pitch=TRACK_PITCH):
         """Rows of tracks from bottom up; returns the top of the last row."""
         rows = max(len(lists) for lists in tracks.values())
         for metal, lists in tracks.items():
             first = rows - len(lists) if metal == "Metal5" else 0
-            offset = 0.25 if metal == "Metal3" else 0.0
+            offset = pitch / 2 if metal == "Metal3" else 0.0
             for index, nets in enumerate(lists, first):
                 for net in nets:
                     if net in self.track_y:
                         raise RuntimeError(f"net {net} is on two tracks")
-                    self.track_y[net] = bottom + 0.25 + offset + TRACK_PITCH * index
+                    self.track_y[net] = bottom + 0.25 + offset + pitch * index
                     self.track_metal[net] = metal
-        return bottom + 0.25 + TRACK_PITCH * rows
+        return bottom + 0.25 + pitch * rows
 
     def draw(self, x_right, extend_left, extend_right):
         """Draws the band with its rows ending at x_right; extend_* give each net's track ends."""
