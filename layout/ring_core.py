@@ -201,12 +201,14 @@ class Row:
 
         # gate bar and contact
         # A gate on a front net has its bar on the channel side and its contact right of the device,
-        # towards the pins, so its column stays out of the row.
+        # towards the pins, so its column stays out of the row. Its bar is only 0.15 um wide
+        # away from the contact, since it carries the ring node.
         up = self.front is not None and not dummy and device["g"] in self.front
         low = height + 0.18 if up else -0.48
         x = geo["width"] + 0.40 if up else -0.40
         if up:
-            draw.box("GatPoly", geo["fingers"][0][0], low, x + 0.15, low + 0.3)
+            draw.box("GatPoly", geo["fingers"][0][0], low, x + 0.15, low + 0.15)
+            draw.box("GatPoly", x - 0.15, low, x + 0.15, low + 0.3)
         else:
             draw.box("GatPoly", x - 0.15, low, geo["fingers"][-1][1], low + 0.3)
         draw.box("Cont", x - 0.08, low + 0.07, x + 0.08, low + 0.23)
