@@ -71,7 +71,7 @@ DEVICE_GAP = 0.8        # activ to activ
 CLEARANCE = -0.4        # ring tracks on Metal3 may pass over the via pads of the rows
 RAIL = 0.6
 MARGIN = 8.0            # left of the tiles, for the supplies and the links between the rows of tiles
-STRIP = 6.1             # between main band and ring cluster, for the vdd strap and the jogs
+STRIP = 6.1             # between main band and ring cluster, for the supply straps and the jogs
 JOG_PITCH = 0.5
 STUB_X = (3.8, 1.5, -1.0)  # out, in and lat stubs in the gap, spread wider than their pins
 DUMMY = {"w": 1e-6, "l": 0.13e-6, "ng": 2, "dummy": True}
@@ -252,7 +252,7 @@ class Row:
 
 
 class Band:
-    """An n row on its substrate tie, a channel of tracks, and a p row under its well tie."""
+    """An n row on its substrate tie, a channel of tracks, and a p row under its well tie (or flipped)."""
 
     def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4", gap=DEVICE_GAP,
                  back=None, front=None, align=False, flip=False, clearance=0.4):
@@ -443,19 +443,13 @@ def build(path, cells=ROOT / "cells"):
     draw.vertical("Metal2", strap, vdd_main + RAIL / 2, vdd_cluster + RAIL / 2, width=0.3)
     draw.via(0, strap, vdd_main + RAIL / 2)
     draw.via(0, strap, vdd_cluster + RAIL / 2)
+
+    # The cluster's vss rail is on top, so its strap runs up the strip next to the vdd strap.
     vss_cluster = lift + cluster.rail_y["vss"]
-    if cluster.flip:
-        # The cluster's vss rail is on top, so its strap runs up the strip next to the vdd strap.
-        draw.vertical("Metal2", x_main + 0.1, RAIL / 2, vss_cluster, width=0.3)
-        draw.box("Metal1", x_main - 0.1, vss_cluster - RAIL / 2, -cluster.n_row.width + 0.1, vss_cluster + RAIL / 2)
-        straps = [x_main + 0.1]
-    else:
-        straps = [-cluster.n_row.width + 0.3, -0.3]
-        for x in straps:
-            draw.vertical("Metal2", x, RAIL / 2, vss_cluster, width=0.3)
-    for x in straps:
-        draw.via(0, x, RAIL / 2)
-        draw.via(0, x, vss_cluster)
+    draw.vertical("Metal2", x_main + 0.1, RAIL / 2, vss_cluster, width=0.3)
+    draw.box("Metal1", x_main - 0.1, vss_cluster - RAIL / 2, -cluster.n_row.width + 0.1, vss_cluster + RAIL / 2)
+    draw.via(0, x_main + 0.1, RAIL / 2)
+    draw.via(0, x_main + 0.1, vss_cluster)
 
     # The substrate tie of the main n row runs on under the cluster, so the outer dummies there
     # stay within the latch-up distance of a tie.
