@@ -29,3 +29,25 @@ The 14 devices on the ring nodes now form a cluster of their own at the tile cor
 Other changes made it worse. Closing the spare rows raised the nodes to 33.7 fF, and a denser cluster (0.7 um between devices), stubs on Metal5 and a wider pitch of the centre wires each added up to 1 fF. A gate bar moved clear of the strip ends, joined to the fingers by poly extensions, kept Magic's extraction running for more than ten minutes, so it was dropped.
 
 We see no way to 10 fF with one column per strip. The bare PCells of the ten drains already carry 3.6 fF, and the split of n1 on commit 181a76c gives 12.1 fF for its own out tracks and drains, 5.7 fF for the lat gates, 3.5 fF for the in gates and 5.2 fF for the stubs and centre wires. Further cuts need a ring cluster whose ring tracks sit at the tile edge with the devices below them (no stub through a row), drains strapped on Metal1 away from the source columns, or devices drawn by hand with shared drain diffusion. The sizing or the DAC range has to take the drawn node capacitance into its budget. None of this is done here.
+
+## Third attempt
+
+We aimed at 15 fF per node. The split of commit 181a76c showed two causes that the second attempt had left in place.
+- Every inner net of the cluster had its track in the same channel as the ring nodes, so each drain and gate column of a ring node ran between source columns and past inner tracks.
+- Each ring node had a track next to each row, joined by a stub that crossed the whole 8.5 um channel before it rose to its pin.
+
+The fix keeps the floorplan of the tile and redraws the cluster.
+- Inner nets leave each cluster row through its rail side to tracks behind the rail, so the channel holds only out, in and lat, on Metal3.
+- The two rows are matched slot by slot, so the in and lat gates of a pmos and nmos pair share one column and each net needs a single track. out shares one track between both rows.
+- The ring gates are contacted right of their devices, towards the pins, with thin poly bars. The single-finger lat switch then takes out on its left strip, since on its right strip the drain column ran 0.55 um from the gate column.
+- The p row sits below the channel and the shorter n row above it, the ring tracks pass over the via pads of the rows, and the devices stand 0.8 um apart.
+
+Each step is listed with its figures in doc/layout.md. The nodes now carry 12.96 fF on commit 665d6f3, matched to 0.071% (`make layout-rules`, extracted). The ring at code 15 runs at 465.7 MHz at ss_cold instead of 383.7 MHz (`signoff sim signoff/ring_core.toml core_run --corner ss_cold`, extracted core). The trim bench at ss_cold ends at code 15 with 477.3 MHz, an error of 4.55% against the 5% limit (`signoff sim signoff/edequa.toml trim --corner ss_cold --samples 0`, reduced extraction).
+
+Other settings made it worse. A 1.0 um pitch of the centre wires, a second spare row in the ring channel, stubs right under their pins and the n row below the channel each added 0.2 to 0.9 fF.
+
+Two side effects needed their own fix.
+- With the n row of the cluster on top, the outer dummies under the cluster lay 21.9 um from the nearest substrate tie (LU.b limit 20 um). The main band's substrate tie now runs on under the cluster, and the worst distance is 8.55 um.
+- Below 13.3 fF the spread between n1 and n2 reached 0.46%, because the centre wires of n1 and n3 lay on other metals than those of n2 and n4. With the horizontal centre wires on Metal5 and the vertical ones on Metal4 the spread is 0.07%.
+
+The power row at tt is still missed. The trim bench at tt now picks code 5 instead of 10 and the IP draws 602.5 uW (limit 600) on commit 665d6f3, since at a fixed code the power grows with the frequency. Of the 12.96 fF, 3.6 fF is to inner nets, nearly all of it the sources beside the drain strips inside the PCells, and 1.4 fF is the centre wires. A further cut needs drain diffusion shared between devices on the same node, which was not tried.
