@@ -29,6 +29,7 @@ N_ROW = ["i.XMnsn", "i.XMprn", "l.XMgnn", "l.Xgp.XMna", "l.Xgp.XMnb", "l.XMnst",
          "l.XMng2e", "l.XMng2s", "i.XMnd1", "i.XMnen", "i.XMnst"]
 RING_P_ROW = ["l.Xin.XMpb", "i.XMpd2", "l.XMpg1w", "l.XMpg2w", "l.XMpsw", "l.Xin.XMpa", "i.XMpsw"]
 RING_N_ROW = ["l.Xin.XMnb", "i.XMnd2", "l.XMng1w", "l.XMng2w", "l.XMnsw", "l.Xin.XMna", "i.XMnsw"]
+RING_JOINS = {"l.XMpg2w", "l.XMng2w"}   # share their drain strip with the first guard leg
 GC_P_ROW = ["Xa1.XMpa", "Xa1.XMpb", "XMi1p", "Xa2.XMpa", "Xa2.XMpb", "XMi2p", "Xor.XMpa", "Xor.XMpb"]
 GC_N_ROW = ["Xa1.XMnb", "Xa1.XMna", "XMi1n", "Xa2.XMnb", "Xa2.XMna", "XMi2n", "Xor.XMnb", "Xor.XMna"]
 
@@ -160,32 +161,58 @@ class Row:
         self.front = None       # nets taken to the channel side; None takes every net there
         self.cells = [pcell(layout, d) for d in devices]
         self.slots = [geo["width"] for _, geo in self.cells]
-        self.width = sum(self.slots) + gap * (len(self.cells) - 1) + 0.55
+        self.joins = set()      # devices that share their drain strip with the device before
         self.tallest = max(geo["height"] for _, geo in self.cells)
 
     @classmethod
-    def ordered(cls, layout, devices, order, gap=DEVICE_GAP):
+    def ordered(cls, layout, devices, order, gap=DEVICE_GAP, joins=()):
         """The netlist's devices in the floorplan's order, with a dummy at each end."""
         by_name = {d["name"]: d for d in devices}
         if sorted(order) != sorted(by_name):
             raise RuntimeError(f"row order and netlist differ: {sorted(set(order) ^ set(by_name))}")
         dummy = {**DUMMY, "model": devices[0]["model"]}
-        return cls(layout, [dummy] + [by_name[n] for n in order] + [dummy], gap)
+        row = cls(layout, [dummy] + [by_name[n] for n in order] + [dummy], gap)
+        row.joins = {index + 1 for index, name in enumerate(order) if name in joins}
+        for index in row.joins:
+            before, device = row.devices[index - 1], row.devices[index]
+            if before["d"] != device["d"] or before["ng"] != 1 or device["ng"] != 1 or index - 1 in row.joins:
+                raise RuntimeError(f"{device['name']} cannot share a drain strip with {before['name']}")
+        return row
+
+    def positions(self):
+        """Left edge of every device from the row's left end, and whether it is mirrored."""
+        result, x0 = [], 0.55
+        for index, ((_, geo), slot) in enumerate(zip(self.cells, self.slots)):
+            if index in self.joins:
+                # Mirrored, so its drain strip lands on the drain strip of the device before.
+                x_before, _ = result[-1]
+                before = self.cells[index - 1][1]
+                x = x_before + before["strips"][-1][0] - geo["width"] + geo["strips"][-1][1]
+                result.append((x, True))
+            else:
+                x = x0 + slot - geo["width"]
+                result.append((x, False))
+            x0 = x + geo["width"] + self.gap
+        return result
+
+    @property
+    def width(self):
+        x, _ = self.positions()[-1]
+        return x + self.cells[-1][1]["width"]
 
     def draw(self, cell, x_left, y_activ, mirror, rail_net, pmos, tie=True, stacked=None):
         """Places the row with its gate pads from x_left; y_activ is the rail-side activ edge of its tallest device."""
         self.columns = []
         self.rail_net = rail_net
-        x0 = x_left + 0.55
-        for device, (pcell_cell, geo), slot in zip(self.devices, self.cells, self.slots):
+        for device, (pcell_cell, geo), (x, turned) in zip(self.devices, self.cells, self.positions()):
             # Every device has its activ edge on the channel side, so its columns stay short.
             drop = self.tallest - geo["height"]
             y = y_activ - drop if mirror else y_activ + drop
-            trans = db.DTrans(db.DVector(x0 + slot - geo["width"], y)) * (db.DTrans.M0 if mirror else db.DTrans())
+            trans = (db.DTrans(db.DVector(x_left + x + (geo["width"] if turned else 0.0), y))
+                     * (db.DTrans.M0 if mirror else db.DTrans()) * (db.DTrans.M90 if turned else db.DTrans()))
             cell.insert(db.DCellInstArray(pcell_cell.cell_index(), trans))
             self.place(Drawing(self.layout, cell, trans), device, geo, pmos if stacked is None else stacked,
                        -0.78 - drop)
-            x0 += slot + self.gap
         frame = Drawing(self.layout, cell, db.DTrans(db.DVector(0, y_activ)) * (db.DTrans.M0 if mirror else db.DTrans()))
 
         # rail and well or substrate tie
@@ -255,11 +282,12 @@ class Band:
     """An n row on its substrate tie, a channel of tracks, and a p row under its well tie (or flipped)."""
 
     def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4", gap=DEVICE_GAP,
-                 back=None, front=None, align=False, flip=False, clearance=0.4):
+                 back=None, front=None, align=False, flip=False, clearance=0.4, joins=()):
         self.layout, self.cell = layout, cell
         pmos = [d for d in devices if d["model"].endswith("pmos")]
         nmos = [d for d in devices if d["model"].endswith("nmos")]
-        self.p_row, self.n_row = Row.ordered(layout, pmos, p_order, gap), Row.ordered(layout, nmos, n_order, gap)
+        self.p_row = Row.ordered(layout, pmos, p_order, gap, joins)
+        self.n_row = Row.ordered(layout, nmos, n_order, gap, joins)
         self.p_row.front = self.n_row.front = front
         if align:
             # Matching slots in both rows, so the channel columns of a pair of devices line up.
@@ -268,7 +296,6 @@ class Band:
             slots = [max(a, b) for a, b in zip(self.p_row.slots, self.n_row.slots)]
             for row in (self.p_row, self.n_row):
                 row.slots = slots
-                row.width = sum(slots) + gap * (len(slots) - 1) + 0.55
         self.tracks = {metal: list(lists) for metal, lists in tracks.items()}
         self.p_column = p_column
         self.width = max(self.p_row.width, self.n_row.width)
@@ -393,7 +420,8 @@ def build(path, cells=ROOT / "cells"):
     band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
     cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
                    RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2",
-                   back=RING_BACK, front=RING_NETS, align=True, flip=True, clearance=CLEARANCE)
+                   back=RING_BACK, front=RING_NETS, align=True, flip=True, clearance=CLEARANCE,
+                   joins=RING_JOINS)
     x_main = -cluster.width - STRIP
     width = band.width - x_main
     lift = band.channel_top + 0.5
