@@ -41,8 +41,9 @@ The fix keeps the floorplan of the tile and redraws the cluster.
 - The two rows are matched slot by slot, so the in and lat gates of a pmos and nmos pair share one column and each net needs a single track. out shares one track between both rows.
 - The ring gates are contacted right of their devices, towards the pins, with thin poly bars. The single-finger lat switch then takes out on its left strip, since on its right strip the drain column ran 0.55 um from the gate column.
 - The p row sits below the channel and the shorter n row above it, the ring tracks pass over the via pads of the rows, and the devices stand 0.8 um apart.
+- The two guard legs of each row share one drain strip, which also shrinks their drain diffusion on the node.
 
-Each step is listed with its figures in doc/layout.md. The nodes now carry 12.96 fF on commit 665d6f3, matched to 0.071% (`make layout-rules`, extracted). The ring at code 15 runs at 465.7 MHz at ss_cold instead of 383.7 MHz (`signoff sim signoff/ring_core.toml core_run --corner ss_cold`, extracted core). The trim bench at ss_cold ends at code 15 with 477.3 MHz, an error of 4.55% against the 5% limit (`signoff sim signoff/edequa.toml trim --corner ss_cold --samples 0`, reduced extraction).
+Each step is listed with its figures in doc/layout.md. The nodes now carry 12.52 fF on commit 39df3ee, matched to 0.074% (`make layout-rules`, extracted). The ring at code 15 runs at 477.9 MHz at ss_cold instead of 383.7 MHz (`signoff sim signoff/ring_core.toml core_run --corner ss_cold`, extracted core). The trim bench at ss_cold ends at code 15 with 489.9 MHz, an error of 2.02% against the 5% limit (`signoff sim signoff/edequa.toml trim --corner ss_cold --samples 0`, reduced extraction). Before the guard legs shared their drain, at 12.96 fF on commit 665d6f3, the same bench gave 477.3 MHz (4.55%).
 
 Other settings made it worse. A 1.0 um pitch of the centre wires, a second spare row in the ring channel, stubs right under their pins and the n row below the channel each added 0.2 to 0.9 fF.
 
@@ -50,4 +51,4 @@ Two side effects needed their own fix.
 - With the n row of the cluster on top, the outer dummies under the cluster lay 21.9 um from the nearest substrate tie (LU.b limit 20 um). The main band's substrate tie now runs on under the cluster, and the worst distance is 8.55 um.
 - Below 13.3 fF the spread between n1 and n2 reached 0.46%, because the centre wires of n1 and n3 lay on other metals than those of n2 and n4. With the horizontal centre wires on Metal5 and the vertical ones on Metal4 the spread is 0.07%.
 
-The power row at tt is still missed. The trim bench at tt now picks code 5 instead of 10 and the IP draws 602.5 uW (limit 600) on commit 665d6f3, since at a fixed code the power grows with the frequency. Of the 12.96 fF, 3.6 fF is to inner nets, nearly all of it the sources beside the drain strips inside the PCells, and 1.4 fF is the centre wires. A further cut needs drain diffusion shared between devices on the same node, which was not tried.
+The power row at tt is still missed. The trim bench at tt now picks code 5 instead of 10, and the IP draws 607.2 uW there on commit 39df3ee (limit 600), since at a fixed code the power grows with the frequency. Of the 12.52 fF, 3.4 fF is to inner nets, nearly all of it the sources beside the drain strips inside the PCells, and 1.4 fF is the centre wires. Every drain on a ring node now sits between two fingers, except that of the single-finger lat switch in the n row, so shared diffusion has little left to give.
