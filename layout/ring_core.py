@@ -29,15 +29,14 @@ N_ROW = ["i.XMnsn", "i.XMprn", "l.XMgnn", "l.Xgp.XMna", "l.Xgp.XMnb", "l.XMnst",
          "l.XMng2e", "l.XMng2s", "i.XMnd1", "i.XMnen", "i.XMnst"]
 RING_P_ROW = ["l.Xin.XMpb", "i.XMpd2", "l.XMpg1w", "l.XMpg2w", "l.XMpsw", "l.Xin.XMpa", "i.XMpsw"]
 RING_N_ROW = ["l.Xin.XMnb", "i.XMnd2", "l.XMng1w", "l.XMng2w", "l.XMnsw", "l.Xin.XMna", "i.XMnsw"]
+RING_JOINS = {"l.XMpg2w", "l.XMng2w"}   # share their drain strip with the first guard leg
 GC_P_ROW = ["Xa1.XMpa", "Xa1.XMpb", "XMi1p", "Xa2.XMpa", "Xa2.XMpb", "XMi2p", "Xor.XMpa", "Xor.XMpb"]
 GC_N_ROW = ["Xa1.XMnb", "Xa1.XMna", "XMi1n", "Xa2.XMnb", "Xa2.XMna", "XMi2n", "Xor.XMnb", "Xor.XMna"]
 
 # CHANNEL TRACKS
 # Bottom (n row side) up, one list per metal. Nets that only the n row reaches run on Metal1 and
 # nets that only the p row reaches on Metal5, so the channel is as tall as the longest list. Nets
-# that share a track must not overlap. In the ring cluster each ring node has a track next to each
-# row (NET:n, NET:p), joined in its wire to the pin; inner nets leave the cluster to the left and
-# meet their main-band track on a jog.
+# that share a track must not overlap.
 TRACKS = {
     "Metal1": [["nbias"], ["en1"], ["en2"], ["i.xn2"], ["i.xn1"], ["i.xd2"], ["l.ng2e", "l.ng2"],
                ["l.ng1e", "l.ng1"], ["l.Xgp.xa", "l.pd"]],
@@ -45,12 +44,18 @@ TRACKS = {
     "Metal5": [["en2b"], ["en1b"], ["pbias"], ["pullup_weak"], ["l.pw", "l.pg1e", "l.pg1"], ["l.pu"],
                ["l.pg2e", "l.pg2"], ["i.xd1"], ["i.xp1"], ["i.xp2"]],
 }
-RING_TRACKS = {
-    "Metal1": [["out:n"], [], ["i.xd2", "in:n"], [], ["l.ng1", "lat:n"], [], ["l.ng2"], ["l.pd"],
-               ["i.xn2"], ["l.Xin.xa"], ["l.inb:p"], [],
-               ["nodeset", "lat:p"], [], ["l.gp", "in:p"], [], ["out:p"]],
-    "Metal3": [["i.nsb"], ["l.gn"], ["any:n"], [], [], [], [], [], ["l.inb:n"], ["i.xp2"], [],
-               ["l.pu"], [], ["l.pg2"], ["i.xd1"], ["l.pg1"], ["any:p"]],
+# The ring cluster's channel holds only the ring nodes, on Metal3 so that they run on into their
+# stubs. out lies next to the lower row and a spare row away from in and lat. The two rows of the
+# cluster are matched slot by slot, so the in and lat gates of both rows share one column. Every
+# other net of the cluster leaves a row through its rail side to a track behind the rail, and
+# meets its main-band track on a jog left of the cluster.
+RING_TRACKS = {"Metal3": [["out"], [], ["in"], ["lat"]]}
+RING_NETS = {"out", "in", "lat"}
+RING_BACK = {
+    "n": {"Metal1": [["i.xn2"], ["l.pd"], ["l.ng1"], ["l.ng2"], ["i.xd2"]],
+          "Metal3": [["i.nsb"], ["l.gn"], ["any:n"], ["l.inb:n"], ["l.Xin.xa"]]},
+    "p": {"Metal1": [["l.inb:p"], ["any:p"], ["nodeset"]],
+          "Metal3": [["i.xp2"], ["l.pu"], ["l.pg2"], ["l.pg1"], ["i.xd1"], ["l.gp"]]},
 }
 GC_TRACKS = {"Metal3": [["Xa1.xa", "Xa2.xa", "Xor.xa"], ["guard"], ["guard2"], ["nodeset"], ["en1"], ["en2"],
                         ["any"], ["en1b"], ["en2b"]]}
@@ -62,13 +67,14 @@ GC_OUT = ["nodeset", "en1", "en1b", "en2", "en2b", "any"]
 GAP = 5.9               # half the space between tiles, which holds the ring and latch wires
 WIRE_PITCH = 1.4        # of the wires in that space
 TRACK_PITCH = 0.5
+BACK_PITCH = 0.42       # inner tracks behind the cluster rows, at the minimum Metal1 space
 DEVICE_GAP = 0.8        # activ to activ
-RING_GAP = 1.2          # the same in the ring cluster, where neighbours couple to the ring nodes
+CLEARANCE = -0.4        # ring tracks on Metal3 may pass over the via pads of the rows
 RAIL = 0.6
 MARGIN = 8.0            # left of the tiles, for the supplies and the links between the rows of tiles
-STRIP = 6.1             # between main band and ring cluster, for the vdd strap and the jogs
+STRIP = 6.1             # between main band and ring cluster, for the supply straps and the jogs
 JOG_PITCH = 0.5
-STUB_X = (3.8, 1.8, -0.5)  # out, in and lat stubs in the gap, spread wider than their pins
+STUB_X = (3.8, 1.5, -1.0)  # out, in and lat stubs in the gap, spread wider than their pins
 DUMMY = {"w": 1e-6, "l": 0.13e-6, "ng": 2, "dummy": True}
 
 # Ring and latch wires: pins on each tile's diagonal at radius OUT, IN and LATCH from the array
@@ -132,6 +138,19 @@ def pcell(layout, device):
                   "fingers": [(a * dbu, b * dbu) for a, b in fingers]}
 
 
+def draw_tie(frame, x1, x2, pmos, tallest=0.0):
+    """Well or substrate tie under the rail of a row frame."""
+    frame.box("Activ", x1 + 0.1, -1.23, x2 - 0.1, -0.93)
+    x = x1 + 0.3
+    while x + 0.16 < x2 - 0.2:
+        frame.box("Cont", x, -1.16, x + 0.16, -1.0)
+        x += 0.5
+    if pmos:
+        frame.box("NWell", x1 - 0.31, -1.6, x2 + 0.31, tallest + 0.31)
+    else:
+        frame.box("pSD", x1, -1.33, x2, -0.83)
+
+
 class Row:
     """Devices side by side. In a device's own frame the rail lies below and the channel above."""
 
@@ -139,50 +158,68 @@ class Row:
         self.layout = layout
         self.devices = devices
         self.gap = gap
-        self.gates_up = False
+        self.front = None       # nets taken to the channel side; None takes every net there
         self.cells = [pcell(layout, d) for d in devices]
-        self.width = sum(geo["width"] for _, geo in self.cells) + gap * (len(self.cells) - 1) + 0.55
+        self.slots = [geo["width"] for _, geo in self.cells]
+        self.joins = set()      # devices that share their drain strip with the device before
         self.tallest = max(geo["height"] for _, geo in self.cells)
 
     @classmethod
-    def ordered(cls, layout, devices, order, gap=DEVICE_GAP):
+    def ordered(cls, layout, devices, order, gap=DEVICE_GAP, joins=()):
         """The netlist's devices in the floorplan's order, with a dummy at each end."""
         by_name = {d["name"]: d for d in devices}
         if sorted(order) != sorted(by_name):
             raise RuntimeError(f"row order and netlist differ: {sorted(set(order) ^ set(by_name))}")
         dummy = {**DUMMY, "model": devices[0]["model"]}
-        return cls(layout, [dummy] + [by_name[n] for n in order] + [dummy], gap)
+        row = cls(layout, [dummy] + [by_name[n] for n in order] + [dummy], gap)
+        row.joins = {index + 1 for index, name in enumerate(order) if name in joins}
+        for index in row.joins:
+            before, device = row.devices[index - 1], row.devices[index]
+            if before["d"] != device["d"] or before["ng"] != 1 or device["ng"] != 1 or index - 1 in row.joins:
+                raise RuntimeError(f"{device['name']} cannot share a drain strip with {before['name']}")
+        return row
+
+    def positions(self):
+        """Left edge of every device from the row's left end, and whether it is mirrored."""
+        result, x0 = [], 0.55
+        for index, ((_, geo), slot) in enumerate(zip(self.cells, self.slots)):
+            if index in self.joins:
+                # Mirrored, so its drain strip lands on the drain strip of the device before.
+                x_before, _ = result[-1]
+                before = self.cells[index - 1][1]
+                x = x_before + before["strips"][-1][0] - geo["width"] + geo["strips"][-1][1]
+                result.append((x, True))
+            else:
+                x = x0 + slot - geo["width"]
+                result.append((x, False))
+            x0 = x + geo["width"] + self.gap
+        return result
+
+    @property
+    def width(self):
+        x, _ = self.positions()[-1]
+        return x + self.cells[-1][1]["width"]
 
     def draw(self, cell, x_left, y_activ, mirror, rail_net, pmos, tie=True, stacked=None):
         """Places the row with its gate pads from x_left; y_activ is the rail-side activ edge of its tallest device."""
         self.columns = []
         self.rail_net = rail_net
-        x0 = x_left + 0.55
-        for device, (pcell_cell, geo) in zip(self.devices, self.cells):
+        for device, (pcell_cell, geo), (x, turned) in zip(self.devices, self.cells, self.positions()):
             # Every device has its activ edge on the channel side, so its columns stay short.
             drop = self.tallest - geo["height"]
             y = y_activ - drop if mirror else y_activ + drop
-            trans = db.DTrans(db.DVector(x0, y)) * (db.DTrans.M0 if mirror else db.DTrans())
+            trans = (db.DTrans(db.DVector(x_left + x + (geo["width"] if turned else 0.0), y))
+                     * (db.DTrans.M0 if mirror else db.DTrans()) * (db.DTrans.M90 if turned else db.DTrans()))
             cell.insert(db.DCellInstArray(pcell_cell.cell_index(), trans))
             self.place(Drawing(self.layout, cell, trans), device, geo, pmos if stacked is None else stacked,
                        -0.78 - drop)
-            x0 += geo["width"] + self.gap
         frame = Drawing(self.layout, cell, db.DTrans(db.DVector(0, y_activ)) * (db.DTrans.M0 if mirror else db.DTrans()))
 
         # rail and well or substrate tie
         x1, x2 = x_left, x_left + self.width
         frame.box("Metal1", x1, -0.78 - RAIL, x2, -0.78)
-        if not tie:
-            return frame
-        frame.box("Activ", x1 + 0.1, -1.23, x2 - 0.1, -0.93)
-        x = x1 + 0.3
-        while x + 0.16 < x2 - 0.2:
-            frame.box("Cont", x, -1.16, x + 0.16, -1.0)
-            x += 0.5
-        if pmos:
-            frame.box("NWell", x1 - 0.31, -1.6, x2 + 0.31, self.tallest + 0.31)
-        else:
-            frame.box("pSD", x1, -1.33, x2, -0.83)
+        if tie:
+            draw_tie(frame, x1, x2, pmos, self.tallest)
         return frame
 
     def place(self, draw, device, geo, stacked, rail_top):
@@ -190,28 +227,45 @@ class Row:
         dummy = device.get("dummy", False)
 
         # gate bar and contact
-        # On the channel side (cluster rows) the gate column stays out of the row.
-        low = height + 0.18 if self.gates_up and not dummy else -0.48
-        draw.box("GatPoly", -0.55, low, geo["fingers"][-1][1], low + 0.3)
-        draw.box("Cont", -0.48, low + 0.07, -0.32, low + 0.23)
-        draw.box("Metal1", -0.55, low, -0.25, low + 0.3)
-        if dummy:
-            draw.box("Metal1", -0.55, rail_top, -0.25, -0.18)
+        # A gate on a front net has its bar on the channel side and its contact right of the device,
+        # towards the pins, so its column stays out of the row. Its bar is only 0.15 um wide
+        # away from the contact, since it carries the ring node.
+        up = self.front is not None and not dummy and device["g"] in self.front
+        low = height + 0.18 if up else -0.48
+        x = geo["width"] + 0.40 if up else -0.40
+        if up:
+            draw.box("GatPoly", geo["fingers"][0][0], low, x + 0.15, low + 0.15)
+            draw.box("GatPoly", x - 0.15, low, x + 0.15, low + 0.3)
         else:
-            draw.via(0, -0.40, low + 0.15)
+            draw.box("GatPoly", x - 0.15, low, geo["fingers"][-1][1], low + 0.3)
+        draw.box("Cont", x - 0.08, low + 0.07, x + 0.08, low + 0.23)
+        draw.box("Metal1", x - 0.15, low, x + 0.15, low + 0.3)
+        if dummy:
+            draw.box("Metal1", x - 0.15, rail_top, x + 0.15, -0.18)
+        else:
+            draw.via(0, x, low + 0.15)
             if stacked:
-                draw.via(1, -0.40, low + 0.15)
-                draw.via(2, -0.40, low + 0.15)
-                draw.box("Metal2", -0.55, low, -0.25, low + 0.5)
-                draw.box("Metal3", -0.55, low, -0.25, low + 0.5)
-            self.columns.append((device["g"], draw, -0.40, low + 0.15))
+                draw.via(1, x, low + 0.15)
+                draw.via(2, x, low + 0.15)
+                draw.box("Metal2", x - 0.15, low, x + 0.15, low + 0.5)
+                draw.box("Metal3", x - 0.15, low, x + 0.15, low + 0.5)
+            self.columns.append((device["g"], draw, x, low + 0.15))
 
         # source and drain strips
+        # A single finger contacted on the right takes its drain on the left strip, away from the
+        # gate column.
+        first, second = ("d", "s") if up and device["ng"] % 2 else ("s", "d")
         for index, (a, b) in enumerate(geo["strips"]):
             centre = (a + b) / 2
-            net = None if dummy else device["s"] if index % 2 == 0 else device["d"]
+            net = None if dummy else device[first] if index % 2 == 0 else device[second]
             if dummy or net == self.rail_net:
                 draw.box("Metal1", a, rail_top, b, 0.0)
+                continue
+            if self.front is not None and net not in self.front:
+                # Inner nets of a front row leave through the rail side on Metal2.
+                draw.box("Metal1", centre - 0.13, -0.49, centre + 0.13, 0.1)
+                draw.via(0, centre, -0.345)
+                self.columns.append((net, draw, centre, -0.345))
                 continue
             y = height + 0.345
             draw.box("Metal1", centre - 0.13, height - 0.1, centre + 0.13, height + 0.49)
@@ -225,41 +279,70 @@ class Row:
 
 
 class Band:
-    """An n row on its substrate tie, a channel of tracks, and a p row under its well tie."""
+    """An n row on its substrate tie, a channel of tracks, and a p row under its well tie (or flipped)."""
 
-    def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4", gap=DEVICE_GAP):
+    def __init__(self, layout, cell, devices, p_order, n_order, tracks, p_column="Metal4", gap=DEVICE_GAP,
+                 back=None, front=None, align=False, flip=False, clearance=0.4, joins=()):
         self.layout, self.cell = layout, cell
         pmos = [d for d in devices if d["model"].endswith("pmos")]
         nmos = [d for d in devices if d["model"].endswith("nmos")]
-        self.p_row, self.n_row = Row.ordered(layout, pmos, p_order, gap), Row.ordered(layout, nmos, n_order, gap)
-        self.tracks = tracks
+        self.p_row = Row.ordered(layout, pmos, p_order, gap, joins)
+        self.n_row = Row.ordered(layout, nmos, n_order, gap, joins)
+        self.p_row.front = self.n_row.front = front
+        if align:
+            # Matching slots in both rows, so the channel columns of a pair of devices line up.
+            if len(self.p_row.cells) != len(self.n_row.cells):
+                raise RuntimeError("aligned rows need as many devices in each")
+            slots = [max(a, b) for a, b in zip(self.p_row.slots, self.n_row.slots)]
+            for row in (self.p_row, self.n_row):
+                row.slots = slots
+        self.tracks = {metal: list(lists) for metal, lists in tracks.items()}
         self.p_column = p_column
         self.width = max(self.p_row.width, self.n_row.width)
-
-        self.y_n = RAIL + 0.78
-        self.channel = self.y_n + self.n_row.tallest + 0.49 + 0.4
-        rows = max(len(lists) for lists in tracks.values())
         self.track_y, self.track_metal = {}, {}
+        back = back or {}
+
+        # tracks behind the lower row, the channel, tracks behind the upper row
+        # The n row is the lower one unless flip puts the p row there.
+        self.flip = flip
+        lower, upper = ("p", "n") if flip else ("n", "p")
+        rows = {"n": self.n_row, "p": self.p_row}
+        base = self.place_tracks(back[lower], 0.0, BACK_PITCH) + 0.2 if back.get(lower) else 0.0
+        y_lower = base + RAIL + 0.78
+        self.channel = y_lower + rows[lower].tallest + 0.49 + clearance
+        self.channel_top = self.place_tracks(tracks, self.channel)
+        y_upper = self.channel_top + clearance + 0.49 + rows[upper].tallest
+        self.top = y_upper + 1.6
+        if back.get(upper):
+            self.top = self.place_tracks(back[upper], self.top + 0.05, BACK_PITCH)
+        self.y_n, self.y_p = (y_upper, y_lower) if flip else (y_lower, y_upper)
+        rails = {lower: base + RAIL / 2, upper: y_upper + 0.78 + RAIL / 2}
+        self.rail_y = {"vss": rails["n"], "vdd": rails["p"]}
+        for side in back.values():
+            for metal, lists in side.items():
+                self.tracks[metal] = self.tracks.get(metal, []) + lists
+        self.dummy_y = self.y_n - 2.16
+        self.bottom = self.dummy_y - DUMMY["w"] / DUMMY["ng"] * 1e6 - 0.18
+
+    def place_tracks(self, tracks, bottom, pitch=TRACK_PITCH):
+        """Rows of tracks from bottom up; returns the top of the last row."""
+        rows = max(len(lists) for lists in tracks.values())
         for metal, lists in tracks.items():
             first = rows - len(lists) if metal == "Metal5" else 0
-            offset = 0.25 if metal == "Metal3" else 0.0
+            offset = pitch / 2 if metal == "Metal3" else 0.0
             for index, nets in enumerate(lists, first):
                 for net in nets:
                     if net in self.track_y:
                         raise RuntimeError(f"net {net} is on two tracks")
-                    self.track_y[net] = self.channel + 0.25 + offset + TRACK_PITCH * index
+                    self.track_y[net] = bottom + 0.25 + offset + pitch * index
                     self.track_metal[net] = metal
-        self.channel_top = self.channel + 0.25 + TRACK_PITCH * rows
-        self.y_p = self.channel_top + 0.4 + 0.49 + self.p_row.tallest
-        self.top = self.y_p + 1.6
-        self.dummy_y = self.y_n - 2.16
-        self.bottom = self.dummy_y - DUMMY["w"] / DUMMY["ng"] * 1e6 - 0.18
+        return bottom + 0.25 + pitch * rows
 
     def draw(self, x_right, extend_left, extend_right):
         """Draws the band with its rows ending at x_right; extend_* give each net's track ends."""
         draw = Drawing(self.layout, self.cell)
-        self.n_row.draw(self.cell, x_right - self.n_row.width, self.y_n, False, "vss", False)
-        self.p_row.draw(self.cell, x_right - self.p_row.width, self.y_p, True, "vdd", True,
+        self.n_row.draw(self.cell, x_right - self.n_row.width, self.y_n, self.flip, "vss", False)
+        self.p_row.draw(self.cell, x_right - self.p_row.width, self.y_p, not self.flip, "vdd", True,
                         stacked=self.p_column == "Metal4")
         self.x_left, self.x_right = x_right - self.width, x_right
 
@@ -327,7 +410,8 @@ def build(path, cells=ROOT / "cells"):
 
     # STAGE TILE
     # Built with its inner corner (towards the array centre) at the origin. The ring cluster ends
-    # at that corner, above the main channel; the main band lies to its left.
+    # at that corner, above the main channel; the main band lies to its left. The cluster has its
+    # p row below and its shorter n row above the channel, so the stubs to the pins stay short.
     tile = layout.create_cell("stage_tile")
     band_cell = layout.create_cell("stage_band")
     cluster_cell = layout.create_cell("ring_cluster")
@@ -335,8 +419,9 @@ def build(path, cells=ROOT / "cells"):
     ring_names = set(RING_P_ROW + RING_N_ROW)
     band = Band(layout, band_cell, [d for d in devices if d["name"] not in ring_names], P_ROW, N_ROW, TRACKS)
     cluster = Band(layout, cluster_cell, [d for d in devices if d["name"] in ring_names],
-                   RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2", gap=RING_GAP)
-    cluster.p_row.gates_up = cluster.n_row.gates_up = True
+                   RING_P_ROW, RING_N_ROW, RING_TRACKS, p_column="Metal2",
+                   back=RING_BACK, front=RING_NETS, align=True, flip=True, clearance=CLEARANCE,
+                   joins=RING_JOINS)
     x_main = -cluster.width - STRIP
     width = band.width - x_main
     lift = band.channel_top + 0.5
@@ -364,8 +449,9 @@ def build(path, cells=ROOT / "cells"):
     extend_right = {**{n: GAP for n in GLOBAL}, **{n: x for n, (_, x) in jog_x.items() if n not in GLOBAL}}
     shift = db.DTrans(db.DVector(0, -height))
     draw = band.draw(x_main, extend_left, extend_right)
+    ring_ends = {n: [c for c in (n, n + ":n", n + ":p") if c in cluster.track_y] for n in stub}
     cluster.draw(0.0, {end: x for n, (_, x) in jog_x.items() for end in ends[n]},
-                 {f"{n}:{side}": x for n, x in stub_x.items() for side in "np"})
+                 {end: stub_x[n] for n in stub for end in ring_ends[n]})
     band_cell.insert(db.DCellInstArray(cluster_cell.cell_index(), db.DTrans(db.DVector(0, lift))))
     tile.insert(db.DCellInstArray(band_cell.cell_index(), shift))
     tile_draw = Drawing(layout, tile, shift)
@@ -377,7 +463,7 @@ def build(path, cells=ROOT / "cells"):
             draw.via(VIA_TO[metal, cluster.track_metal[end]], x, y)
 
     # supplies run on to the array axis and to their links in the margin
-    vdd_main, vdd_cluster = band.y_p + 0.78, lift + cluster.y_p + 0.78
+    vdd_main, vdd_cluster = band.y_p + 0.78, lift + cluster.rail_y["vdd"] - RAIL / 2
     strap = x_main + 0.7
     tile_draw.box("Metal1", -width - 1.9, 0, GAP, RAIL)
     tile_draw.box("Metal1", -width - 1.1, vdd_main, strap + 0.2, vdd_main + RAIL)
@@ -385,10 +471,17 @@ def build(path, cells=ROOT / "cells"):
     draw.vertical("Metal2", strap, vdd_main + RAIL / 2, vdd_cluster + RAIL / 2, width=0.3)
     draw.via(0, strap, vdd_main + RAIL / 2)
     draw.via(0, strap, vdd_cluster + RAIL / 2)
-    for x in (-cluster.n_row.width + 0.3, -0.3):
-        draw.vertical("Metal2", x, RAIL / 2, lift + RAIL / 2, width=0.3)
-        draw.via(0, x, RAIL / 2)
-        draw.via(0, x, lift + RAIL / 2)
+
+    # The cluster's vss rail is on top, so its strap runs up the strip next to the vdd strap.
+    vss_cluster = lift + cluster.rail_y["vss"]
+    draw.vertical("Metal2", x_main + 0.1, RAIL / 2, vss_cluster, width=0.3)
+    draw.box("Metal1", x_main - 0.1, vss_cluster - RAIL / 2, -cluster.n_row.width + 0.1, vss_cluster + RAIL / 2)
+    draw.via(0, x_main + 0.1, RAIL / 2)
+    draw.via(0, x_main + 0.1, vss_cluster)
+
+    # The substrate tie of the main n row runs on under the cluster, so the outer dummies there
+    # stay within the latch-up distance of a tie.
+    draw_tie(Drawing(layout, band_cell, db.DTrans(db.DVector(0, band.y_n))), x_main - 0.3, 0.0, False)
 
     # outer dummy row on the substrate tie
     pitch = pcell(layout, {**DUMMY, "model": "sg13_lv_nmos"})[1]["width"] + DEVICE_GAP
@@ -399,11 +492,12 @@ def build(path, cells=ROOT / "cells"):
     # Metal3 keeps them away from the substrate and from the Metal1 tracks that they cross.
     level = {"Metal1": 0, "Metal3": 2, "Metal5": 4}
     for net, offset in stub.items():
-        low, high = lift + cluster.track_y[net + ":n"], lift + cluster.track_y[net + ":p"]
+        low = min(lift + cluster.track_y[end] for end in ring_ends[net])
         x = stub_x[net]
         draw.vertical("Metal3", x, low, height + offset)
         draw.horizontal("Metal3", height + offset, x, offset)
-        for end, y in ((net + ":n", low), (net + ":p", high)):
+        for end in ring_ends[net]:
+            y = lift + cluster.track_y[end]
             bottom = level[cluster.track_metal[end]]
             draw.stack(x, y, min(bottom, 2), max(bottom, 2))
         draw.stack(offset, height + offset, 2, 4)
@@ -473,8 +567,9 @@ def build(path, cells=ROOT / "cells"):
     gc_top.label("Metal3", "nodeset", -gc_band.width, gc_band.track_y["nodeset"])
 
     # RING AND LATCH WIRES
-    # Drawn for n1 and turned by quarter turns for n2 to n4, horizontal on Metal4 and vertical on
-    # Metal5, so every node gets the same wire.
+    # Drawn for n1 and turned by quarter turns for n2 to n4, horizontal on Metal5 and vertical on
+    # Metal4, so every node gets the same wire. Horizontals on Metal4 left the nodes 0.46% apart,
+    # against 0.07% this way round.
     templates = [[(-OUT, -OUT), (-OUT, -IN), (IN, -IN)],
                  [(-OUT, -OUT), (BEND, -OUT), (BEND, LATCH), (LATCH, LATCH)]]
     for stage in range(4):
@@ -487,9 +582,9 @@ def build(path, cells=ROOT / "cells"):
             points = [turn(p) for p in template]
             for (x1, y1), (x2, y2) in zip(points, points[1:]):
                 if abs(y1 - y2) < 1e-9:
-                    out.horizontal("Metal4", y1, x1, x2)
+                    out.horizontal("Metal5", y1, x1, x2)
                 else:
-                    out.vertical("Metal5", x1, y1, y2)
+                    out.vertical("Metal4", x1, y1, y2)
             for x, y in points[1:-1]:
                 out.via(3, x, y)
         x, y = turn((-OUT, -OUT))
