@@ -1,4 +1,4 @@
-* Current-steering trim DAC: Iu (14 + code) into the pbias diode, mirrored into the nbias diode
+* Switched-unit trim DAC: Iu (14 + code) into the pbias diode, mirrored into the nbias diode
 .subckt bias_dac iref trim0 trim1 trim2 trim3 pbias nbias vdd vss
 
 * REFERENCE MIRROR
@@ -11,10 +11,12 @@ Xwr iref vss cparasitic c=5f
 XMfix pbias iref vss vss sg13_lv_nmos w=14u l=1u ng=14 as=2.4p ad=2.1p ps=30u pd=28u
 
 * BINARY LEGS
-Xb0 pbias vdd trim0 iref vss vdd dac_leg1
-Xb1 pbias vdd trim1 iref vss vdd dac_leg2
-Xb2 pbias vdd trim2 iref vss vdd dac_leg4
-Xb3 pbias vdd trim3 iref vss vdd dac_leg8
+* The code is static in use, so a unit that is off is switched off rather than steered to a
+* dump node: steering burnt (15 - code) uA from vdd, 12 uW at the tt code.
+Xb0 pbias trim0 iref vss dac_leg1
+Xb1 pbias trim1 iref vss dac_leg2
+Xb2 pbias trim2 iref vss dac_leg4
+Xb3 pbias trim3 iref vss dac_leg8
 
 * BIAS DIODES
 * Each diode sits under a copy of the inverter's enable at the same width ratio, so the ring
@@ -37,30 +39,23 @@ XMcapp vdd pbias vdd vdd sg13_lv_pmos w=10u l=10u as=3p ad=3p ps=20.6u pd=20.6u
 XMcapn vss nbias vss vss sg13_lv_nmos w=10u l=10u as=3p ad=3p ps=20.6u pd=20.6u
 .ends bias_dac
 
-* One steered leg of n units: the unit sinks always run, the bit picks sum or dump.
-.subckt dac_leg1 sum dump bit gref vss vdd
+* One switched leg of n units.
+.subckt dac_leg1 sum bit gref vss
 XMu x gref vss vss sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xsw sum dump bit x vss vdd dac_switch
+XMs sum bit x vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends dac_leg1
 
-.subckt dac_leg2 sum dump bit gref vss vdd
+.subckt dac_leg2 sum bit gref vss
 XMu x gref vss vss sg13_lv_nmos w=2u l=1u ng=2 as=0.36p ad=0.3p ps=4.4u pd=2.6u
-Xsw sum dump bit x vss vdd dac_switch
+XMs sum bit x vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends dac_leg2
 
-.subckt dac_leg4 sum dump bit gref vss vdd
+.subckt dac_leg4 sum bit gref vss
 XMu x gref vss vss sg13_lv_nmos w=4u l=1u ng=4 as=0.66p ad=0.6p ps=8.8u pd=5.2u
-Xsw sum dump bit x vss vdd dac_switch
+XMs sum bit x vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends dac_leg4
 
-.subckt dac_leg8 sum dump bit gref vss vdd
+.subckt dac_leg8 sum bit gref vss
 XMu x gref vss vss sg13_lv_nmos w=8u l=1u ng=8 as=1.26p ad=1.2p ps=17.6u pd=10.4u
-Xsw sum dump bit x vss vdd dac_switch
+XMs sum bit x vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends dac_leg8
-
-.subckt dac_switch sum dump bit x vss vdd
-XMbi bitb bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XMbn bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMs1 sum bit x vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMs2 dump bitb x vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-.ends dac_switch
