@@ -12,4 +12,4 @@ Each ring node carried 26.6 fF of drawn wiring. The core's share is set by the c
 
 - First attempt: none on the sizing, the row stayed listed.
 - Second attempt, layout: the third layout of the core (doc/failures/layout-node-capacitance.md) brought the wiring to 12.5 fF a node. The ring then needs code 5 at tt, and the trim bench gave 607.2 uW at 508.8 MHz (commit 39df3ee, reduced extracted core).
-- Third attempt, bias_dac: the trim code is static in use, so the units that the code leaves off are now switched off instead of steered. The trim bench then gives 592.7 uW at tt, code 5, 508.8 MHz, with every corner's trim error at 2.02% or less (`signoff sim signoff/edequa.toml trim --corner CORNER --samples 0`, commit after 4eab8a3, reduced extracted core). The row is met with 7.3 uW to spare. A live trim step now lets a unit's sink node recharge when its bit rises, which disturbs the bias for some nanoseconds.
+- Third attempt, bias_dac: the trim code is static in use, so the units that the code leaves off are now switched off instead of steered. The trim bench then gives 592.7 uW at tt, code 5, 508.8 MHz, with every corner's trim error at 2.02% or less (`signoff sim signoff/edequa.toml trim --corner CORNER --samples 0` at all five corners, commit e06ec1c, reduced extracted core). The row is met with 7.3 uW to spare. A switched-off unit's sink node falls to vss and must recharge when its bit rises; a live trim step was not rerun with the switched units.
