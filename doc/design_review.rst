@@ -226,3 +226,30 @@ The buffer form of this issue (three inverters on the complementary ring node, a
      - The buffer input adds to the ring node, whose budget the sizing set at 56 fF of which the buffer takes 15 fF, and the drawn wiring was not in that budget.
      - The layout's wiring is cut separately (doc/layout.md).
      - trim bench at ss_cold on the extracted core.
+
+Two changes after the third layout were reviewed by reading cells/bias_dac.spice and layout/reduce.py with its tests before they were committed: the DAC's off units switched off instead of steered, and the ring benches' netlist reduced from Magic's extraction. Their findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D-1
+     - minor
+     - A unit that is switched off lets its sink node fall to vss. When its bit rises during operation, that node recharges from the pbias diode, and the bias steps for some nanoseconds before it settles.
+     - None. The code is static in use, and no row trims a running ring.
+     - A live trim step was not rerun with the switched units.
+   * - D-2
+     - medium
+     - Merged fingers given as one device with ng read 0.8 fF less drain capacitance than the same fingers apart (8 um nmos, tt), because PSP splits a multi-finger perimeter by its own rule; the ring then ran 3.9% fast against Magic's full netlist.
+     - Merged fingers are one device of the finger's width with m and the mean junction area and perimeter.
+     - tests/test_layout_reduce.py; the quadrature deck at ff_cold, code 10, nominal devices: 487.282 MHz on Magic's full netlist, 487.288 MHz on the reduced one.
+   * - D-3
+     - minor
+     - A mismatch sample draws its offsets per device, so after the reduction sample N is a different draw from sample N before it. Figures of single samples do not carry over between the two netlists.
+     - None needed. The sigma of a merged device equals that of the mean of its fingers.
+     - The kit's mismatch model (delvto over the square root of m, w and l).
