@@ -18,8 +18,8 @@ python-packages:
 
 # LAYOUT
 # The drawn core is built from the cell netlists. Magic's extraction of it (signoff extract) is read
-# by the own rule checks and reduced by layout/reduce.py to the netlist that the ring benches simulate:
-# shorted dummies dropped and parallel fingers merged, every capacitor kept.
+# by the own rule checks, and layout/reduce.py drops its shorted dummies for the netlist that the ring
+# benches simulate.
 layout: build/ring_core.gds build/ring_core_reduced.spice
 
 build/ring_core.gds: layout/ring_core.py layout/netlist.py cells/ipi_inverter.spice cells/cross_latch.spice

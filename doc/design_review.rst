@@ -101,7 +101,7 @@ The plan was reviewed before design work by reading and hand calculation, and by
      - serious
      - With the guard step on, the ring runs slower and a healthy part counts well below 95, so the self-test fails it.
      - A separate verdict for guarded runs, selected by st_guard.
-     - selftest bench with guard_steps = 1 prints pass_guarded at ss_cold with 27 C (own row selftest_guarded_pass), and tests/test_selftest_rtl.py checks the guarded bound at 18 to 20 counts and the stopped ring.
+     - selftest bench with guard_steps = 1 prints pass_guarded at ss_cold with 27 C (own row selftest_guarded_pass), and tests/test_selftest_rtl.py checks the guarded bound at 6 to 10 counts and the stopped ring.
    * - R2-2
      - serious
      - The guard legs strengthen the latch pull-up too, so a part whose Lp > In margin has gone still starts from 1010 and 0101 at test.
@@ -245,11 +245,11 @@ Two changes after the third layout were reviewed by reading cells/bias_dac.spice
      - A live trim step was not rerun with the switched units.
    * - D-2
      - medium
-     - Merged fingers given as one device with ng read 0.8 fF less drain capacitance than the same fingers apart (8 um nmos, tt), because PSP splits a multi-finger perimeter by its own rule; the ring then ran 3.9% fast against Magic's full netlist.
-     - Merged fingers are one device of the finger's width with m and the mean junction area and perimeter.
-     - tests/test_layout_reduce.py; the quadrature deck at ff_cold, code 10, nominal devices: 487.282 MHz on Magic's full netlist, 487.288 MHz on the reduced one.
+     - The first reduction also merged the fingers of each device. Given as one device with ng, the merged fingers read 0.8 fF less drain capacitance than the same fingers apart (8 um nmos, tt), because PSP splits a multi-finger perimeter by its own rule, and the ring ran 3.9% fast against Magic's full netlist.
+     - Merging was dropped (D-3).
+     - The quadrature deck at ff_cold, code 10, nominal devices: 487.282 MHz on Magic's full netlist and on the netlist without dummies.
    * - D-3
-     - minor
-     - A mismatch sample draws its offsets per device, so after the reduction sample N is a different draw from sample N before it. Figures of single samples do not carry over between the two netlists.
-     - None needed. The sigma of a merged device equals that of the mean of its fingers.
-     - The kit's mismatch model (delvto over the square root of m, w and l).
+     - major
+     - Merged with m instead, the fingers matched Magic's netlist with nominal devices (487.288 MHz in the same run), but the kit draws a width and length offset of fixed size for every instance. One instance for all fingers keeps that offset whole, where the fingers apart average it, so the mismatch of every multi-finger device grew. The quadrature error at ss_cold rose to 4.73 deg worst of 12 samples, 5 of them over 3 deg.
+     - The reduction drops the shorted dummies only, and every finger stays its own instance as Magic wrote it.
+     - tests/test_layout_reduce.py; quadrature at ss_cold, 12 samples, on both netlists (doc/cpu.md).

@@ -2,8 +2,9 @@
 `timescale 1ns / 1ps
 
 module edequa_selftest #(
-    // A guarded part only has to show a running ring. 20 counts is 100 MHz.
-    parameter logic [7:0] GUARDED_COUNT_MIN = 8'd20
+    // A guarded part only has to show a running ring. 8 counts is 40 MHz, under half
+    // the guarded ring at 0.9 V slow, 27 C (86 MHz on the drawn core).
+    parameter logic [7:0] GUARDED_COUNT_MIN = 8'd8
 ) (
     input  logic       st_clk,    // ph0 after its tap cell
     input  logic       clk_ref,   // 20 MHz bench reference

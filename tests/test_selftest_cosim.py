@@ -151,10 +151,10 @@ def test_guarded_verdict_at_250mhz(tmp_path, build_root, guard, verdict):
 
 
 def test_guarded_slow_ring_fails(tmp_path, build_root):
-    # 80 MHz counts 16, under the running threshold of 20.
-    trace = run_cosim(tmp_path, build_root, 0.9, 80e6, guard=True, stop_time=1.6e-6)
+    # 35 MHz counts 7, under the running threshold of 8.
+    trace = run_cosim(tmp_path, build_root, 0.9, 35e6, guard=True, stop_time=2.2e-6)
     duration, count, passed = check_run(trace, 0.9)
-    assert count == 16
+    assert count == 7
     assert passed == 0
 
 

@@ -84,7 +84,7 @@ def run_verdict(image, plusargs):
     return done, int(count), passed
 
 
-# The window is 95 to 105 counts with the guard pin low, and at least 20 with it high.
+# The window is 95 to 105 counts with the guard pin low, and at least 8 with it high.
 @pytest.mark.parametrize("clock_mhz, guard, counts, verdict", [
     (500, 0, (100,), "1"),
     (500, 1, (100,), "1"),
@@ -94,7 +94,8 @@ def run_verdict(image, plusargs):
     (625, 1, (125,), "1"),
     (100, 1, (20,), "1"),
     (100, 0, (20,), "0"),
-    (1000 / 11, 1, (18, 19), "0"),
+    (1000 / 22, 1, (9, 10), "1"),
+    (1000 / 29, 1, (6, 7), "0"),
 ])
 def test_verdict(verdict_image, clock_mhz, guard, counts, verdict):
     half_period_ns = 500 / clock_mhz

@@ -2,7 +2,7 @@
 
 Edequa is a four-phase 500 MHz clock generator, hard IP on IHP SG13G2, for the quadrature sampler of a wake-up receiver in a wearable patch that runs from a sagging cell. It is specified for one supply of 0.9 to 1.32 V over -20 to 85 C and is built on sg13_lv devices.
 
-An even ring of four current-starved inverters is held in quadrature by two cross-coupled latches. An even ring can also latch up and never start, so the latches are sized by static-noise-margin design: the stage's read and write margins are measured on a separate bench, and the latch is deliberately asymmetric so that the ring leaves every static state. A 4-bit current-steering DAC sets the starving current from a 10 uA reference, and four buffers drive the phases into 20 fF of sampler gate. A guard pin strengthens both latches by a fixed step, a pullup_weak pin weakens their pull-ups by another, and a self-test counts ring cycles against a 20 MHz reference, so a tester can screen each part.
+An even ring of four current-starved inverters is held in quadrature by two cross-coupled latches. An even ring can also latch up and never start, so the latches are sized by static-noise-margin design: the stage's read and write margins are measured on a separate bench, and the latch is deliberately asymmetric so that the ring leaves every static state. A 4-bit DAC of switched current units sets the starving current from a 10 uA reference, and four buffers drive the phases into 20 fF of sampler gate. A guard pin strengthens both latches by a fixed step, a pullup_weak pin weakens their pull-ups by another, and a self-test counts ring cycles against a 20 MHz reference, so a tester can screen each part.
 
 ```
    iref  trim[3:0]
@@ -76,8 +76,8 @@ These are the pins of the analog top level, cells/edequa.spice. The self-test lo
 The tester screens each part in three steps, all at the part's trim code:
 
 1. Guard, guard2 and pullup_weak low. The tester presets the ring, releases it and runs the self-test. The part passes at 95 to 105 counts, which is 475 to 525 MHz.
-2. Guard and st_guard high. The latches are one guard step stronger, and the part passes when the ring runs above 100 MHz (20 counts). Twice the step halts the ring at ss, 0.9 V, 27 C, so a part whose write margin is under one step fails here.
-3. pullup_weak and st_guard high, guard low. Both latch pull-ups lose a fixed part, and the tester presets 1010 and then 0101 and runs the self-test from each. The part passes when the ring runs (20 counts or more). Twice this step leaves no 1010 or 0101 start at 0.9 V slow, so a part whose pull-up margin is under one step fails here.
+2. Guard and st_guard high. The latches are one guard step stronger, and the part passes when the ring runs above 40 MHz (8 counts). Twice the step halts the ring at ss, 0.9 V, 27 C, so a part whose write margin is under one step fails here.
+3. pullup_weak and st_guard high, guard low. Both latch pull-ups lose a fixed part, and the tester presets 1010 and then 0101 and runs the self-test from each. The part passes when the ring runs (8 counts or more). Twice this step leaves no 1010 or 0101 start at 0.9 V slow, so a part whose pull-up margin is under one step fails here.
 
 The guard legs strengthen the latch pull-up as well, so the second step alone would pass a part whose pull-up margin has gone. The third step screens that margin on its own. The steps, their sizes and the rows that hold them are in doc/guard_step.md.
 

@@ -20,7 +20,7 @@ The self-test counts ring cycles against the 20 MHz reference, so a tester can s
 | st_guard | st_pass is high for |
 |---|---|
 | low | 95 to 105 counts |
-| high | 20 counts or more (100 MHz) |
+| high | 8 counts or more (40 MHz) |
 
 The guard step slows a healthy ring well below 475 MHz, so with the guard on the window of the trimmed part would fail every good die. A guarded run only has to show that the ring started, so its verdict is a low bound. The guard pin is taken through two clk_ref flops like st_start.
 
