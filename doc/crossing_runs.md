@@ -16,7 +16,7 @@ The five sign-off corners put the slow process at 0.9 V and the fast process at 
 | ring stage and latch | snm |
 | phase_buffer | phase_buffer |
 
-The self-test logic was not run at the crossings. Its only analog run is the self-test bench with d_cosim, which takes several minutes a corner, and the logic itself is timed by the stock OpenROAD flow, which is not built yet.
+The self-test logic runs in the self-test bench, the ring with the logic in d_cosim, on the extracted core.
 
 ## Results
 
@@ -44,3 +44,18 @@ Every block works at every crossing:
 Two outcomes need a note:
 - The power row is specified at typical alone, and `--corner` applied it to every crossing, so signoff printed it as missed at ff_hot_slow_passives (864.2 uW) and ss_cold_1v32 (634.6 uW). The same figure is 866.2 uW at the sign-off corner ff_hot. Neither is a miss of the specification.
 - The ring benches' trim search lands above the trim bench's code at ss_cold_1v32 (7 against 5, the ring at 529 MHz in the quadrature run) and at ss_cold_fast_passives (14 against 11), as at ss_cold (doc/trim.md). The quadrature error there is still 0.18 deg or less.
+
+## Self-test at the crossings
+
+The self-test bench ran once at each crossing with the guard off, on commit ddb8a61 with the drawn core of the third layout, extracted (`signoff sim benches/crossings.toml selftest --corner ss_cold_1v32,ss_cold_fast_passives --samples 0 --at guard_steps=0 --at temp=-20`, and the same for ff_hot_0v9 and ff_hot_slow_passives with temp=85). The temperature is given so that the guarded row's 27 C is not run as well. Each run took about 840 CPU s, 700 of them in d_cosim.
+
+| Figure | ss_cold_1v32 | ff_hot_0v9 | ss_cold_fast_passives | ff_hot_slow_passives |
+|---|---:|---:|---:|---:|
+| searched code | 6 | 3 | 15 | 5 |
+| ring at that code, settled | 502.8 MHz | 510.4 MHz | 489.6 MHz | 493.3 MHz |
+| count (95 to 105) | 100 | 102 | 98 | 99 |
+| clock during the count | 503.1 MHz | 510.7 MHz | 490.0 MHz | 493.4 MHz |
+| st_done | 1130 ns | 1130 ns | 1130 ns | 1130 ns |
+| st_pass | 1 | 1 | 1 | 1 |
+
+The logic counts the ring exactly to one at every crossing, and every count lies in the pass window. At ss_cold with fast passives the ring needs the top code, as at ss_cold itself.
