@@ -45,6 +45,24 @@ Notes on the table:
 - The trim search frequency moves by 0.1%, and the searched code is the same at all five corners.
 - The count is exact to one. The d_cosim run keeps a 15 ps cap, below the 20 ps of the other runs, because with 20 ps the bench at ss_cold was voided by time reversals in the Icarus shim (doc/failures/cosim-time-reversal.md). With 15 ps it ran with no reversal at all five corners.
 
+## Drawn core
+
+Every ring bench simulates ring_core as extracted from its layout, and each transistor of it costs a PSP evaluation at every time point. Magic's netlist of the third layout has 576 transistors, 296 of them fingers of the dummy ring with all four terminals on one rail. `make layout` drops those (layout/reduce.py) and keeps every other finger and every capacitor, and signoff/edequa.toml simulates that netlist. The figures below are one quadrature run at ff_cold, mismatch sample 1, with the trim code fixed at 10, on the second layout, four runs at once on this host.
+
+| Netlist | CPU s |
+|---|---:|
+| Magic's, with the dummies | 75 |
+| without the shorted dummies (used) | 40 |
+| without the dummies and without any coupling capacitor (not used) | 33 |
+| dummies dropped, coupling capacitors moved to ground (not used) | 39 |
+
+With nominal devices the first two give the same ring, 487.282 MHz in the search run. Merging the fingers of each device as well cut a further quarter to a third, but changed the mismatch statistics (doc/design_review.rst, D-2 and D-3), so it was dropped. KLU ran the quadrature deck 9% faster than Sparse 1.3 (21.4 against 23.5 CPU s), but under KLU the first operating point of the self-test's search at ss_cold failed on a singular matrix at the inner node of an off guard leg, so the benches keep Sparse.
+
+Three bench changes go with it:
+- The guard bench and the startup runs with pullup_weak high are judged by their started and halted states alone, and their preset runs take reltol 1e-3. A startup deck at tt took 97 CPU s instead of 171. The non-tie presets moved by 0.02 cycles at most, but the tie presets moved by up to 0.27 cycles at tt and 1.4 cycles at ss_cold with the noise at its estimate, so every run whose cycles a row judges keeps reltol 1e-4.
+- The guard bench times its preset runs from the guarded ring's period between the seventh and eighth rising edges. Near its halt the guarded ring runs its first four cycles at about 400 MHz and then under 100 MHz, and timed from the early edges every preset ran to the 40-period limit. At ss_hot the presets now stop between 68 and 80 ns instead of at 98 ns, and the run took 362 CPU s.
+- The SNM stage's step currents share one operating point between the unit's pull-up and the source step's pin-low point, one op fewer per code, with every step figure unchanged.
+
 ## One run of each bench
 
 Each figure is the user plus system time of `/usr/bin/time signoff sim signoff/edequa.toml BENCH --corner CORNER --samples 0 -j 1`, schematic, one run at the bench's own settings (noise_scale 1 and guard_steps 1 where the bench has them, guard_steps 0 for the self-test). The snm and phase_buffer figures are one call over all five corners divided by five. The cells are those of commit 429ead2. Other jobs shared the machine (load average 6 to 10 on 8 cores), which adds an uncertainty of some 10% to every figure. On this machine the snm run at tt took 28.7 CPU s, so its figures stand for the budget's host as they are.
