@@ -20,30 +20,32 @@ The self-test logic runs in the self-test bench, the ring with the logic in d_co
 
 ## Results
 
-One run of `make crossing_runs` (`signoff sim benches/crossings.toml phase_buffer snm quadrature trim --corner ... --samples 0`) on commit c7390b7, schematic, 716 CPU s on one core.
+One run of `make crossing_runs` (`signoff sim benches/crossings.toml phase_buffer snm quadrature trim --corner ... --samples 0 -j 2`) on commit 839ebda, ring_core drawn and extracted (third layout), the other blocks on their schematics, 1,377 CPU s on two cores.
 
 | Figure | ss_cold_1v32 | ff_hot_0v9 | ss_cold_fast_passives | ff_hot_slow_passives |
 |---|---:|---:|---:|---:|
-| trim code | 5 | 2 | 11 | 5 |
-| trim.freq_error_pct | 0.069 | 0.842 | 0.337 | 0.610 |
-| trim.largest_step_pct | 6.38 | 5.55 | 5.00 | 7.55 |
-| trim.f15_over_f0 | 1.887 | 1.623 | 1.520 | 2.069 |
-| trim.power_uw | 634.6 | 311.0 | 249.7 | 864.2 |
-| quadrature searched code | 7 | 2 | 14 | 5 |
-| quadrature.error_deg | 0.177 | 0.056 | 0.111 | 0.054 |
-| quadrature.enable_drop_mv | 13.04 | 11.66 | 16.35 | 12.11 |
-| snm.margin_mv | 242.53 | 71.67 | 39.10 | 246.28 |
-| phase_buffer.delay_rise_ps | 118.7 | 158.4 | 276.7 | 79.4 |
+| trim code | 6 | 3 | 15 | 5 |
+| trim.freq_error_pct | 0.585 | 2.09 | 2.065 | 1.334 |
+| trim.largest_step_pct | 6.44 | 5.57 | 4.72 | 7.51 |
+| trim.f15_over_f0 | 1.905 | 1.601 | 1.459 | 2.071 |
+| trim.power_uw | 683.3 | 323.5 | 271.0 | 861.1 |
+| quadrature searched code | 7 | 3 | 15 | 5 |
+| quadrature.error_deg | 0.249 | 0.131 | 0.182 | 0.136 |
+| quadrature.enable_drop_mv | 13.79 | 12.82 | 16.89 | 12.78 |
+| snm.margin_mv | 231.51 | 65.42 | 35.11 | 236.73 |
+| phase_buffer.delay_rise_ps | 140.9 | 190.2 | 336.9 | 84.4 |
 
 Every block works at every crossing:
-- Some trim code gives 500 MHz within 5%, between codes 2 and 11, inside the range of 0 to 15.
-- The ring runs in quadrature with a nominal error under 0.2 deg, and the enable drop stays under 20 mV.
-- The SNM margin stays positive. The smallest is 39.1 mV at ss_cold with fast passives, the same as at ss_cold itself, because the SNM stage uses no kit resistor, capacitor or bipolar device.
+- Some trim code gives 500 MHz within 5% (2.09% at most), between codes 3 and 15, inside the range of 0 to 15. At ss_cold with fast passives, as at ss_cold, the ring needs the top code and runs 2.07% slow there.
+- The ring runs in quadrature with a nominal error of 0.25 deg or less, and the enable drop stays under 20 mV.
+- The SNM margin stays positive. The smallest is 35.1 mV at ss_cold with fast passives, the same as at ss_cold itself, because the SNM stage uses no kit resistor, capacitor or bipolar device.
 - The phase buffer delay lies between the fast and slow corners' values.
 
 Two outcomes need a note:
-- The power row is specified at typical alone, and `--corner` applied it to every crossing, so signoff printed it as missed at ff_hot_slow_passives (864.2 uW) and ss_cold_1v32 (634.6 uW). The same figure is 866.2 uW at the sign-off corner ff_hot. Neither is a miss of the specification.
-- The ring benches' trim search lands above the trim bench's code at ss_cold_1v32 (7 against 5, the ring at 529 MHz in the quadrature run) and at ss_cold_fast_passives (14 against 11), as at ss_cold (doc/trim.md). The quadrature error there is still 0.18 deg or less.
+- Rows specified at one corner or supply alone were applied by `--corner` to every crossing, so signoff printed the power row as missed at ff_hot_slow_passives (861.1 uW) and ss_cold_1v32 (683.3 uW), and some SNM step rows as missed at crossings outside their own corners. None of these is a miss of the specification.
+- The quadrature bench's search lands one code above the trim bench's at ss_cold_1v32 (7 against 6), where its short runs read the ring slow (doc/trim.md). The quadrature error there is 0.25 deg.
+
+The earlier run of commit c7390b7, on the schematic with its wire estimate, gave the same picture with codes 5, 2, 11 and 5.
 
 ## Self-test at the crossings
 
