@@ -42,10 +42,18 @@ echo "guard steps $steps"
 
 * GUARDED FREQUENCY
 * The guard slows the ring, so the preset runs are timed from its frequency with the guard on,
-* measured from 1100 as in the search. Near the halt at 0.9 V slow the guarded ring leaves 1100
-* at about 400 MHz for four cycles and then runs at under 100 MHz (89 MHz at ss_hot, extracted),
-* so the period is taken between the seventh and eighth rising edges, and from the second to the
-* fourth where the ring is too slow for those. A ring that does not run keeps the searched frequency.
+* measured from 1100 as in the search. Near its halt at 0.9 V slow the guarded ring leaves 1100 in
+* its fast mode for 4 to 8 cycles, then breaks phase order once within about 20 ns and settles in a
+* slow mode under 100 MHz (81 to 89 MHz at ss_hot and at ss with 27 C, extracted). The period is
+* therefore taken from the first two rising edges after 35 ns, and from the second to the fourth
+* where the ring is too slow for those. A running guarded state is judged after tmin, in its slow
+* mode. Its swing is taken over one and a half periods, because the slow mode still slows by some
+* percent after those edges, and a run stops once 80% of vdd has held, because the slow mode swings
+* 89% at ss_hot (the measure judges full swing itself). A ring that does not run keeps the searched
+* frequency.
+set tmin = 0
+set window = 1.5
+set hold_swing = 0.8
 if $steps > 0.5
   alter vp1 dc=$vddv
   alter vp2 dc=$vddv
@@ -53,11 +61,11 @@ if $steps > 0.5
   alter vp4 dc=0
   set deck_reltol = "$reltol"
   option reltol=1e-3
-  tran 20p 60n
+  tran 20p 70n
   let tsa = 0
   let tsb = 0
-  meas tran tsa when v(xdut.n1)=$vhalf rise=7
-  meas tran tsb when v(xdut.n1)=$vhalf rise=8
+  meas tran tsa when v(xdut.n1)=$vhalf rise=1 td=35n
+  meas tran tsb when v(xdut.n1)=$vhalf rise=2 td=35n
   if tsb > tsa
     let tmp = 1/(tsb - tsa)
     set freq = "$&tmp"
@@ -72,6 +80,7 @@ if $steps > 0.5
     end
   end
   option reltol=$deck_reltol
+  set tmin = 5e-8
   echo "guard steps $steps: preset runs timed at $freq Hz"
   destroy all
 end

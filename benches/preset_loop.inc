@@ -1,7 +1,8 @@
 * Runs each of the 16 preset states and writes preset_NN.dat and info.txt
 * A run is checked every ring period and stops once all four nodes have kept full swing for three periods
 * more, so a ring that swings once on its way to a halt runs on.
-* A run with static nodes stops after 20 periods, any other after 40.
+* A run with static nodes stops after 20 periods, any other after 40, and a running one never before the
+* deck's tmin. Swing is taken over the deck's window, in periods, and held swing is hold_swing of vdd.
 * Against a 10 ps step cap, 20 ps moves the noise-free start-up at ss_cold by 0.03 cycles (doc/cpu.md).
 * Where the trim search found no running code, info.txt says freq_mhz 0 and the measure fails the run.
 * A deck that sets states_only to 1 is judged by its started and halted states alone, and its preset runs
@@ -49,7 +50,7 @@ while $state < 16
   stop when time > $tcheck
   tran 20p $tlong
   while $tstop = 0
-    let tmp = $tcheck - $period
+    let tmp = $tcheck - $window*$period
     set tfrom = "$&tmp"
     meas tran s1 pp v(xdut.n1) from=$tfrom to=$tcheck
     meas tran s2 pp v(xdut.n2) from=$tfrom to=$tcheck
@@ -57,13 +58,15 @@ while $state < 16
     meas tran s4 pp v(xdut.n4) from=$tfrom to=$tcheck
     let smin = min(s1, min(s2, min(s3, s4)))
     let smax = max(s1, max(s2, max(s3, s4)))
-    if smin > 0.9*$vddv
+    if smin > $hold_swing*$vddv
       if $tfull = 0
         let tmp = $tcheck + 3*$period
         set tfull = "$&tmp"
       else
         if $tcheck > $tfull
-          set tstop = "$tcheck"
+          if $tcheck > $tmin
+            set tstop = "$tcheck"
+          end
         end
       end
     else

@@ -24,6 +24,9 @@ set vddv = "$&tmp"
 destroy all
 
 * The pullup_weak rows count started states alone.
+set tmin = 0
+set window = 1
+set hold_swing = 0.9
 set states_only = 0
 if pullup_weak >= 1
   set states_only = 1

@@ -32,7 +32,7 @@ class Outcome:
 
 
 def ordered_edges(t, phases, vdd, since):
-    """Rising phase edges after since, and whether they keep the ring order."""
+    """Rising phase edges after since, and the edges from the last break of the ring order on."""
     edges = sorted(
         (time, index)
         for index, v in enumerate(phases)
@@ -40,8 +40,10 @@ def ordered_edges(t, phases, vdd, since):
         if time > since
     )
     order = [index for _, index in edges]
-    in_order = all((second - first) % 4 == 1 for first, second in zip(order, order[1:]))
-    return [time for time, _ in edges], in_order
+    breaks = [position + 1 for position, (first, second) in enumerate(zip(order, order[1:]))
+              if (second - first) % 4 != 1]
+    times = [time for time, _ in edges]
+    return times, times[breaks[-1]:] if breaks else times
 
 
 def ring_period(t, phase, vdd, since, nominal):
@@ -71,22 +73,29 @@ def start_outcome(t, data, vdd, release, freq):
         return Outcome("neither", f"full swing only after {cycles:.1f} cycles")
 
     # PHASE ORDER AFTER FULL SWING
-    # The order must hold up to the end of the file, and the phases must
-    # still be running there, so a ring that swings and then latches is no start.
-    edges, in_order = ordered_edges(t, [data[name] for name in PHASES], vdd, full_time)
-    if not in_order:
-        return Outcome("neither", f"phase order broken after full swing at {full_time * 1e9:.3f} ns")
-    # Two whole cycles are needed, or one where the file ends sooner. A
-    # quarter period is left for an edge still crossing at the end of the file.
+    # The phases must run in order up to the end of the file, so a ring that
+    # swings and then latches is no start. A guarded ring near its halt breaks
+    # the order once when it falls from its fast mode into its slow one, so the
+    # order is judged from its last break, which needs two whole cycles after it.
+    all_edges, edges = ordered_edges(t, [data[name] for name in PHASES], vdd, full_time)
+    broken = len(edges) < len(all_edges)
+    # Two whole cycles are needed, or one where the file ends sooner and the
+    # order never broke. A quarter period is left for an edge still crossing
+    # at the end of the file.
     whole = (len(edges) - 1) // 4
-    needed = 2 if edges and t[-1] - edges[0] >= 2.25 * period else 1
+    needed = 2 if broken or (edges and t[-1] - edges[0] >= 2.25 * period) else 1
     if whole < needed:
+        if broken:
+            return Outcome("neither", f"phase order broken at {edges[0] * 1e9:.3f} ns, "
+                                      f"{max(whole, 0)} whole cycles in order after it")
         return Outcome("neither", f"{max(whole, 0)} whole phase cycles after full swing, {needed} needed")
     if t[-1] - edges[-1] > period:
         return Outcome("neither", f"phases stop at {edges[-1] * 1e9:.3f} ns")
 
     swing = min(last_swing(t, v, period) for v in nodes) / vdd * 100
     note = f"full swing after {cycles:.2f} cycles, swing {swing:.1f}%"
+    if broken:
+        note += f", in order again from {edges[0] * 1e9:.3f} ns"
     if period > 1.5 * nominal:
         note += f", running at {1e-6 / period:.1f} MHz"
     return Outcome("started", note, cycles, swing)

@@ -142,6 +142,44 @@ def test_slow_ring_that_latches_is_halted(tmp_path, capsys):
     assert values["started_states"] == "15" and values["halted_states"] == "1"
 
 
+# ORDER BREAKS
+# A guarded ring near its halt breaks the phase order once on its way from its fast mode to its slow one.
+def glitched(state, at, end):
+    """A ring whose ph90 and ph270 swap places for the one cycle from cycle at."""
+    data = ring(state, start=2, end=end)
+    cycles = (data["time"] - RELEASE) * FREQ
+    window = (cycles >= at) & (cycles < at + 1)
+    data["ph90"], data["ph270"] = (np.where(window, data["ph270"], data["ph90"]),
+                                   np.where(window, data["ph90"], data["ph270"]))
+    return data
+
+
+def test_order_restored_after_one_break(tmp_path, capsys):
+    states = {state: ring(state, start=2, end=16) for state in range(16)}
+    states[11] = glitched(11, 6, 16)
+    status, values, err = figures(write_run(tmp_path / "run", states), capsys)
+    assert status == 0, err
+    assert values["started_states"] == "16"
+    assert "preset 11: started" in err and "in order again from" in err
+
+
+def test_reversed_order_is_no_start(tmp_path, capsys):
+    states = {state: ring(state, start=2, end=16) for state in range(16)}
+    states[4] = ring(4, start=2, end=16, order=("ph0", "ph270", "ph180", "ph90"))
+    status, values, err = figures(write_run(tmp_path / "run", states), capsys)
+    assert status == 3
+    assert "preset 04" in err
+
+
+@pytest.mark.parametrize("end", [7.9, 8.6])
+def test_break_near_the_end_is_no_start(tmp_path, capsys, end):
+    states = {state: ring(state, start=2, end=16) for state in range(16)}
+    states[11] = glitched(11, 6, end)
+    status, values, err = figures(write_run(tmp_path / "run", states), capsys)
+    assert status == 3
+    assert "preset 11" in err and "whole cycles in order after it" in err
+
+
 # HALTED STATES
 def test_mixed_started_and_halted(tmp_path, capsys):
     states = {state: latched(state) if halting_state(state) else ring(state, start=5) for state in range(16)}
