@@ -21,36 +21,38 @@ The plot is the ring at tt, 1.2 V, 27 C with the extracted core and the other bl
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a fresh clone) of commit 76710ca, which ended SIGNOFF FAIL: two guard runs were void there because of a preset-loop fault mended in the next commit, and the guarded self-test failed; both now stand on signoff/pending with the other misses. Every ring row there runs on the extracted core (ring_core drawn and extracted with its wiring capacitance), with the DAC, buffers and loads on their schematics. The SNM stage stays on the schematic by design. The limits are the specification's, and the rows after the model and logic are the project's own.
+The figures below come from the CI run (`.ci/run` on a fresh clone, with an empty HOME) of commit 6425322, which ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn core, with exit code 0. Every ring row runs on ring_core extracted from its layout (without the dummy ring's shorted fingers, which carry no current), with the DAC, buffers and loads on their schematics. The SNM stage stays on the schematic by design. The limits are the specification's, and the rows after the model and logic are the project's own.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
 | Start from all 16 preset states, tt | 16 | 16 | extracted | met |
 | Start from all 16 preset states, every corner | 16 | 16 at all five corners | extracted | met |
-| Cycles to full swing from the worst preset, 0.9 V, slow | 20 | 4.35 (ss_cold), 3.53 (ss_hot) | extracted | met |
-| Trim error at the best code | 5% | 0.36% to 0.88% at tt and the fast corners; 22.1% (ss_cold) and 19.4% (ss_hot) at code 15 | extracted | not met |
-| Power at tt, 1.2 V, 27 C, 500 MHz, buffers and loads | 600 uW | 652.5 uW | extracted | not met |
-| Untrimmed quadrature error, 12 mismatch samples, every corner | 3 deg | 3.35 deg (ss_cold), 3.21 (ff_cold), 3.07 (tt), 3.00 (ff_hot), 2.87 (ss_hot) | extracted | not met |
-| SNM margin sigma over mean, 0.9 V, slow, 30 samples | 0.2 | 0.182 (ss_cold) | schematic | met |
-| SNM margin, worst of 30 samples, 0.9 V, slow | 0 mV | 19.6 mV (ss_cold) | schematic | met |
-| Start with one guard step, every corner | 16 | 16 at tt, ss_cold, ff_cold and ff_hot; no figure at ss_hot, where the preset loop stopped 0101 too early (mended in the next commit) | extracted | not measured at ss_hot |
-| States that start with two guard steps, ss, 0.9 V, 27 C | 0 | no figure in the CI run, whose run was void (doc/failures/guard-halt-early-stop.md); 0 started and 16 halted, held at 0.136 and 0.719 V, with the mended preset loop of the next commit (`signoff sim signoff/edequa.toml guard --corner ss_cold --at temp=27 --at guard_steps=2`) | extracted | met with the mended bench, not yet in a CI run |
-| Self-test count at the best code, every corner | 95 to 105 | 99 (tt), 100 (ff_hot), 78 (ss_cold), 81 (ss_hot) | extracted | not met |
+| Cycles to full swing from the worst preset, 0.9 V, slow | 20 | 4.13 (ss_cold), 4.09 (ss_hot) | extracted | met |
+| Trim error at the best code | 5% | 2.02% (ss_cold, code 15), 1.84% (ff_cold), 1.76% (tt), 1.38% (ff_hot), 0.28% (ss_hot) | extracted | met |
+| Power at tt, 1.2 V, 27 C, 500 MHz, buffers and loads | 600 uW | 592.7 uW (code 5) | extracted | met |
+| Untrimmed quadrature error, 12 mismatch samples, every corner | 3 deg | 3.61 deg (ff_cold), 3.44 (tt), 3.29 (ss_cold), 3.14 (ff_hot), 2.80 (ss_hot) | extracted | not met |
+| SNM margin sigma over mean, 0.9 V, slow, 30 samples | 0.2 | 0.189 (ss_cold), 0.147 (ss_hot) | schematic | met |
+| SNM margin, worst of 30 samples, 0.9 V, slow | 0 mV | 23.3 mV (ss_cold) | schematic | met |
+| Start with one guard step, every corner | 16 | 16 at all five corners | extracted | met |
+| States that start with two guard steps, ss, 0.9 V, 27 C | 0 | 0, all 16 halted | extracted | met |
+| Self-test count at the best code, every corner | 95 to 105 | 98 (ss_cold, ff_cold), 99 (ff_hot), 100 (ss_hot), 102 (tt) | extracted | met |
 | Model frequency against the transistors | 8% | model not built | | open |
 | Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | open |
 | SNM margin, nominal, every corner | 0 mV | 35.0 mV (ss_hot) to 272.6 mV | schematic | met |
 | One guard step: pull-down and pull-up added, in inverter currents | 0.45 to 0.75, 0.28 to 0.52 | 0.590 to 0.615, 0.359 to 0.417 | schematic | met |
 | One guard step: RSNM(L) shift | 50 to 200 mV | 72.9 to 140.5 mV | schematic | met |
+| Start with one guard step, ss, 0.9 V, 27 C | 16 | 16 | extracted | met |
+| Two guard steps: states held halted, ss, 0.9 V, 27 C | 16 | 16 | extracted | met |
 | pullup_weak: pull-up removed, in inverter currents | 0.1 to 0.7 | 0.147 to 0.509 | schematic | met |
 | pullup_weak: RSNM(L) shift, slow and other corners | 22 to 60 mV, 45 to 250 mV | 26.4 to 41.8 mV, 69.5 to 152.2 mV | schematic | met |
 | Twice the pullup_weak step, RSNM(L), slow | -1000 to 0 mV | -900 mV at ss_cold and ss_hot | schematic | met |
 | Start with pullup_weak high, every corner | 16 | 16 | extracted | met |
-| Cycles to full swing with node noise at 0, 0.3 and 3 times its estimate, slow | 20 | 22.78 (ss_cold, no noise) | extracted | not met |
-| Guarded self-test verdict, ss, 0.9 V, 27 C | pass | fail: 16 counts, the guarded ring at 80.9 MHz | extracted | not met |
-| Peak enable drop, 12 samples, every corner | 20 mV | 18.9 mV (ss_hot) | extracted | met |
+| Cycles to full swing with node noise at 0, 0.3 and 3 times its estimate, slow | 20 | 22.56 (ss_cold, no noise); 2.91 to 7.80 in the other five runs | extracted | not met |
+| Guarded self-test verdict, ss, 0.9 V, 27 C | pass | pass | extracted | met |
+| Peak enable drop, 12 samples, every corner | 20 mV | 18.3 mV (ss_hot) | extracted | met |
 | Phase buffer delay sigma, 12 samples, slow | 1.5 ps | 2.43 ps (ss_cold), 2.32 ps (ss_hot) | schematic | not met |
 
-The ring's trim reaches 500 MHz only at tt and the fast corners. Each drawn ring node carries 26.6 fF of wiring against the 4 fF the sizing assumed, so at 0.9 V slow the ring tops out near 390 to 400 MHz at code 15, the self-test counts too few there, and power at tt rises past its limit (doc/layout.md, doc/failures/layout-node-capacitance.md). The guard and pull-up screens, their steps and the design margin diagram are in doc/guard_step.md and doc/margin_diagram.md.
+Each drawn ring node carries 12.5 fF of wiring (doc/layout.md), and the DAC switches off the units that the code leaves off, so the trim reaches 500 MHz within 2.1% at every corner and power at tt is under its limit. At 0.9 V, ss, -20 C the ring needs the top code. The quadrature error misses its limit at every corner but ss_hot. 200 mismatch samples give it a sigma of 1.01 deg at ss_cold (doc/monte_carlo_quadrature.md), above what the 3 deg limit allows. The guard and pull-up screens, their steps and the design margin diagram are in doc/guard_step.md and doc/margin_diagram.md. CPU time of the CI run is in doc/cpu.md, and it is over its budget.
 
 The rows that are not met, and the parts that are not built, are listed in signoff/pending with their figures (`make pending`).
 
@@ -60,7 +62,7 @@ The rows that are not met, and the parts that are not built, are listed in signo
 |---|---|---|
 | vdd, vss | supply | 0.9 to 1.32 V |
 | iref | input | reference current, 10 uA into the IP |
-| trim0 to trim3 | input | DAC code, 3 gives 500 MHz at tt |
+| trim0 to trim3 | input | DAC code, 5 gives 500 MHz at tt |
 | preset1 to preset4 | input | level of n1 to n4 while nodeset is low |
 | nodeset | input | low presets the ring, high runs it |
 | guard | input | adds one guard step to both latches |
@@ -104,7 +106,7 @@ make signoff    # signoff run on each configuration in signoff/
 make pending    # rows not yet met and parts not yet built
 ```
 
-Three longer runs stay outside CI: `make dmd` (the design margin diagram, doc/margin_diagram.md), `make monte_carlo` (200 mismatch samples of the quadrature and snm benches at ss_cold and ss_hot, doc/monte_carlo.md) and `make crossing_runs` (doc/crossing_runs.md).
+Three longer runs stay outside CI: `make dmd` (the design margin diagram, doc/margin_diagram.md), `make monte_carlo` (200 mismatch samples of the quadrature and snm benches at ss_cold and ss_hot, doc/monte_carlo.md and doc/monte_carlo_quadrature.md) and `make crossing_runs` (doc/crossing_runs.md).
 
 The benches and `.ci/run` need ngspice with the kit's OSDI models, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT and the Python packages in requirements.txt (pytest, numpy and matplotlib). `make check`, `make demo` and `make signoff` install those packages into the python3 found first on PATH, which is also the one that runs signoff's post scripts, so a virtual environment placed first on PATH works as well. `.ci/run` installs make, then runs `make check`, `make demo`, `signoff run` on every configuration and prints signoff/pending.
 

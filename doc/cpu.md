@@ -63,7 +63,7 @@ Three bench changes go with it:
 - The guard bench times its preset runs from the guarded ring's period between the seventh and eighth rising edges. Near its halt the guarded ring runs its first four cycles at about 400 MHz and then under 100 MHz, and timed from the early edges every preset ran to the 40-period limit. At ss_hot the presets now stop between 68 and 80 ns instead of at 98 ns, and the run took 362 CPU s.
 - The SNM stage's step currents share one operating point between the unit's pull-up and the source step's pin-low point, one op fewer per code, with every step figure unchanged.
 
-## One run of each bench
+## One run of each bench on the schematic
 
 Each figure is the user plus system time of `/usr/bin/time signoff sim signoff/edequa.toml BENCH --corner CORNER --samples 0 -j 1`, schematic, one run at the bench's own settings (noise_scale 1 and guard_steps 1 where the bench has them, guard_steps 0 for the self-test). The snm and phase_buffer figures are one call over all five corners divided by five. The cells are those of commit 429ead2. Other jobs shared the machine (load average 6 to 10 on 8 cores), which adds an uncertainty of some 10% to every figure. On this machine the snm run at tt took 28.7 CPU s, so its figures stand for the budget's host as they are.
 
@@ -81,7 +81,7 @@ The CPU s per CI multiply each corner's run by its number of runs there. Mismatc
 
 The guard bench's time follows the design. On commit 429ead2 every preset state with one guard step at tt neither starts nor halts, so all 16 run the whole 40 cycles (393 CPU s, void, and 852 before). A guard run in which the states start or halt as intended stops as early as a startup run, about 80 to 120 CPU s.
 
-## Runs per CI
+## Runs per CI on the schematic
 
 A row runs its bench at every corner it names (all five by default) and at every combination of its `at` values. A row with `samples = N` runs N mismatch samples there in place of the nominal run, and rows that share a bench, corner, settings and samples share their runs. Counted from signoff/edequa.toml and signoff/edequa.limits.toml on commit 429ead2:
 
@@ -97,19 +97,30 @@ A row runs its bench at every corner it names (all five by default) and at every
 
 Own rows are being added to the snm bench (step currents, more corners and `at` combinations) and to the guard bench, so these two counts are from the file on commit 429ead2 and will grow. Every snm run adds about 25 CPU s.
 
-## Whole run
+## Estimate on the schematic
 
 The runs above add up to about 7,450 CPU s without the guard bench. `make check` adds about 35 CPU s and `make demo` one quadrature run at tt, 25 CPU s. With guard runs that start or halt as intended (7 runs of about 100 CPU s) the whole `.ci/run` comes to about 8,200 CPU s on this machine, which stands for the budget's host. That is about 3% over the 8,000 CPU s, within the 10% uncertainty of the figures, and before the new snm and guard rows. With the guard bench of commit 429ead2, whose runs all go to 40 cycles, it comes to about 10,300 CPU s. The same sum for commit 429ead2 before these changes is about 20,000 CPU s, mostly the self-test (about 1,100 CPU s a run) and the void guard runs.
 
 The self-test is still the longest single run, about 490 CPU s at ff_cold, of which 406 are the 1.13 us d_cosim run. Its count window is 16 clk_ref periods of the design, so that run cannot be shortened, and its step cap must bind. The largest saving left is in the guard bench, whose presets go to 40 cycles while they neither start nor halt. Once its states start or halt as intended, its runs cost as much as startup runs.
 
-## Whole CI run on the extracted core
+## Whole CI run on the drawn core
 
-`.ci/run` on a fresh clone of commit 76710ca, with an empty HOME on this 8-core host, took 1 h 18 min 46 s of wall time and 29,333 CPU s (user 29,219, system 114). The spec check of signoff/edequa.toml reported 4,506 s, and signoff/ring_core.toml (DRC, LVS, extraction, the core_run bench and the planted via fault) a few minutes more. One other guard run shared the machine for about 15 minutes near its end.
+`.ci/run` on a fresh clone of commit 6425322, with a copy of the shared documents beside it, an empty HOME and CI=true on this 8-core host, took 39 min 52 s of wall time and 15,043 CPU s (user 14,951, system 92, `/usr/bin/time -v`). It ended SIGNOFF OPEN for signoff/edequa.toml and SIGNOFF PASS for signoff/ring_core.toml, with exit code 0. The spec check of signoff/edequa.toml reported 2,231 s. No other job ran on the host.
 
-That is far over the budget of 8,000 CPU s. The estimate above was made on the schematic. With ring_core extracted (532 devices with the dummies and 2,057 coupling capacitors against 184 devices), a quadrature run at tt took 82 CPU s against 47 on the schematic, and a guard run at tt with one step about 680 CPU s. The self-test's d_cosim runs were the tail: the last one, at ss_cold with 27 C and the guard on, ran about 20 CPU minutes, because the guarded extracted ring runs at 81 MHz and its count window is long. The new snm, startup and guard rows of this issue add about 30 snm runs, five startup runs and their guard runs to the counts above. The budget stays on signoff/pending as cpu_budget.
+That is 88% over the budget of 8,000 CPU s, and it stays on signoff/pending as cpu_budget. The split by bench below is each run folder's span from its first to its last file, summed over the runs of the bench. Every run is one ngspice thread, so the span stands for its CPU time; the sum, 14,790 s, is within 2% of the measured total.
 
+| Bench | Runs | CPU s | CPU s a run |
+|---|---:|---:|---:|
+| selftest | 6 | 4,606 | 768 |
+| quadrature | 60 | 2,850 | 47 |
+| guard | 7 | 2,814 | 402 |
+| startup | 17 | 2,588 | 152 |
+| trim | 5 | 1,044 | 209 |
+| snm | 77 | 874 | 11 |
+| phase_buffer | 24 | 14 | 1 |
+
+The self-test is the largest share. Its d_cosim run covers the 16 reference periods of the count, about 1.13 us with a 15 ps step cap that must bind (doc/failures/cosim-time-reversal.md), and took about 700 CPU s a corner on the drawn core. The guard runs at 0.9 V slow are next, because the guarded ring there runs in its slow mode near 90 MHz and each of its 16 presets must run for 50 ns or more to be judged there. Against the CI run of commit 76710ca (29,333 CPU s) the drop comes from the dummies left out of the simulated netlist, the lighter ring nodes of the third layout, the preset runs at reltol 1e-3 where only states are judged, and guard runs that stop. What is left is set by the device count of the extracted core at every time point and by the simulated time that the rows need, none of which can drop without losing a corner, a sample or a noise level.
 
 ## Earlier whole runs
 
-`signoff run signoff/edequa.toml` on commit dabacac took 31 min 48 s of wall time and 10,343 CPU s on 8 cores. `.ci/run` on a fresh clone of commit 6fb8191 took 29 min 55 s and 10,850 CPU s on an 8-core host, and on commit ce70732 41 min 30 s and 15,757 CPU s on a host that does about 0.7 times the work per CPU second (its snm run took 38 CPU s). The last whole CI run before these changes took 13,256 CPU s.
+`.ci/run` on a fresh clone of commit 76710ca, with ring_core extracted from the second layout and simulated with its dummies, took 1 h 18 min 46 s and 29,333 CPU s; its self-test runs took 1,300 to 1,650 CPU s each. `signoff run signoff/edequa.toml` on commit dabacac took 31 min 48 s of wall time and 10,343 CPU s on 8 cores. `.ci/run` on a fresh clone of commit 6fb8191 took 29 min 55 s and 10,850 CPU s on an 8-core host, and on commit ce70732 41 min 30 s and 15,757 CPU s on a host that does about 0.7 times the work per CPU second (its snm run took 38 CPU s). The last whole CI run before these changes took 13,256 CPU s.
