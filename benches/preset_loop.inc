@@ -6,8 +6,8 @@
 * Against a 10 ps step cap, 20 ps moves the noise-free start-up at ss_cold by 0.03 cycles (doc/cpu.md).
 * Where the trim search found no running code, info.txt says freq_mhz 0 and the measure fails the run.
 * A deck that sets states_only to 1 is judged by its started and halted states alone, and its preset runs
-* take reltol 1e-3. The others keep the deck's 1e-4, because the cycles from a tie preset are set by the
-* injected noise, and at 1e-3 the step error is of its order (0.4 mV a noise step at ss_cold).
+* take reltol 1e-3. The others keep the deck's 1e-4, because at 1e-3 the cycles from a tie preset moved by
+* up to 1.4 cycles at ss_cold with the noise at its estimate (doc/cpu.md).
 .control
 if $states_only = 1
   option reltol=1e-3
