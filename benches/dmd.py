@@ -44,13 +44,16 @@ def parameters(path, subckt):
     """Default parameters (m) on the .subckt line of subckt, read as the layout script reads them."""
     try:
         cells = netlist.read_subckts(path)
-        if subckt not in cells:
-            raise MeasureError(f"{path}: no .subckt {subckt}")
-        values = {}
-        for name, text in cells[subckt]["defaults"].items():
-            values[name] = netlist.value(text, values)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from None
+    if subckt not in cells:
+        raise MeasureError(f"{path}: no .subckt {subckt}")
+    values = {}
+    for name, text in cells[subckt]["defaults"].items():
+        try:
+            values[name] = netlist.value(text, values)
+        except ValueError as error:
+            raise MeasureError(f"{path}: {error}") from None
     return values
 
 

@@ -17,14 +17,19 @@ def value(text, params):
 
 
 def logical_lines(path):
+    return text_lines(Path(path).read_text(), path)
+
+
+def text_lines(text, origin="netlist"):
+    """Lines of SPICE text with continuations joined and comments dropped."""
     lines = []
-    for raw in Path(path).read_text().splitlines():
+    for raw in text.splitlines():
         line = raw.split(";")[0].split(" $ ")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+"):
             if not lines:
-                raise ValueError(f"{path}: continuation without a line")
+                raise ValueError(f"{origin}: continuation without a line")
             lines[-1] += " " + line.lstrip()[1:]
         else:
             lines.append(line.strip())

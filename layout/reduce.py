@@ -15,23 +15,14 @@ usage: reduce.py EXTRACTED OUT
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist  # noqa: E402
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 class ReduceError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise ReduceError("continuation without a line")
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
 
 
 def reduce(text):
@@ -40,11 +31,12 @@ def reduce(text):
            "* transistors dropped, every other transistor and every capacitor kept."]
     inside = done = False
     read = dropped = 0
-    for line in logical_lines(text):
+    try:
+        lines = netlist.text_lines(text)
+    except ValueError as error:
+        raise ReduceError(str(error)) from None
+    for line in lines:
         words = line.split()
-        if not words or words[0].startswith("*"):
-            out.append(line)
-            continue
         key = words[0].lower()
         if key == ".subckt":
             if inside or done:

@@ -32,7 +32,7 @@ class Outcome:
 
 
 def ordered_edges(t, phases, vdd, since):
-    """Rising phase edges after since, and the edges from the last break of the ring order on."""
+    """Rising phase edges after since, from the last break of the ring order on, and whether it broke."""
     edges = sorted(
         (time, index)
         for index, v in enumerate(phases)
@@ -43,7 +43,7 @@ def ordered_edges(t, phases, vdd, since):
     breaks = [position + 1 for position, (first, second) in enumerate(zip(order, order[1:]))
               if (second - first) % 4 != 1]
     times = [time for time, _ in edges]
-    return times, times[breaks[-1]:] if breaks else times
+    return times[breaks[-1]:] if breaks else times, bool(breaks)
 
 
 def ring_period(t, phase, vdd, since, nominal):
@@ -77,8 +77,7 @@ def start_outcome(t, data, vdd, release, freq):
     # swings and then latches is no start. A guarded ring near its halt breaks
     # the order once when it falls from its fast mode into its slow one, so the
     # order is judged from its last break, which needs two whole cycles after it.
-    all_edges, edges = ordered_edges(t, [data[name] for name in PHASES], vdd, full_time)
-    broken = len(edges) < len(all_edges)
+    edges, broken = ordered_edges(t, [data[name] for name in PHASES], vdd, full_time)
     # Two whole cycles are needed, or one where the file ends sooner and the
     # order never broke. A quarter period is left for an edge still crossing
     # at the end of the file.
