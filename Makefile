@@ -7,7 +7,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 include rtl/Makefile.inc
 include sizing/Makefile.inc
 
-.PHONY: all check demo signoff pending clean python-packages dmd layout layout-rules monte_carlo crossing_runs
+.PHONY: all check demo signoff pending clean python-packages dmd layout layout-rules monte_carlo crossing_runs datasheet
 
 all: rtl
 
@@ -78,6 +78,22 @@ crossing_runs: python-packages
 	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		-j $(CROSSING_CORES) --out build/crossing_runs > build/crossing_runs.log 2>&1
 	grep -E "^[a-z_]+ [a-z0-9_]+:|^row " build/crossing_runs.log
+
+# DATASHEET CURVES
+# Outside CI, about 1,700 CPU s. The trim sweep at every corner, start-up from every preset and the
+# phases at ss_cold, and the stage noise for the jitter estimate at tt (code 5) and ss_cold (code 15).
+DATASHEET_CORES ?= 2
+datasheet: python-packages layout
+	rm -rf build/datasheet && mkdir -p build/datasheet
+	$(SIGNOFF) sim signoff/edequa.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(DATASHEET_CORES) \
+		--out build/datasheet/trim
+	$(SIGNOFF) sim signoff/edequa.toml startup --corner ss_cold --samples 0 --at noise_scale=0,1 --at pullup_weak=0 --at vdd=0.9 \
+		--out build/datasheet/startup
+	$(SIGNOFF) sim signoff/edequa.toml quadrature --corner ss_cold --samples 0 --out build/datasheet/quadrature
+	$(SIGNOFF) sim signoff/edequa.toml jitter --corner tt --at code=5 --out build/datasheet/jitter_tt
+	$(SIGNOFF) sim signoff/edequa.toml jitter --corner ss_cold --at code=15 --out build/datasheet/jitter_ss_cold
+	$(PYTHON) -m benches.datasheet build/datasheet doc
+	$(PYTHON) benches/plot_phases.py build/datasheet/quadrature doc/phases_ss_cold.png ss_cold
 
 pending:
 	@cat signoff/pending

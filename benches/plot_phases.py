@@ -15,7 +15,7 @@ PHASES = ("ph0", "ph90", "ph180", "ph270")
 NODES = ("n1", "n4", "n3", "n2")
 
 
-def main(folder, output):
+def main(folder, output, corner="tt"):
     found = sorted(Path(folder).rglob("phases.dat"))
     if len(found) != 1:
         sys.exit(f"plot_phases: expected one phases.dat under {folder}, found {len(found)}")
@@ -36,7 +36,7 @@ def main(folder, output):
     top.set_ylabel("ring node (V)")
     bottom.set_ylabel(f"phase output, {info['vdd']:.2f} V each")
     bottom.set_xlabel("time (ns)")
-    top.set_title(f"Edequa at tt, {info['vdd']:.2f} V, extracted core")
+    top.set_title(f"Edequa at {corner}, {info['vdd']:.2f} V, extracted core")
     top.legend(loc="upper right", ncol=4, fontsize=8)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
@@ -45,6 +45,6 @@ def main(folder, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_phases.py RUN_FOLDER OUTPUT_PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_phases.py RUN_FOLDER OUTPUT_PNG [CORNER]")
+    main(*sys.argv[1:])

@@ -3,7 +3,7 @@ Edequa SNM stage: latch A with the inverters of n1 and n3, half-circuit transfer
 .include $ROOT/cells/cross_latch.spice
 * The sweeps take 5 mV steps, which read every SNM within 0.2 mV of 1 mV steps (ss_cold, nominal)
 * in half the CPU time.
-.param trim_default=3 guard_steps=0 pullup_weak=0 weak_steps=1 sweep_step=5e-3
+.param trim_default=5 guard_steps=0 pullup_weak=0 weak_steps=1 sweep_step=5e-3
 .csparam vddv={vdd}
 .csparam trimdef={trim_default}
 .csparam guardsteps={guard_steps}

@@ -154,7 +154,8 @@ def classify(t, data, vdd, release, freq):
     return Outcome("neither", f"{started.note}; {halted.note}")
 
 
-def measure(directory):
+def preset_outcomes(directory):
+    """The outcome of every preset run in a run folder, in preset order."""
     info = read_info(directory / "info.txt", ("vdd", "release_ns", "freq_mhz"))
     vdd, release, freq = info["vdd"], info["release_ns"] * 1e-9, info["freq_mhz"] * 1e6
     if vdd <= 0 or freq <= 0:
@@ -165,6 +166,11 @@ def measure(directory):
         path = directory / f"preset_{state:02d}.dat"
         data = read(path, COLUMNS)
         outcomes.append(classify(time_axis(path, data), data, vdd, release, freq))
+    return outcomes
+
+
+def measure(directory):
+    outcomes = preset_outcomes(directory)
     for state, outcome in enumerate(outcomes):
         print(f"preset {state:02d}: {outcome.kind}, {outcome.note}", file=sys.stderr)
 
