@@ -27,14 +27,17 @@ module edequa_selftest #(
     // st_start is asynchronous to st_clk, so the latch can resolve late on the
     // first ring cycle. The settle count below absorbs that cycle together with
     // the ring start-up.
+    // A watchdog end closes the gate too. A slow ring can still have the counting
+    // gate open in the ring domain then, and the count must not move after st_done.
     logic enable_latched;
     logic ring_clock;
+    logic timed_out;  // clk_ref domain
 
     always_latch begin
         if (!st_rst_n)
             enable_latched <= 1'b0;
         else if (!st_clk)
-            enable_latched <= st_start;
+            enable_latched <= st_start && !timed_out;
     end
 
     assign ring_clock = st_clk & enable_latched;
@@ -131,6 +134,7 @@ module edequa_selftest #(
             period_count <= '0;
             watchdog     <= '0;
             gate         <= 1'b0;
+            timed_out    <= 1'b0;
             st_done      <= 1'b0;
             st_pass      <= 1'b0;
         end else begin
@@ -163,10 +167,11 @@ module edequa_selftest #(
             // A stopped ring never settles or never returns the gate. The run
             // is then ended as a failure so the tester is not left waiting.
             if (state != FINISHED && watchdog == 6'(TIMEOUT_PERIODS - 1)) begin
-                gate    <= 1'b0;
-                st_done <= 1'b1;
-                st_pass <= 1'b0;
-                state   <= FINISHED;
+                gate      <= 1'b0;
+                timed_out <= 1'b1;
+                st_done   <= 1'b1;
+                st_pass   <= 1'b0;
+                state     <= FINISHED;
             end
         end
     end

@@ -24,7 +24,7 @@ The self-test counts ring cycles against the 20 MHz reference, so a tester can s
 
 The guard step slows a healthy ring well below 475 MHz, so with the guard on the window of the trimmed part would fail every good die. A guarded run only has to show that the ring started, so its verdict is a low bound. The guard pin is taken through two clk_ref flops like st_start.
 
-A ring that never settles, or never returns the counting gate, is ended by a watchdog after 48 clk_ref periods (2.4 us) with st_done high and st_pass low.
+A ring that never settles, or never returns the counting gate, is ended by a watchdog after 48 clk_ref periods (2.4 us) with st_done high and st_pass low. The watchdog also closes the ring clock gate, so the count of a slow ring that is still counting holds once st_done is high (doc/failures/selftest-count-after-watchdog.md).
 
 ## Crossings
 
