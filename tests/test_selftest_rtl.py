@@ -5,54 +5,47 @@ from pathlib import Path
 
 import pytest
 
+from benches.logic import RESET_BENCH, RESET_SUMMARY, build, simulate
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "edequa_selftest.sv"
 CASES = Path(__file__).resolve().parent / "cases"
-BENCH = CASES / "selftest_reset_tb.sv"
 
 
 def require_tool(name):
     path = shutil.which(name)
     if path is None:
-        pytest.fail(f"{name} is not on PATH, the self-test reset bench cannot run")
+        pytest.fail(f"{name} is not on PATH, the self-test benches cannot run")
     return path
 
 
-def run_reset_bench(design, folder):
-    iverilog = require_tool("iverilog")
-    vvp = require_tool("vvp")
-    image = folder / "selftest_reset_tb.vvp"
-    build = subprocess.run(
-        [iverilog, "-g2012", "-Wall", "-s", "selftest_reset_tb", "-o", str(image),
-         str(design), str(BENCH)],
-        capture_output=True, text=True)
-    assert build.returncode == 0, build.stdout + build.stderr
+# RESET TEST
+# The product's reset test, on the RTL and on a stand-in whose count has no reset.
 
-    result = subprocess.run([vvp, "-n", str(image)], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    summary = re.search(r"samples=(\d+) unknown_outputs=(\d+) not_cleared=(\d+)", log)
+def run_reset_bench(design, folder):
+    log = simulate(build(folder, "selftest_reset_tb", [design, RESET_BENCH]))
+    summary = RESET_SUMMARY.search(log)
     if summary is None:
         raise RuntimeError(f"reset bench gave no summary:\n{log}")
-    samples, unknown, not_cleared = (int(value) for value in summary.groups())
-    return result.returncode, samples, unknown, not_cleared, log
+    samples, unknown, not_cleared, finished = (int(value) for value in summary.groups())
+    return samples, unknown, not_cleared, finished, log
 
 
 def test_no_unknown_output_after_reset(tmp_path):
-    status, samples, unknown, not_cleared, log = run_reset_bench(RTL, tmp_path)
-    assert status == 0, log
+    samples, unknown, not_cleared, finished, log = run_reset_bench(RTL, tmp_path)
     assert samples > 1000
     assert unknown == 0, log
     assert not_cleared == 0, log
-    assert "PASS" in log
+    assert finished == 1, log
+    assert "reset test PASS" in log
 
 
 def test_bench_catches_missing_reset(tmp_path):
-    status, samples, unknown, not_cleared, log = run_reset_bench(
+    samples, unknown, not_cleared, finished, log = run_reset_bench(
         CASES / "selftest_noreset_stub.sv", tmp_path)
-    assert status != 0
     assert unknown == 8
     assert not_cleared > 0
+    assert "reset test FAIL" in log
 
 
 # GUARDED VERDICT
