@@ -116,10 +116,14 @@ module logic_tb;
             moved_after_done = 1'b1;
     end
 
-    // Sampled mid-period, away from the clk_ref edge where st_done and st_pass both change.
-    always @(negedge clk_ref)
+    // Sampled mid-period too, away from the clk_ref edge where st_done and st_pass both
+    // change, because an output that is never cleared has no event.
+    always @(negedge clk_ref) begin
+        if (watching && $isunknown(outputs))
+            unknown_seen = 1'b1;
         if (watching && st_done !== 1'b1 && st_pass !== 1'b0)
             early_pass = 1'b1;
+    end
 
     always @(posedge st_clk)
         if (counting)
@@ -178,16 +182,23 @@ module logic_tb;
         end
     endtask
 
+    // Icarus 13 returns no string from ?: on strings, so this is an if.
+    function automatic string add(input string problem, input string item);
+        if (problem == "")
+            return item;
+        return {problem, ", ", item};
+    endfunction
+
     function automatic string common_problems();
         string problem = "";
         if (unknown_seen)
-            problem = {problem, " unknown output;"};
+            problem = add(problem, "unknown output");
         if (early_pass)
-            problem = {problem, " st_pass high before st_done;"};
+            problem = add(problem, "st_pass high before st_done");
         if (moved_after_done)
-            problem = {problem, " outputs moved after st_done;"};
+            problem = add(problem, "outputs moved after st_done");
         if (glitches != 0)
-            problem = {problem, $sformatf(" %0d glitches on the gated clock;", glitches)};
+            problem = add(problem, $sformatf("%0d glitches on the gated clock", glitches));
         return problem;
     endfunction
 
@@ -297,17 +308,17 @@ module logic_tb;
 
         problem = common_problems();
         if (!decided)
-            problem = {problem, " the counts allowed give both verdicts;"};
+            problem = add(problem, "the counts allowed give both verdicts");
         if (!done_seen)
-            problem = {problem, " no st_done;"};
+            problem = add(problem, "no st_done");
         else if (mhz >= 400.0 && done_ns - start_ns > DONE_LIMIT_NS)
-            problem = {problem, " st_done late;"};
+            problem = add(problem, "st_done late");
         else if (done_ns - start_ns >= WATCHDOG_PERIODS * REF_PERIOD_NS)
-            problem = {problem, " st_done from the watchdog;"};
+            problem = add(problem, "st_done from the watchdog");
         if (count_seen < low || count_seen > high)
-            problem = {problem, " count outside the allowed range;"};
+            problem = add(problem, "count outside the allowed range");
         if (pass_seen != verdict)
-            problem = {problem, " wrong verdict;"};
+            problem = add(problem, "wrong verdict");
 
         stimulus = $sformatf("ring %0.3f MHz", mhz);
         if (locked)
@@ -339,14 +350,14 @@ module logic_tb;
         count_limit = ring_cycles / 4;
         problem     = common_problems();
         if (!done_seen)
-            problem = {problem, " no st_done;"};
+            problem = add(problem, "no st_done");
         else if (elapsed < WATCHDOG_PERIODS * REF_PERIOD_NS
                  || elapsed > (WATCHDOG_PERIODS + SYNC_PERIODS) * REF_PERIOD_NS)
-            problem = {problem, " st_done not from the watchdog;"};
+            problem = add(problem, "st_done not from the watchdog");
         if (count_seen < 0 || count_seen > count_limit)
-            problem = {problem, " count above the ring cycles counted;"};
+            problem = add(problem, "count above the ring cycles counted");
         if (pass_seen)
-            problem = {problem, " st_pass high;"};
+            problem = add(problem, "st_pass high");
 
         if (mhz <= 0.0)
             stimulus = $sformatf("no ring, st_clk held %0d", idle);
@@ -395,7 +406,7 @@ module logic_tb;
         disable fork;
         run_changes = prescale_changes;
         if (st_done !== 1'b1)
-            problem = {problem, " no st_done;"};
+            problem = add(problem, "no st_done");
 
         // The latch closes at the next low phase of st_clk.
         st_start = 1'b0;
@@ -408,11 +419,11 @@ module logic_tb;
         watch_prescaler = 1'b0;
 
         if (idle_changes != 0 || idle_rises != 0)
-            problem = {problem, " prescaler clocked after reset;"};
+            problem = add(problem, "prescaler clocked after reset");
         if (run_changes == 0)
-            problem = {problem, " prescaler still during the run;"};
+            problem = add(problem, "prescaler still during the run");
         if (after_changes != 0 || after_rises != 0)
-            problem = {problem, " prescaler clocked after the run;"};
+            problem = add(problem, "prescaler clocked after the run");
 
         report("prescaler_gated",
                $sformatf("ring %0.3f MHz, st_start low 1 us, a run, st_start low 1 us", mhz),

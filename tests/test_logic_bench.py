@@ -133,3 +133,33 @@ def test_gate_fault_is_caught(tmp_path):
     assert failures > 0
     assert unknown == 0
     assert healthy_count(tmp_path / "run") in (93, 94)
+
+
+# CHECKS ON SMALL MUTANTS
+# Each edit breaks one behaviour of a copy of the RTL, and the cases named must fail.
+MUTANTS = [
+    ("assign ring_clock = st_clk & enable_latched;", "assign ring_clock = st_clk;",
+     {"prescaler_gated"}),
+    ("assign ring_clock = st_clk & enable_latched;", "assign ring_clock = st_clk & st_start;",
+     {"start_before_ring_fall"}),
+    ("TIMEOUT_PERIODS = 48", "TIMEOUT_PERIODS = 46",
+     {"stopped_never_low", "stopped_never_high", "stopped_in_settle", "stopped_in_gate", "stopped_after_gate"}),
+    ("COUNT_MIN       = 8'd95", "COUNT_MIN       = 8'd94", {"count_94"}),
+    ("COUNT_MAX       = 8'd105", "COUNT_MAX       = 8'd106", {"count_106"}),
+    ("gate_sync[1] && count != 8'hff", "gate_sync[1]", {"saturated", "saturated_guarded"}),
+    ("enable_latched <= st_start && !timed_out;", "enable_latched <= st_start;", {"slow_ring_watchdog"}),
+    ("assign in_range = guard_sync[1]", "assign in_range = 1'b0", {"guarded_12", "guarded_8"}),
+]
+
+
+@pytest.mark.parametrize("old, new, failing", MUTANTS)
+def test_mutant_is_caught(tmp_path, old, new, failing):
+    text = logic.RTL.read_text()
+    assert text.count(old) == 1
+    mutant = tmp_path / "edequa_selftest.sv"
+    mutant.write_text(text.replace(old, new))
+
+    failures, _ = logic.run(tmp_path, RING_MHZ, rtl=mutant)
+    failed = set(re.findall(r"^case (\w+): .* FAIL \(", (tmp_path / "logic_tb.log").read_text(), re.MULTILINE))
+    assert failing <= failed
+    assert failures >= len(failing)
