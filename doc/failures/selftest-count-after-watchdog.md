@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the logic bench (benches/logic_tb.sv, case slow_ring_watchdog) a 14 MHz ring settled, the counting gate opened at about 1.6 us, and the watchdog ended the run 49.8 clk_ref periods after st_start with st_done high, st_pass low and a count of 1. The count then rose to 2 and 3 while st_done was high. Rings of 12.5 to 16.7 MHz did the same, by one or two counts (RTL in Icarus 13, before this fix).
+In the logic bench (benches/logic_tb.sv, case slow_ring_watchdog) a 14 MHz ring settled, the counting gate opened, and the watchdog ended the run 49.8 clk_ref periods after st_start with st_done high, st_pass low and a count of 2. The count rose to 3 about 225 ns later, while st_done was high. Rings of 12.5 to 16.7 MHz did the same, by one or two counts (RTL in Icarus 13, before this fix).
 
 ## Cause
 
