@@ -435,7 +435,6 @@ module logic_tb;
     // SEQUENCE
     initial begin : cases_run
         real   model_mhz;
-        real   ring_period_ns;
         int    sweep_failures;
         string name;
 
