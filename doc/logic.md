@@ -75,7 +75,7 @@ The bench prints `unknown_outputs` as the number of output bits ever seen unknow
 
 ## Planted fault
 
-tests/faults/gate_15_periods.patch holds the gate for 15 clk_ref periods instead of 16. The [[fault]] entry expects it to fail spec:logic_bench. On a patched copy the healthy part counts 93 (N is 93.7 at 499.5 MHz), and 56 of the 67 cases fail (`signoff sim signoff/edequa.toml logic --corner tt` on a copy of commit a1e3188 with the patch applied). tests/test_logic_bench.py applies the patch to a copy of the RTL and checks the same, and also runs eight small mutants of the RTL, each of which must fail the cases named for it.
+tests/faults/gate_15_periods.patch holds the gate for 15 clk_ref periods instead of 16. The [[fault]] entry expects it to fail spec:logic_bench. On a patched copy the healthy part counts 93 (N is 93.7 at 499.5 MHz), and 56 of the 67 cases fail (`signoff sim signoff/edequa.toml logic --corner tt` on a copy of commit d4c11c1 with the patch applied). tests/test_logic_bench.py applies the patch to a copy of the RTL and checks the same, and also runs eight small mutants of the RTL, each of which must fail the cases named for it.
 
 ## Icarus notes
 
@@ -84,7 +84,7 @@ tests/faults/gate_15_periods.patch holds the gate for 15 clk_ref periods instead
 
 ## Results
 
-RTL in Icarus 13.0, from `signoff sim signoff/edequa.toml logic --corner tt --out build/sim_logic` on commit a1e3188. model/edequa_model.py is not on this branch, so that run took the frequency from a stub outside the repository that returns 499.5 MHz, and TRIM_DEFAULT from a line added to benches/ring.py for the run only. The bench took 1.6 s.
+RTL in Icarus 13.0, from `signoff sim signoff/edequa.toml logic --corner tt --out build/sim_logic` on commit d4c11c1. model/edequa_model.py is not on this branch, so that run took the frequency from a stub outside the repository that returns 499.5 MHz, and TRIM_DEFAULT from a line added to benches/ring.py for the run only. The bench took 1.9 s.
 
 | Figure | Value |
 |---|---:|
