@@ -7,7 +7,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 include rtl/Makefile.inc
 include sizing/Makefile.inc
 
-.PHONY: all check demo signoff pending clean python-packages dmd layout layout-rules monte_carlo crossing_runs
+.PHONY: all check demo signoff pending clean python-packages dmd layout layout-rules monte_carlo crossing_runs flow
 
 all: rtl
 
@@ -33,6 +33,15 @@ build/ring_core_reduced.spice: build/extracted/ring_core.spice layout/reduce.py
 
 layout-rules: layout
 	$(PYTHON) layout/rules.py --gds build/ring_core.gds --netlist build/extracted/ring_core.spice
+
+# STOCK FLOW
+# The self-test logic through the kit's stock OpenROAD flow into build/flow, timed at its slow and fast
+# Liberty corners. flow is phony because flow/ is also the folder of its configuration.
+FLOW_SOURCES := $(wildcard flow/*) rtl/edequa_selftest.sv benches/flow.py
+flow: build/flow/flow_summary.txt
+
+build/flow/flow_summary.txt: $(FLOW_SOURCES)
+	$(PYTHON) -m benches.flow
 
 # TESTS
 check: rtl python-packages layout-rules
