@@ -139,6 +139,7 @@ foreach clock {{{clocks}}} {{
 report_clock_properties
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 4
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 4
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 """
@@ -198,7 +199,9 @@ def body():
 
     cells, area = design_size(logs)
     for corner, (corner_setup, corner_hold) in slacks.items():
-        note(f"flow: {corner}: setup slack {corner_setup:.4f} ns, hold slack {corner_hold:.4f} ns")
+        electrical = texts[corner].count("(VIOLATED)")
+        note(f"flow: {corner}: setup slack {corner_setup:.4f} ns, hold slack {corner_hold:.4f} ns, "
+             f"{electrical} violated paths or slew, capacitance and fanout limits in timing_{corner}.log")
     note(f"flow: {cells} cells, {area:.0f} um2, {cpu:.0f} CPU s")
     summary.write_text(
         "".join(f"{corner} setup_slack_ns {s:.4f} hold_slack_ns {h:.4f}\n" for corner, (s, h) in slacks.items())

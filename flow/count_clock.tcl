@@ -15,4 +15,8 @@ set buffer [sta::sta_to_db_inst $buffer]
 $buffer rename count_clock_root
 [[$buffer findITerm X] getNet] rename count_clock
 
+# The tree builder skips a net whose driver the resizer made, and the buffer would then
+# drive all 10 clock pins against the kit's fanout limit of 8.
+$buffer setSourceType NETLIST
+
 read_sdc $::env(SELFTEST_SDC)
