@@ -175,8 +175,8 @@ def design_size(logs):
 
 def body():
     flow_home = Path(os.environ.get("FLOW_HOME", ""))
-    if not (flow_home / "Makefile").is_file():
-        raise BenchError("FLOW_HOME does not point at the stock flow")
+    if not flow_home.is_absolute() or not (flow_home / "Makefile").is_file():
+        raise BenchError("FLOW_HOME is not set to the stock flow's folder")
     work = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
     work = work.resolve()
     for stage in ("logs", "objects", "reports", "results"):

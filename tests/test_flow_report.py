@@ -91,8 +91,12 @@ def test_missing_or_garbled_route_report_fails(drc, metrics, message):
 
 # BENCH EXIT
 
-def test_bench_without_flow_prints_no_figure(tmp_path):
-    environment = dict(os.environ, FLOW_HOME=str(tmp_path / "noflow"), SIGNOFF_DIR=str(tmp_path / "run"))
+@pytest.mark.parametrize("flow_home", [None, "", ".", "noflow"])
+def test_bench_without_flow_prints_no_figure(tmp_path, flow_home):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
+    environment.pop("FLOW_HOME", None)
+    if flow_home is not None:
+        environment["FLOW_HOME"] = str(tmp_path / flow_home) if flow_home == "noflow" else flow_home
     result = subprocess.run([sys.executable, "-m", "benches.flow"], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0

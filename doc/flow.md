@@ -66,6 +66,8 @@ Paths that are not timed, and why:
 - The asynchronous st_start at the latch's D input. Where it arrives just before st_clk rises, the first ring clock pulse can be short. The RTL's 20-cycle settle count absorbs that cycle, and the gate opens only after the settle end has crossed two clk_ref flops.
 - Hold checks on the three asynchronous inputs and on st_count.
 
+The clock groups leave the crossings without a bound. In a one-off check on the routed block of the run below, outside the bench, the groups were replaced by max delays of 50 ns between the domains (clock latency ignored). At slow the longest crossing path was 1.18 ns (st_count[3] through in_range to st_pass), and settled and gate reached their first synchroniser flops in 0.36 ns and 0.33 ns.
+
 ## Corners and derate
 
 Each corner is timed in its own openroad session with one Liberty file loaded, so generated clock latencies do not mix corners. Both sessions read the same SPEF from the flow's OpenRCX extraction, which has one (nominal) RC corner for this kit. A derate of 0.95 early and 1.05 late is set on cell and net delays, on clock and data paths alike.
