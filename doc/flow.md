@@ -66,7 +66,7 @@ Paths that are not timed, and why:
 - The asynchronous st_start at the latch's D input. Where it arrives just before st_clk rises, the first ring clock pulse can be short. The RTL's 20-cycle settle count absorbs that cycle, and the gate opens only after the settle end has crossed two clk_ref flops.
 - Hold checks on the three asynchronous inputs and on st_count.
 
-The clock groups leave the crossings without a bound. In a one-off check on the routed block of the run below, outside the bench, the groups were replaced by max delays of 50 ns between the domains (clock latency ignored). At slow the longest crossing path was 1.18 ns (st_count[3] through in_range to st_pass), and settled and gate reached their first synchroniser flops in 0.36 ns and 0.33 ns.
+The clock groups leave the crossings without a bound. In a one-off check on the routed block of commit 33b1a97 (same flow configuration), outside the bench, the groups were replaced by max delays of 50 ns between the domains (clock latency ignored). At slow the longest crossing path was 1.18 ns (st_count[3] through in_range to st_pass), and settled and gate reached their first synchroniser flops in 0.36 ns and 0.33 ns.
 
 ## Corners and derate
 
@@ -74,7 +74,7 @@ Each corner is timed in its own openroad session with one Liberty file loaded, s
 
 ## Results
 
-Routed layout with the flow's extracted parasitics, from `signoff sim signoff/edequa.toml flow --corner tt --out build/sim_flow` on commit 33b1a97.
+Routed layout with the flow's extracted parasitics, from `signoff sim signoff/edequa.toml flow --corner tt --out build/sim_flow` on commit a979d91.
 
 | Corner | Setup slack | Worst setup path | Hold slack | Worst hold path |
 |---|---:|---|---:|---|
@@ -90,7 +90,7 @@ The worst register-to-register path at 2 ns is the settle counter (settle_count[
 | cell area | 3,563 um2 |
 | die | 135.7 um x 135.7 um, core 8,666 um2 |
 | slew, capacitance and fanout violations | none at either corner |
-| CPU time of the bench | 90 s (flow and both timing runs) |
+| CPU time of the bench | 82 s for the flow and both timing runs (90 s on commit 33b1a97) |
 
 ## What the flow does not cover
 
