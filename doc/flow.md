@@ -96,5 +96,5 @@ The worst register-to-register path at 2 ns is the settle counter (settle_count[
 
 - The kit has no Liberty below 1.08 V. At 0.9 V the logic is shown functional in d_cosim only (the selftest bench), and its timing there is not signed off.
 - There is no typical corner and no RC corner. Both Liberty corners use the nominal extraction, and the 5% net derate stands in for RC spread.
-- The GDS is not checked by the kit's DRC deck and not compared by LVS. Only the router's own DRC count is judged.
+- The GDS is not compared by LVS, and the bench judges only the router's own DRC count. The flow's `make drc` (the platform's minimal KLayout deck) was run once by hand on the GDS of `make flow` with this configuration. It reported 15 items, all density rules (AFil, GFil, Metal1 to Metal5 and their fill rules, TopMetal1 and TopMetal2), each marking the whole die, because the block has no metal fill. Density is judged on the chip that holds the IP.
 - The flow does not time the logic against the analog ring. st_clk is taken as an ideal 500 MHz clock behind an sg13g2_buf_1, with no jitter or duty-cycle error.
