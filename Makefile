@@ -7,7 +7,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 include rtl/Makefile.inc
 include sizing/Makefile.inc
 
-.PHONY: all check demo signoff pending clean python-packages dmd layout layout-rules monte_carlo crossing_runs
+.PHONY: all check demo signoff pending clean python-packages dmd layout layout-rules monte_carlo crossing_runs model_records
 
 all: rtl
 
@@ -78,6 +78,18 @@ crossing_runs: python-packages
 	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		-j $(CROSSING_CORES) --out build/crossing_runs > build/crossing_runs.log 2>&1
 	grep -E "^[a-z_]+ [a-z0-9_]+:|^row " build/crossing_runs.log
+
+# MODEL RECORDS
+# Outside CI. The model bench's stage sweep at every corner, without the ring run; its tables
+# become model/tables/, which model/edequa_model.py reads, and model/records.md. The sweep prints
+# no freq_error_pct, so signoff sim exits non-zero on the model row, and model.records fails by
+# itself where a corner left no table.
+MODEL_CORES ?= 3
+model_records: python-packages layout
+	rm -rf build/model_records && mkdir -p build
+	-$(SIGNOFF) sim signoff/edequa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at ring_run=0 \
+		--at stage_sweep=1 -j $(MODEL_CORES) --out build/model_records > build/model_records.log 2>&1
+	$(PYTHON) -m model.records build/model_records
 
 pending:
 	@cat signoff/pending

@@ -1,3 +1,7 @@
+# TRIM DEFAULT
+# The code that gives 500 MHz at tt on the extracted core.
+TRIM_DEFAULT = 5
+
 # RUN TIMING
 # Every command bench releases the ring from preset 1100 at RELEASE_NS. The bias settles
 # within about 50 ns of release (tt, schematic), so a settled frequency is timed from

@@ -1,0 +1,85 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.edges import crossings
+from measure.stage import periodic, retimed_shape, stage_delays
+
+VDD = 1.2
+PERIOD = 2e-9
+STEP = 1e-12
+EDGE = 150e-12
+
+
+def square(t, rise, fall):
+    """A periodic 0 to VDD signal with linear edges of EDGE, crossing VDD/2 at rise and fall (s)."""
+    high = (fall - rise) % PERIOD
+    since = (t - rise) % PERIOD
+    since = np.where(since > high + (PERIOD - high) / 2, since - PERIOD, since)
+    return VDD * np.clip(0.5 + np.minimum(since, high - since) / EDGE, 0, 1)
+
+
+def ring(rise_delay, fall_delay, periods=3):
+    """n4, n3 and n1 of a ring whose stage rises rise_delay after n4 falls and falls fall_delay after n3 rises."""
+    t = np.arange(0, (periods + 0.25) * PERIOD, STEP)
+    n4 = square(t, 0.25 * PERIOD, 0.6 * PERIOD)
+    n3 = square(t, 0.5 * PERIOD, 1.05 * PERIOD)
+    n1 = square(t, 0.6 * PERIOD + rise_delay, 0.5 * PERIOD + fall_delay)
+    return t, n4, n3, n1
+
+
+def test_known_delays():
+    t, n4, n3, n1 = ring(410e-12, 80e-12)
+    rise, fall = stage_delays(t, n4, n3, n1, VDD, PERIOD)
+    assert rise == pytest.approx(410e-12, abs=1e-12)
+    assert fall == pytest.approx(80e-12, abs=1e-12)
+
+
+def test_fall_leading_latch_input():
+    t, n4, n3, n1 = ring(410e-12, -30e-12)
+    assert stage_delays(t, n4, n3, n1, VDD, PERIOD)[1] == pytest.approx(-30e-12, abs=1e-12)
+
+
+def test_swapped_edge_fails():
+    t, n4, n3, n1 = ring(410e-12, 80e-12)
+    with pytest.raises(MeasureError, match="does not invert"):
+        stage_delays(t, VDD - n4, n3, n1, VDD, PERIOD)
+
+
+def test_small_swing_fails():
+    t, n4, n3, n1 = ring(410e-12, 80e-12)
+    with pytest.raises(MeasureError, match="swings"):
+        stage_delays(t, n4, n3, 0.5 * VDD + 0.2 * (n1 - 0.5 * VDD), VDD, PERIOD)
+
+
+def test_short_run_fails():
+    t, n4, n3, n1 = ring(410e-12, 80e-12)
+    keep = t < 0.9 * PERIOD
+    with pytest.raises(MeasureError):
+        stage_delays(t[keep], n4[keep], n3[keep], n1[keep], VDD, PERIOD)
+
+
+def test_retimed_copy_and_stretch():
+    t, _, _, n1 = ring(410e-12, 80e-12)
+    v = n1 / VDD
+    rises = crossings(t, v, 0.5, "rise")
+    falls = crossings(t, v, 0.5, "fall")
+    high = falls[falls > rises[-2]][0] - rises[-2]
+
+    points = 400
+    copy = retimed_shape(t, v, 0.5, PERIOD, PERIOD, high, points)
+    times = PERIOD * np.arange(points) / points
+    assert crossings(times, copy, 0.5, "fall")[0] == pytest.approx(high, abs=PERIOD / points)
+
+    longer = retimed_shape(t, v, 0.5, PERIOD, 1.2 * PERIOD, 0.7 * PERIOD, points)
+    assert crossings(1.2 * times, longer, 0.5, "fall")[0] == pytest.approx(0.7 * PERIOD, abs=1.2 * PERIOD / points)
+    with pytest.raises(MeasureError):
+        retimed_shape(t, v, 0.5, PERIOD, PERIOD, 1.1 * PERIOD, points)
+
+
+def test_periodic_shift():
+    shape = np.where(np.arange(100) < 50, 1.0, 0.0)
+    times, delayed = periodic(shape, PERIOD, PERIOD / 4)
+    assert times[-1] == pytest.approx(PERIOD)
+    assert delayed[0] == delayed[-1]
+    assert crossings(times, delayed, 0.5, "rise")[0] == pytest.approx(PERIOD / 4, abs=PERIOD / 100)
