@@ -84,12 +84,18 @@ crossing_runs: python-packages
 # become model/tables/, which model/edequa_model.py reads, and model/records.md. The sweep prints
 # no freq_error_pct, so signoff sim exits non-zero on the model row, and model.records fails by
 # itself where a corner left no table.
+# MODEL_SAMPLES mismatch samples of the stage at the slow corners then give the quadrature error.
 MODEL_CORES ?= 3
+MODEL_SAMPLES ?= 0
 model_records: python-packages layout
-	rm -rf build/model_records && mkdir -p build
+	rm -rf build/model_records build/model_samples && mkdir -p build
 	-$(SIGNOFF) sim signoff/edequa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at ring_run=0 \
 		--at stage_sweep=1 -j $(MODEL_CORES) --out build/model_records > build/model_records.log 2>&1
 	$(PYTHON) -m model.records build/model_records
+	if [ $(MODEL_SAMPLES) -gt 0 ]; then \
+		$(SIGNOFF) sim signoff/edequa.toml model --corner ss_cold,ss_hot --at ring_run=0 --samples $(MODEL_SAMPLES) \
+			-j $(MODEL_CORES) --out build/model_samples > build/model_samples.log 2>&1; \
+		$(PYTHON) -m model.records build/model_records build/model_samples; fi
 
 pending:
 	@cat signoff/pending

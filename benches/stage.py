@@ -1,71 +1,53 @@
 from pathlib import Path
 
-import numpy as np
-
 from measure import MeasureError
-from measure.stage import periodic, retimed_shape, stage_delays
+from measure.stage import follow_delay, loop_period, stage_delays
 from measure.wavefile import read, time_axis
 
 from .spice import BenchError, ngspice, note
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# ITERATION
-# Each current point is rerun with its own output until the period that its delays predict
-# lies within CONVERGED of the period it was driven at. The next run is driven DAMPING of the
-# way to the predicted period, because the output's shape carries the last run's error
-# forward, and the undamped periods swung around the answer for eight runs at ss_cold.
-POINTS_PER_PERIOD = 64
-PERIODS = 2  # per run, and a quarter more so that the measured period holds both output edges
+# LOOP
+# Stage 1 and its latch partner, stage 3, are the free part of the drawn core. n4 and n2 are
+# n1 and n3 delayed by D through ideal lines, so the pair runs on copies of its own outputs.
+# The loop holds one inversion, so its period is 2 (D + td); D is set to the stage delay
+# that the last run showed until the period is 4 D.
+RELEASE_PS = 200
+LOOP_PERIODS = 8  # of the guessed period, per run
 CONVERGED = 2e-3
-DAMPING = 0.7
-MAX_RUNS = 10
+MAX_RUNS = 6
 STAGE_STEP = "20p"
 STAGE_RELTOL = "1e-3"
-
-# RING TIMING
-# Rising edges follow n1, n4, n3, n2 a quarter period apart, so each node is n1 delayed by
-# its share of the period. A node rises through its inverter once the node before it falls,
-# and falls once its latch partner rises, because the latch pull-up outweighs the inverter
-# pull-down. Going once round the ring takes four of each, so the period is four times the
-# rising delay plus the falling delay.
-DELAY_SHARE = {"n4": 0.25, "n3": 0.5, "n2": 0.75}
+LINE_OHMS = "1k"
 
 
-def sampler_load(node):
-    """The sampler load of ring_bench.inc moved onto node."""
+def loads(node, phase):
+    """A phase buffer with its tap cell and the sampler load of ring_bench.inc, on node."""
     for line in (ROOT / "benches" / "ring_bench.inc").read_text().splitlines():
         words = line.split()
         if words and words[0] == "xl2" and words[2] == "ph180":
-            words[0], words[2] = "xload", node
-            return " ".join(words)
+            words[0], words[2] = f"xload_{phase}", phase
+            return [f"xbuffer_{phase} {node} {phase} vdd 0 phase_buffer",
+                    f"xtap_{phase} tap_{phase} {phase} vdd 0 sg13g2_buf_1", " ".join(words)]
     raise BenchError("benches/ring_bench.inc has no sampler load xl2 on ph180")
 
 
-def trapezoid(points, edge=0.35):
-    """A first shape: high from phase 0 to 0.5, with linear edges of the given share of the period."""
-    phase = (np.arange(points) / points + 0.25) % 1.0 - 0.25
-    return np.clip(0.5 + np.minimum(phase, 0.5 - phase) / edge, 0, 1)
-
-
-def pwl_values(times, volts):
-    return " ".join(f"{time:.6e} {volt:.6f}" for time, volt in zip(times, volts))
-
-
-def drives(shape, period, vdd):
-    """PWL points of every driven ring node: (name, values)."""
-    out = []
-    for node, share in DELAY_SHARE.items():
-        times, volts = periodic(shape * vdd, period, share * period)
-        out.append((node, pwl_values(times, volts)))
-    return out
+def delay_line(source, copy, delay):
+    """copy follows source delayed through a matched lossless line."""
+    name = copy
+    return [f"e{name}_in {name}_a 0 {source} 0 1",
+            f"r{name}_in {name}_a {name}_b {LINE_OHMS}",
+            f"t{name} {name}_b 0 {name}_c 0 z0={LINE_OHMS} td={delay:.6e}",
+            f"r{name}_out {name}_c 0 {LINE_OHMS}",
+            f"e{name}_out {copy} 0 {name}_c 0 2"]
 
 
 def deck(header, netlist, vdd, cases):
-    """One run over cases of (current in A, period in s, shape in [0, 1])."""
-    first = drives(cases[0][2], cases[0][1], vdd)
+    """One run over cases of (current in A, line delay in s, run length in s)."""
+    release = RELEASE_PS * 1e-12
     lines = [
-        "Edequa stage bench: stage 1 of the drawn core, driven by copies of its own output",
+        "Edequa stage bench: stage 1 of the drawn core and its latch partner, fed copies of their own outputs",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -75,86 +57,94 @@ def deck(header, netlist, vdd, cases):
         "xdac 0 0 0 0 0 pbias nbias vdd 0 bias_dac",
         "isink pbias 0 dc 20u",
         "",
-        "* STAGE UNDER TEST",
-        "* n1 is the only free node of the core, released, with the guard pins low.",
-        "xcore n1 n2 n3 n4 0 0 0 0 vdd 0 0 0 pbias nbias vdd 0 ring_core",
+        "* CORE",
+        "* Preset 1001 (n1 high, n3 low, n4 and n2 their copies) released after RELEASE_PS, guard pins low.",
+        f"vpreset1 preset1 0 {vdd}",
+        f"vpreset4 preset4 0 {vdd}",
+        f"vnodeset nodeset 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd})",
+        "xcore n1 n2 n3 n4 preset1 0 0 preset4 nodeset 0 0 0 pbias nbias vdd 0 ring_core",
         "",
-        "* BUFFER AND LOADS OF N1",
-        "xbuffer n1 ph180 vdd 0 phase_buffer",
-        "xtap tap180 ph180 vdd 0 sg13g2_buf_1",
-        sampler_load("ph180"),
+        "* BUFFERS AND LOADS",
+        *loads("n1", "ph180"),
+        *loads("n3", "ph0"),
         "",
-        "* DRIVEN RING NODES",
-        *[f"v{node} {node} 0 pwl({values}) r=0" for node, values in first],
+        "* DELAYED COPIES",
+        *delay_line("n1", "n4", cases[0][1]),
+        *delay_line("n3", "n2", cases[0][1]),
         "",
         ".control",
         f"option reltol={STAGE_RELTOL}",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for index, (current, period, shape) in enumerate(cases):
+    for index, (current, delay, stop) in enumerate(cases):
         lines += [
             "",
             f"* POINT {index}",
             f"alter isink dc={current:.6e}",
-            *[f"alter @v{node}[pwl] = [ {values} ]" for node, values in drives(shape, period, vdd)],
-            "save n1 n3 n4 ph180",
-            f"tran {STAGE_STEP} {(PERIODS + 0.25) * period:.6e}",
-            f"wrdata point_{index:02d}.dat v(n1) v(n3) v(n4) v(ph180)",
+            f"alter tn4 td={delay:.6e}",
+            f"alter tn2 td={delay:.6e}",
+            "save n1 n2 n3 n4 ph0 ph180",
+            f"tran {STAGE_STEP} {stop:.6e}",
+            f"wrdata point_{index:02d}.dat v(n1) v(n2) v(n3) v(n4) v(ph0) v(ph180)",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def point_result(path, vdd, period):
-    """Rising and falling delays, the period they predict, and the normalised output (t, v)."""
-    data = read(path, ("time", "n1", "n3", "n4"))
+def point_result(path, vdd):
+    """Loop period, the rising and falling delays of n1, and two skews between the halves.
+
+    The stage skew is the stage delay of n1 less that of n3, and the buffer skew the delay of
+    ph180 from n1 less that of ph0 from n3. Only mismatch makes either other than zero.
+    """
+    data = read(path, ("time", "n1", "n2", "n3", "n4", "ph0", "ph180"))
     t = time_axis(path, data)
+    period = loop_period(t, data["n1"], vdd / 2, RELEASE_PS * 1e-12)
     rise, fall = stage_delays(t, data["n4"], data["n3"], data["n1"], vdd, period)
-    return rise, fall, 4 * (rise + fall), t, data["n1"] / vdd
+    partner = sum(stage_delays(t, data["n2"], data["n1"], data["n3"], vdd, period))
+    start = t[-1] - period
+    buffers = [follow_delay(t, data[node], "fall", data[phase], "rise", vdd / 2, start)
+               for node, phase in (("n1", "ph180"), ("n3", "ph0"))]
+    return period, rise, fall, rise + fall - partner, buffers[0] - buffers[1]
 
 
-def converge(folder, header, netlist, vdd, current, period, shape):
-    """Runs of one current point until its period converges: (period, rising, falling delay), shape, CPU s."""
+def converge(folder, header, netlist, vdd, current, delay):
+    """Runs of one current point until the loop period is four line delays: (period, rise, fall, skews), CPU s."""
     seconds = 0.0
     for attempt in range(MAX_RUNS):
         name = f"stage_{current * 1e9:.0f}na_{attempt}"
-        seconds += ngspice(folder, name, deck(header, netlist, vdd, [(current, period, shape)]))
+        stop = RELEASE_PS * 1e-12 + LOOP_PERIODS * 4 * delay
+        seconds += ngspice(folder, name, deck(header, netlist, vdd, [(current, delay, stop)]))
         path = folder / "point_00.dat"
         try:
-            rise, fall, predicted, t, v = point_result(path, vdd, period)
-            done = abs(predicted - period) < CONVERGED * period
-            following = period if done else period + DAMPING * (predicted - period)
-
-            # The node falls a falling delay after its partner rises, half a period after itself.
-            shape = retimed_shape(t, v, 0.5, period, following, following / 2 + fall, POINTS_PER_PERIOD)
+            period, rise, fall, *skews = point_result(path, vdd)
         except MeasureError as error:
             raise BenchError(f"stage bench at {current * 1e6:.2f} uA, run {attempt}: {error}") from None
         path.rename(folder / f"{name}.dat")
-        note(f"stage {current * 1e6:6.2f} uA run {attempt}: driven at {period * 1e12:7.1f} ps, "
-             f"delays {rise * 1e12:6.1f} / {fall * 1e12:6.1f} ps, period {predicted * 1e12:7.1f} ps")
-        if done:
-            return (period, rise, fall), shape, seconds
-        period = following
+        note(f"stage {current * 1e6:6.2f} uA run {attempt}: line {delay * 1e12:6.1f} ps, loop {period * 1e12:7.1f} ps, "
+             f"delays {rise * 1e12:6.1f} / {fall * 1e12:6.1f} ps")
+        if abs(period - 4 * delay) < CONVERGED * period:
+            return (period, rise, fall, *skews), seconds
+        delay = period / 2 - delay
+        if delay <= 0:
+            raise BenchError(f"stage bench at {current * 1e6:.2f} uA: the loop ran at {period * 1e12:.1f} ps, "
+                             "under twice its line delay")
     raise BenchError(f"stage bench: the period did not converge in {MAX_RUNS} runs at {current * 1e6:.2f} uA")
 
 
 def simulate(directory, header, netlist, vdd, currents, first_guess=2e-9):
-    """Rows (current, period, rising delay, falling delay) in the order of currents, and CPU seconds.
+    """Rows (current, period, rising delay, falling delay, stage skew, buffer skew) and CPU seconds.
 
-    The first current starts from a trapezoid at first_guess. Each later one starts from the
-    first one's converged shape, at a period scaled as 1/I.
+    The first current starts at a period of first_guess, every later one at the first one's
+    converged period scaled as 1/I.
     """
     directory.mkdir(parents=True, exist_ok=True)
-    rows, seconds, start = [], 0.0, None
+    rows, seconds = [], 0.0
     for current in currents:
-        if start is None:
-            period, shape = first_guess, trapezoid(POINTS_PER_PERIOD)
-        else:
-            period, shape = start[1] * start[0] / current, start[2]
-        row, converged, used = converge(directory, header, netlist, vdd, current, period, shape)
+        period = first_guess if not rows else rows[0][1] * rows[0][0] / current
+        row, used = converge(directory, header, netlist, vdd, current, period / 4)
         seconds += used
-        start = start or (current, row[0], converged)
         rows.append((current, *row))
     return rows, seconds

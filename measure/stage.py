@@ -21,6 +21,16 @@ def nearest_edge(t, v, level, direction, moment):
     return times[np.argmin(np.abs(times - moment))]
 
 
+def follow_delay(t, source, source_edge, out, out_edge, level, start):
+    """Delay from the latest source crossing of source_edge to the last out crossing of out_edge after start."""
+    edge = last_edge(t, out, level, out_edge, start)
+    before = crossings(t, source, level, source_edge)
+    before = before[before < edge]
+    if before.size == 0:
+        raise MeasureError(f"no source {source_edge} before the output {out_edge} at {edge:.4g} s")
+    return edge - before[-1]
+
+
 def stage_delays(t, inverter_input, latch_input, out, vdd, period):
     """Rising and falling delays (s) of one ring stage over the last period of a run.
 
@@ -48,39 +58,14 @@ def stage_delays(t, inverter_input, latch_input, out, vdd, period):
     return rise - falls[-1], fall - nearest_edge(t, latch_input, half, "rise", fall)
 
 
-def retimed_shape(t, v, level, period, new_period, new_fall, points):
-    """The last whole period of v from a rising crossing of level, retimed onto new_period.
-
-    The high part (rising to falling crossing) is stretched onto 0 to new_fall and the low
-    part onto new_fall to new_period, each linearly, and the result sampled at points equal
-    steps. Where the new timing equals the old one this is a plain copy.
-    """
-    if points < 8:
-        raise ValueError("a period needs at least 8 points")
-    if not 0 < new_fall < new_period:
-        raise MeasureError(f"the falling crossing at {new_fall:.4g} s lies outside the period of {new_period:.4g} s")
+def loop_period(t, v, level, start, periods=2, settled=5e-3):
+    """Mean period (s) of the last whole periods of v after start; the last two must agree within settled."""
     rises = crossings(t, v, level, "rise")
-    rises = rises[(rises >= t[0]) & (rises <= t[-1] - period)]
-    if rises.size == 0:
-        raise MeasureError("no rising crossing a whole period before the end of the run")
-    rise = rises[-1]
-    falls = crossings(t, v, level, "fall")
-    falls = falls[(falls > rise) & (falls < rise + period)]
-    if falls.size != 1:
-        raise MeasureError(f"{falls.size} falling crossings in the period from {rise:.4g} s, one expected")
-    fall = falls[0]
-
-    moments = new_period * np.arange(points) / points
-    high = moments < new_fall
-    old = np.where(high, rise + moments / new_fall * (fall - rise),
-                   fall + (moments - new_fall) / (new_period - new_fall) * (rise + period - fall))
-    return np.interp(old, t, v)
-
-
-def periodic(shape, period, shift):
-    """Times over one period and the periodic shape delayed by shift (s), closed for a repeated PWL."""
-    shape = np.asarray(shape, dtype=float)
-    points = shape.size
-    phase = np.arange(points + 1) / points
-    delayed = np.interp((phase - shift / period) % 1.0, np.arange(points + 1) / points, np.append(shape, shape[0]))
-    return phase * period, delayed
+    rises = rises[rises > start]
+    if rises.size < periods + 1 or periods < 2:
+        raise MeasureError(f"{rises.size} rising crossings after {start:.4g} s, {periods + 1} needed (2 periods or more)")
+    steps = np.diff(rises[-periods - 1:])
+    if abs(steps[-1] - steps[-2]) > settled * steps.mean():
+        raise MeasureError(f"the last periods {steps[-2] * 1e12:.1f} and {steps[-1] * 1e12:.1f} ps differ by more "
+                           f"than {settled:.1%}: not settled")
+    return float(steps.mean())

@@ -61,14 +61,18 @@ def read_tables(path):
 
 
 def write_tables(path, info, dac_currents, stage_rows):
-    """One corner's table; stage_rows hold (current, period, rising delay, falling delay) in A and s."""
+    """One corner's table; stage_rows start with (current, period, rising delay, falling delay) in A and s.
+
+    The rising and falling delays are kept for reading; the model takes td as a quarter of the
+    stage bench's converged period.
+    """
     lines = [f"{FIRST_LINE} and read by model/edequa_model.py; generated, do not edit",
              *[f"{key} {value}" for key, value in info.items()],
              "# dac code current_ua",
              *[f"dac {code} {current * 1e6:.4f}" for code, current in enumerate(dac_currents)],
-             "# stage current_ua period_ps rise_ps fall_ps td_ps",
+             "# stage current_ua period_ps rise_ps fall_ps td_ps (a quarter of the converged period)",
              *[f"stage {current * 1e6:.4f} {period * 1e12:.2f} {rise * 1e12:.2f} {fall * 1e12:.2f} "
-               f"{(rise + fall) * 1e12:.2f}" for current, period, rise, fall in sorted(stage_rows)]]
+               f"{period / 4 * 1e12:.2f}" for current, period, rise, fall, *_ in sorted(stage_rows)]]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -124,11 +128,17 @@ def spacing_sigma_deg(stage_sigma, period):
     return delay_degrees(stage_sigma, period) * math.sqrt(3) / 2
 
 
-def quadrature_error_deg(stage_sigma, period, draws=100_000, seed=1):
-    """Mean and sigma of the largest of the four spacing errors, as the quadrature bench reads it."""
+def quadrature_error_deg(stage_sigma, period, buffer_sigma=0.0, draws=100_000, seed=1):
+    """Mean and sigma of the largest of the four spacing errors (deg), as the quadrature bench reads it.
+
+    Spacing k of the buffered phases is stage k's deviation less the mean of the four, plus
+    the delay of buffer k + 1 less that of buffer k.
+    """
     rng = np.random.default_rng(seed)
-    deviations = rng.normal(0.0, delay_degrees(stage_sigma, period), size=(draws, 4))
-    errors = np.abs(deviations - deviations.mean(axis=1, keepdims=True)).max(axis=1)
+    stages = rng.normal(0.0, delay_degrees(stage_sigma, period), size=(draws, 4))
+    buffers = rng.normal(0.0, delay_degrees(buffer_sigma, period), size=(draws, 4))
+    spacings = stages - stages.mean(axis=1, keepdims=True) + np.roll(buffers, -1, axis=1) - buffers
+    errors = np.abs(spacings).max(axis=1)
     return float(errors.mean()), float(errors.std(ddof=1))
 
 

@@ -40,6 +40,19 @@ def trim_figures(path=ROOT / "doc" / "trim.md"):
     return rows
 
 
+def sample_skews(folder, corner):
+    """Stage and buffer skews (s) printed by every mismatch sample of one corner."""
+    pattern = re.compile(r"^(stage_skew_ps|buffer_skew_ps) = (\S+)$", re.MULTILINE)
+    stage, buffer = [], []
+    for log in sorted((Path(folder) / "spec" / "model").glob(f"{corner}_*sample_*/command.log")):
+        found = dict(pattern.findall(log.read_text()))
+        if set(found) != {"stage_skew_ps", "buffer_skew_ps"}:
+            raise TableError(f"{log}: the sample printed no skews")
+        stage.append(float(found["stage_skew_ps"]) * 1e-12)
+        buffer.append(float(found["buffer_skew_ps"]) * 1e-12)
+    return np.array(stage), np.array(buffer)
+
+
 def monte_carlo_rows(path, figure):
     """Samples, mean and sigma of figure at each corner from a Monte Carlo summary."""
     rows = {}
@@ -53,7 +66,37 @@ def monte_carlo_rows(path, figure):
 
 
 # RECORD
-def write(folder):
+def quadrature_lines(folder, tables):
+    quadrature = monte_carlo_rows(ROOT / "doc" / "monte_carlo_quadrature.md", "quadrature.error_deg")
+    lines = ["", "## Quadrature error", "",
+             f"Mismatch samples of the stage bench at trim_default (`{COMMAND} MODEL_SAMPLES=N`, extracted core).",
+             "Each sample prints the stage delay of n1 less that of n3, and the delay of ph180 from n1",
+             "less that of ph0 from n3. The two halves are independent, so each delay sigma is the skew's sigma over",
+             "sqrt(2). The model's error is the largest of the four spacing errors, as the quadrature bench reads it,",
+             "and the transistor figure beside it is the quadrature bench's (doc/monte_carlo_quadrature.md, 200",
+             "samples, extracted core).",
+             "",
+             "| Corner | Samples | Stage sigma ps | Buffer sigma ps | Period ps | Spacing sigma deg | "
+             "Model error mean deg | Model error sigma deg | Quadrature bench mean deg | Quadrature bench sigma deg |",
+             "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for corner in CORNERS:
+        stage, buffer = sample_skews(folder, corner)
+        if stage.size == 0:
+            continue
+        if stage.size < 2:
+            raise TableError(f"{folder}: one sample at {corner}, two or more needed for a sigma")
+        stage_sigma, buffer_sigma = stage.std(ddof=1) / np.sqrt(2), buffer.std(ddof=1) / np.sqrt(2)
+        period = 4 * edequa_model.stage_delay(tables[corner], edequa_model.dac_current(tables[corner], TRIM_DEFAULT))
+        spacing = edequa_model.spacing_sigma_deg(stage_sigma, period)
+        mean, sigma = edequa_model.quadrature_error_deg(stage_sigma, period, buffer_sigma)
+        bench = quadrature.get(corner)
+        bench_cells = f"{bench[1]:.3f} | {bench[2]:.3f}" if bench else "| "
+        lines.append(f"| {corner} | {stage.size} | {stage_sigma * 1e12:.3f} | {buffer_sigma * 1e12:.3f} | "
+                     f"{period * 1e12:.1f} | {spacing:.3f} | {mean:.3f} | {sigma:.3f} | {bench_cells} |")
+    return lines
+
+
+def write(folder, samples=None):
     TABLES.mkdir(exist_ok=True)
     for corner in CORNERS:
         text = sweep_tables(folder, corner).read_text().splitlines()
@@ -98,19 +141,21 @@ def write(folder):
               "Phi(mean / sigma) of the SNM margin, from the statistics of doc/monte_carlo.md (snm bench, schematic).",
               "", "| Corner | Samples | Mean mV | Sigma mV | Mean / sigma | Model start-up probability |",
               "|---|---:|---:|---:|---:|---:|"]
-    for corner, (samples, mean, sigma) in sorted(margin.items()):
+    for corner, (count, mean, sigma) in sorted(margin.items()):
         probability = edequa_model.startup_probability(mean, sigma)
-        lines.append(f"| {corner} | {samples} | {mean:.3f} | {sigma:.3f} | {mean / sigma:.3f} | "
+        lines.append(f"| {corner} | {count} | {mean:.3f} | {sigma:.3f} | {mean / sigma:.3f} | "
                      f"{probability:.7f} (1 - {1 - probability:.2e}) |")
+    if samples:
+        lines += quadrature_lines(samples, tables)
     RECORDS.write_text("\n".join(lines) + "\n")
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m model.records SIGNOFF_SIM_FOLDER", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m model.records SWEEP_FOLDER [SAMPLES_FOLDER]", file=sys.stderr)
         return 2
     try:
-        write(argv[1])
+        write(*argv[1:])
     except (TableError, OSError, ValueError) as error:
         print(f"model.records: error: {error}", file=sys.stderr)
         return 2

@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.edges import crossings
-from measure.stage import periodic, retimed_shape, stage_delays
+from measure.stage import follow_delay, loop_period, stage_delays
 
 VDD = 1.2
 PERIOD = 2e-9
@@ -59,27 +59,31 @@ def test_short_run_fails():
         stage_delays(t[keep], n4[keep], n3[keep], n1[keep], VDD, PERIOD)
 
 
-def test_retimed_copy_and_stretch():
-    t, _, _, n1 = ring(410e-12, 80e-12)
-    v = n1 / VDD
-    rises = crossings(t, v, 0.5, "rise")
-    falls = crossings(t, v, 0.5, "fall")
-    high = falls[falls > rises[-2]][0] - rises[-2]
+def test_loop_period():
+    t = np.arange(0, 20e-9, STEP)
+    v = square(t, 0.1 * PERIOD, 0.6 * PERIOD)
+    assert loop_period(t, v, VDD / 2, 1e-9) == pytest.approx(PERIOD, rel=1e-4)
 
-    points = 400
-    copy = retimed_shape(t, v, 0.5, PERIOD, PERIOD, high, points)
-    times = PERIOD * np.arange(points) / points
-    assert crossings(times, copy, 0.5, "fall")[0] == pytest.approx(high, abs=PERIOD / points)
 
-    longer = retimed_shape(t, v, 0.5, PERIOD, 1.2 * PERIOD, 0.7 * PERIOD, points)
-    assert crossings(1.2 * times, longer, 0.5, "fall")[0] == pytest.approx(0.7 * PERIOD, abs=1.2 * PERIOD / points)
+def test_loop_period_not_settled():
+    t = np.arange(0, 20e-9, STEP)
+    stretched = t + 0.1 * t**2 / 20e-9
+    v = square(stretched, 0.1 * PERIOD, 0.6 * PERIOD)
+    with pytest.raises(MeasureError, match="not settled"):
+        loop_period(t, v, VDD / 2, 1e-9)
+
+
+def test_loop_period_too_few_edges():
+    t = np.arange(0, 20e-9, STEP)
+    v = square(t, 0.1 * PERIOD, 0.6 * PERIOD)
+    with pytest.raises(MeasureError, match="rising crossings"):
+        loop_period(t, v, VDD / 2, 17e-9)
+
+
+def test_follow_delay():
+    t, n4, n3, n1 = ring(410e-12, 80e-12)
+    buffered = VDD - square(t, 0.6 * PERIOD + 410e-12 + 150e-12, 0.5 * PERIOD + 80e-12 + 150e-12)
+    start = t[-1] - PERIOD
+    assert follow_delay(t, n1, "fall", buffered, "rise", VDD / 2, start) == pytest.approx(150e-12, abs=1e-12)
     with pytest.raises(MeasureError):
-        retimed_shape(t, v, 0.5, PERIOD, PERIOD, 1.1 * PERIOD, points)
-
-
-def test_periodic_shift():
-    shape = np.where(np.arange(100) < 50, 1.0, 0.0)
-    times, delayed = periodic(shape, PERIOD, PERIOD / 4)
-    assert times[-1] == pytest.approx(PERIOD)
-    assert delayed[0] == delayed[-1]
-    assert crossings(times, delayed, 0.5, "rise")[0] == pytest.approx(PERIOD / 4, abs=PERIOD / 100)
+        follow_delay(t, n1, "fall", buffered, "rise", VDD / 2, t[-1])

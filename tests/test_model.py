@@ -93,3 +93,9 @@ def test_startup_probability():
     assert startup_probability(-2, 1) == pytest.approx(0.022750132)
     with pytest.raises(ValueError):
         startup_probability(1, 0)
+
+
+def test_quadrature_error_buffers_add():
+    alone = quadrature_error_deg(2e-12, 2e-9)[0]
+    assert quadrature_error_deg(2e-12, 2e-9, buffer_sigma=2e-12)[0] > 1.3 * alone
+    assert quadrature_error_deg(0.0, 2e-9, buffer_sigma=2e-12)[0] > 0
