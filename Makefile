@@ -91,11 +91,11 @@ model_records: python-packages layout
 	rm -rf build/model_records build/model_samples && mkdir -p build
 	-$(SIGNOFF) sim signoff/edequa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at ring_run=0 \
 		--at stage_sweep=1 -j $(MODEL_CORES) --out build/model_records > build/model_records.log 2>&1
-	$(PYTHON) -m model.records build/model_records
+	$(PYTHON) -m model.records --sweep build/model_records
 	if [ $(MODEL_SAMPLES) -gt 0 ]; then \
 		$(SIGNOFF) sim signoff/edequa.toml model --corner ss_cold,ss_hot --at ring_run=0 --samples $(MODEL_SAMPLES) \
 			-j $(MODEL_CORES) --out build/model_samples > build/model_samples.log 2>&1; \
-		$(PYTHON) -m model.records build/model_records build/model_samples; fi
+		$(PYTHON) -m model.records --sweep build/model_records --samples build/model_samples; fi
 
 pending:
 	@cat signoff/pending

@@ -1,3 +1,4 @@
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -96,10 +97,11 @@ def quadrature_lines(folder, tables):
     return lines
 
 
-def write(folder, samples=None):
+def write(sweep=None, samples=None):
+    """Model tables from a sweep folder where one is given, and model/records.md from the tables."""
     TABLES.mkdir(exist_ok=True)
-    for corner in CORNERS:
-        text = sweep_tables(folder, corner).read_text().splitlines()
+    for corner in CORNERS if sweep else ():
+        text = sweep_tables(sweep, corner).read_text().splitlines()
         text[0] = f"{FIRST_LINE} through `{COMMAND}` and read by model/edequa_model.py; generated, do not edit"
         (TABLES / f"{corner}.txt").write_text("\n".join(text) + "\n")
     tables = {corner: read_tables(TABLES / f"{corner}.txt") for corner in CORNERS}
@@ -151,11 +153,12 @@ def write(folder, samples=None):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: python3 -m model.records SWEEP_FOLDER [SAMPLES_FOLDER]", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m model.records")
+    parser.add_argument("--sweep", help="signoff sim folder of the stage sweep; rewrites model/tables/")
+    parser.add_argument("--samples", help="signoff sim folder of the stage's mismatch samples")
+    options = parser.parse_args(argv[1:])
     try:
-        write(*argv[1:])
+        write(options.sweep, options.samples)
     except (TableError, OSError, ValueError) as error:
         print(f"model.records: error: {error}", file=sys.stderr)
         return 2
