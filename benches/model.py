@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # STAGE POINTS
 # CI needs the model at trim_default only. The records sweep the stage over the DAC's range
-# (--at stage_sweep=1), trim_default first, so that the other points start from its shape.
+# (--at stage_sweep=1), trim_default first, so that the other points start from its period.
 SWEEP_CODES = (0, 3, 6, 9, 12, 15)
 
 

@@ -35,12 +35,11 @@ def loads(node, phase):
 
 def delay_line(source, copy, delay):
     """copy follows source delayed through a matched lossless line."""
-    name = copy
-    return [f"e{name}_in {name}_a 0 {source} 0 1",
-            f"r{name}_in {name}_a {name}_b {LINE_OHMS}",
-            f"t{name} {name}_b 0 {name}_c 0 z0={LINE_OHMS} td={delay:.6e}",
-            f"r{name}_out {name}_c 0 {LINE_OHMS}",
-            f"e{name}_out {copy} 0 {name}_c 0 2"]
+    return [f"e{copy}_in {copy}_a 0 {source} 0 1",
+            f"r{copy}_in {copy}_a {copy}_b {LINE_OHMS}",
+            f"t{copy} {copy}_b 0 {copy}_c 0 z0={LINE_OHMS} td={delay:.6e}",
+            f"r{copy}_out {copy}_c 0 {LINE_OHMS}",
+            f"e{copy}_out {copy} 0 {copy}_c 0 2"]
 
 
 def deck(header, netlist, vdd, cases):
@@ -58,7 +57,7 @@ def deck(header, netlist, vdd, cases):
         "isink pbias 0 dc 20u",
         "",
         "* CORE",
-        "* Preset 1001 (n1 high, n3 low, n4 and n2 their copies) released after RELEASE_PS, guard pins low.",
+        f"* Preset 1001 (n1 high, n3 low, n4 and n2 their copies) released at {RELEASE_PS} ps, guard pins low.",
         f"vpreset1 preset1 0 {vdd}",
         f"vpreset4 preset4 0 {vdd}",
         f"vnodeset nodeset 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd})",
