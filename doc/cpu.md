@@ -121,6 +121,10 @@ A second `.ci/run` in the same way on commit d87eddc, after a refactor of the ne
 
 The self-test is the largest share. Its d_cosim run covers the 16 reference periods of the count, about 1.13 us with a 15 ps step cap that must bind (doc/failures/cosim-time-reversal.md), and took about 700 CPU s a corner on the drawn core. The guard runs at 0.9 V slow are next, because the guarded ring there runs in its slow mode near 90 MHz and each of its 16 presets must run for 50 ns or more to be judged there. Against the CI run of commit 76710ca (29,333 CPU s) the drop comes from the dummies left out of the simulated netlist, the lighter ring nodes of the third layout, the preset runs at reltol 1e-3 where only states are judged, and guard runs that stop. What is left is set by the device count of the extracted core at every time point and by the simulated time that the rows need, none of which can drop without losing a corner, a sample or a noise level.
 
+## Model bench
+
+The model bench was not part of the CI runs above. One run of `signoff sim signoff/edequa.toml model --corner CORNER` on commit 442b2ab (extracted core, three runs at once on this host, `/usr/bin/time`) took 65.3 CPU s at tt, 65.1 at ss_cold, 57.6 at ss_hot, 70.6 at ff_cold and 64.0 at ff_hot, and the patched copy of its fault 68.2 at tt. The settled ring run at trim_default takes 43 to 55 CPU s of each, the stage loop 10 to 13 and the DAC table about 2. Its row and its fault run at all five corners, so CI spends about 650 CPU s on it.
+
 ## Earlier whole runs
 
 `.ci/run` on a fresh clone of commit 76710ca, with ring_core extracted from the second layout and simulated with its dummies, took 1 h 18 min 46 s and 29,333 CPU s; its self-test runs took 1,300 to 1,650 CPU s each. `signoff run signoff/edequa.toml` on commit dabacac took 31 min 48 s of wall time and 10,343 CPU s on 8 cores. `.ci/run` on a fresh clone of commit 6fb8191 took 29 min 55 s and 10,850 CPU s on an 8-core host, and on commit ce70732 41 min 30 s and 15,757 CPU s on a host that does about 0.7 times the work per CPU second (its snm run took 38 CPU s). The last whole CI run before these changes took 13,256 CPU s.
