@@ -14,8 +14,10 @@ The stage bench runs stage 1 of the drawn core: the ring_core of $SIGNOFF_NETLIS
 
 ## Falling delay left open by a driven latch partner
 
-With n1 as the only free node, the stage at ss_cold converged to different periods from different starts: 2448 ps (falling delay -21 ps) in one run and 2632 ps (+19 ps) in another, at the same current of 16.99 uA, against the ring's 2455 ps. On the way the periods swung by up to 20% between runs, and damping the period and the falling crossing by 0.7 did not settle them.
+With n1 as the only free node, the stage at ss_cold converged to different periods at the same current of 16.99 uA: 2448 ps (falling delay -21 ps) with the next period damped by 0.7, and 2632 ps (+19 ps) with the driven falling crossing damped as well, against the ring's 2455 ps. Undamped, the periods swung by up to 20% between runs and had not converged in eight.
 
 At 0.9 V the fall of n1 is a slow fight between the inverter pull-down and the latch pull-up, and it ends when n3 rises. With n3 driven as an ideal copy, the latch's regeneration between n1 and n3 is cut, and the fall follows wherever the copy puts n3's rise. The falling delay then carries no information of its own, and the period drifts with it.
 
 The stage bench therefore leaves both halves of latch A free: n1 and n3 (stages 1 and 3) run on the drawn core, and n4 and n2 are n1 and n3 delayed through ideal lines of delay D, so the pair is fed copies of its own outputs. The loop has one inversion, so it runs at 2 (D + td), and D is set to the td of the last run until the loop runs at 4 D. At ss_cold this settled in three or four runs (2541 ps at 16.99 uA, 393.6 MHz), and at tt the first run at D = 500 ps was already within 0.2% (1996 ps, 500.9 MHz).
+
+With the pair the model reads the ring 1.0 to 3.4% slow at the five corners (doc/model.md).
