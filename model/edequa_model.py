@@ -13,6 +13,13 @@ class TableError(ValueError):
 
 
 # TABLES
+def finite(word):
+    number = float(word)
+    if not math.isfinite(number):
+        raise ValueError(f"{word} is not finite")
+    return number
+
+
 def read_tables(path):
     """The DAC table (codes, currents in A) and the stage table (currents in A, delays in s) of one file."""
     path = Path(path)
@@ -33,9 +40,9 @@ def read_tables(path):
             continue
         try:
             if words[0] == "dac" and len(words) == 3:
-                dac.append((int(words[1]), float(words[2]) * 1e-6))
+                dac.append((int(words[1]), finite(words[2]) * 1e-6))
             elif words[0] == "stage" and len(words) == 6:
-                stage.append([float(word) for word in words[1:]])
+                stage.append([finite(word) for word in words[1:]])
             elif words[0] in ("corner", "vdd", "temp", "run") and len(words) == 2:
                 info[words[0]] = words[1]
             else:

@@ -42,6 +42,7 @@ def test_outside_tables(tables):
     ("model_table_short_row.txt", "cannot read"),
     ("model_table_first_line.txt", "first line"),
     ("model_table_slower.txt", "fall as the current rises"),
+    ("model_table_nan.txt", "cannot read"),
     ("no_such_table.txt", "no such model table"),
 ])
 def test_bad_tables(name, message):
