@@ -8,6 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from measure import MeasureError
+from model.edequa_model import TableError, frequency_mhz
 from measure.startup import STATES, preset_outcomes
 from measure.trim import CODES, settled_points, sweep_points
 
@@ -41,10 +42,13 @@ def frequency_plot(curves, output):
         line, = axis.plot(range(CODES), [freq / 1e6 for freq in sweep], marker=".", label=f"{corner}, {vdd:.2f} V")
         axis.plot(list(settled), [freq / 1e6 for freq in settled.values()], "o", markerfacecolor="none",
                   color=line.get_color())
+        axis.plot(range(CODES), [frequency_mhz(corner, code) for code in range(CODES)], "--", linewidth=1,
+                  color=line.get_color())
     axis.axhspan(475, 525, color="grey", alpha=0.15, label="500 MHz within 5%")
     axis.set_xlabel("trim code")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title("Frequency against code, extracted core (dots 1 to 14 ns, rings 60 to 80 ns)")
+    axis.set_title("Frequency against code: extracted core (dots 1 to 14 ns, rings 60 to 80 ns),\n"
+                   "model dashed", fontsize=10)
     axis.set_xticks(range(CODES))
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
@@ -103,7 +107,7 @@ def main(argv=None):
         frequency_plot(curves, args.doc / "frequency_code.png")
         print(trim_table(curves))
         startup_plot(args.runs / "startup", args.doc / "startup_presets.png", "ss_cold")
-    except MeasureError as error:
+    except (MeasureError, TableError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return error.status
     return 0
