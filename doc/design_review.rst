@@ -86,17 +86,17 @@ The plan was reviewed before design work by reading and hand calculation, and by
      - medium
      - A narrow series enable capped the ring near 350 MHz at ss, 0.9 V, -20 C.
      - Enables wide enough to drop under 20 mV at the edge (18 um P, 8 um N), copied into the bias diodes at the same width ratio.
-     - The quadrature bench prints the peak enable drop of stage 1 (own row enable_drop, 12 samples at every corner), and the trim bench runs at ss_cold. The stage bench is not built yet.
+     - The quadrature bench prints the peak enable drop of stage 1 (own row enable_drop, 12 samples at every corner), and the trim bench runs at ss_cold.
    * - DR-16
      - medium
      - A stage's delay depends on its input edge, so a model built on an arbitrary edge passes by chance.
      - The stage bench drives the stage with a copy of its own output.
-     - Model bench, not built yet.
+     - The stage bench runs the drawn stage 1 and its latch partner on delayed copies of their own outputs until the loop runs at four line delays (benches/stage.py). The model bench holds the model to the extracted ring at every corner (row model_frequency, doc/model.md).
    * - DR-17
      - minor
      - Swing judged on the buffered phases hides a weak ring, and the prescaler would draw power in mission mode.
      - Swing on n1 to n4, order on the phases; prescaler clock gated by st_start.
-     - startup bench prints min_swing_pct from the ring nodes. The logic bench check of the gate is not built yet.
+     - startup bench prints min_swing_pct from the ring nodes. The logic bench watches dut.prescale and dut.ring_clock with st_start low, after reset and after a run (doc/logic.md).
    * - R2-1
      - serious
      - With the guard step on, the ring runs slower and a healthy part counts well below 95, so the self-test fails it.
@@ -253,3 +253,46 @@ Two changes after the third layout were reviewed by reading cells/bias_dac.spice
      - Merged with m instead, the fingers matched Magic's netlist with nominal devices (487.288 MHz in the same run), but the kit draws a width and length offset of fixed size for every instance. One instance for all fingers keeps that offset whole, where the fingers apart average it, so the mismatch of every multi-finger device grew. The quadrature error at ss_cold rose to 4.73 deg worst of 12 samples, 5 of them over 3 deg.
      - The reduction drops the shorted dummies only, and every finger stays its own instance as Magic wrote it.
      - tests/test_layout_reduce.py; quadrature at ss_cold, 12 samples, on both netlists (doc/cpu.md).
+
+The model, its stage and DAC benches, the logic testbench and the OpenROAD flow were added last. They were reviewed by reading benches/stage.py, benches/logic.py, the change to rtl/edequa_selftest.sv, flow/constraint.sdc and flow/config.mk, and the notes doc/model.md, doc/logic.md and doc/flow.md, and by running the model, logic and flow benches at tt on the merged tree. benches/model.py, benches/dac.py, model/, benches/logic_tb.sv and benches/flow.py were not read line by line. Their findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M-1
+     - medium
+     - A ring that is slow but still running when the 48-period watchdog fires can have the counting gate open in the ring domain, so the count moved by one or two after st_done (12.5 to 16.7 MHz rings in the logic bench).
+     - The watchdog also closes the ring clock gate through the st_start latch (doc/failures/selftest-count-after-watchdog.md).
+     - Logic bench case slow_ring_watchdog and the held-output check of every case (row logic_bench).
+   * - M-2
+     - medium
+     - The -combinational generated clock on the ring clock gate, which the divided clock needs as its master, hides the gate from OpenSTA's clock gating check, so the start latch's output into the gate was not timed at all.
+     - The check is stated as a data check with multicycles in flow/constraint.sdc (doc/failures/flow-gating-check.md).
+     - Flow bench; the check is the worst setup path at slow (0.687 ns).
+   * - M-3
+     - minor
+     - The clock groups leave the synchronised crossings and the count bus untimed.
+     - None in the flow. The crossings are two-flop synchronisers and the count is read a reference period after the gate returns. A one-off run with 50 ns max delays in place of the groups gave 1.18 ns as the longest crossing path at slow (doc/flow.md).
+     - Logic bench clk_ref phase sweep over 40 steps and st_start on and beside a clk_ref edge.
+   * - M-4
+     - minor
+     - The stage loop is timed within about 20 ns of its release, while its bias still settles, and the ring after 60 ns. The model reads the settled ring 1.0 to 3.4% slow at every corner.
+     - None. The error is inside the 8% row and on one side at every corner. doc/model.md states it.
+     - Model bench at every corner; the datasheet's frequency plot lays the model over the trim sweep and the settled runs.
+   * - M-5
+     - minor
+     - The model row runs the stage at trim_default only, so the interpolation between table points is not exercised in CI.
+     - None in CI. make model_records sweeps seven currents at every corner.
+     - model/records.md.
+   * - M-6
+     - minor
+     - The jitter estimate counts the DAC's noise, which reaches every stage at once, as if it were independent at each edge, and leaves out the flicker noise below its 40 to 80 MHz corner.
+     - Stated with the figure in the datasheet.
+     - benches/jitter.sp and measure/jitter.py with tests/test_measure_jitter.py.
+

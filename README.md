@@ -36,8 +36,9 @@ The figures below come from the CI run (`.ci/run` on a fresh clone, with an empt
 | Start with one guard step, every corner | 16 | 16 at all five corners | extracted | met |
 | States that start with two guard steps, ss, 0.9 V, 27 C | 0 | 0, all 16 halted | extracted | met |
 | Self-test count at the best code, every corner | 95 to 105 | 98 (ss_cold, ff_cold), 99 (ff_hot), 100 (ss_hot), 102 (tt) | extracted | met |
-| Model frequency against the transistors | 8% | model not built | | open |
-| Logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | open |
+| Model frequency against the transistors, every corner | 8% | 3.40% (ss_cold), 1.36% (ff_cold), 1.33% (tt), 1.03% (ss_hot), 1.00% (ff_hot) | model against extracted | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 67 cases, 0 | RTL in Icarus | met |
+| Setup and hold slack, slow and fast Liberty, 5% derate; route violations | 0 ns, 0 ns, 0 | 0.687 ns (slow), 0.118 ns (fast), 0 | routed self-test | met |
 | SNM margin, nominal, every corner | 0 mV | 35.0 mV (ss_hot) to 272.6 mV | schematic | met |
 | One guard step: pull-down and pull-up added, in inverter currents | 0.45 to 0.75, 0.28 to 0.52 | 0.590 to 0.615, 0.359 to 0.417 | schematic | met |
 | One guard step: RSNM(L) shift | 50 to 200 mV | 72.9 to 140.5 mV | schematic | met |
@@ -90,12 +91,14 @@ The guard legs strengthen the latch pull-up as well, so the second step alone wo
 | cells/ | hand-written SPICE subcircuits, one block a file (ipi_inverter, cross_latch, ring_core, bias_dac, phase_buffer, edequa) |
 | layout/ | the KLayout script that draws ring_core from the cell netlists, and the own rule checks |
 | rtl/ | the self-test logic in SystemVerilog |
-| benches/ | ngspice decks, the command benches (trim, selftest), the design margin diagram (`make dmd`) and the crossing corners |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the self-test logic (`make flow`, doc/flow.md) |
+| model/ | the Python model of frequency, quadrature error and start-up probability, its tables and records (`make model_records`, doc/model.md) |
+| benches/ | ngspice decks, the command benches (trim, selftest, model, logic, flow), the logic testbenches, the design margin diagram (`make dmd`), the datasheet curves (`make datasheet`) and the crossing corners |
 | measure/ | the waveform measurements that the benches call, with their tests in tests/ |
 | sizing/ | the gm/ID and delay tables of the kit's devices (`make tables`), generated |
 | signoff/ | the sign-off configurations (edequa, ring_core), the specification's limits and the pending list |
 | tests/ | the project's tests, their input cases and the planted faults |
-| doc/ | design notes, the design review, and a note on each design failure in doc/failures/ |
+| doc/ | the datasheet (doc/datasheet.md), design notes, the design review, and a note on each design failure in doc/failures/ |
 
 ## Use
 
@@ -106,9 +109,9 @@ make signoff    # signoff run on each configuration in signoff/
 make pending    # rows not yet met and parts not yet built
 ```
 
-Three longer runs stay outside CI: `make dmd` (the design margin diagram, doc/margin_diagram.md), `make monte_carlo` (200 mismatch samples of the quadrature and snm benches at ss_cold and ss_hot, doc/monte_carlo.md and doc/monte_carlo_quadrature.md) and `make crossing_runs` (doc/crossing_runs.md).
+Five longer runs stay outside CI: `make dmd` (the design margin diagram, doc/margin_diagram.md), `make monte_carlo` (200 mismatch samples of the quadrature and snm benches at ss_cold and ss_hot, doc/monte_carlo.md and doc/monte_carlo_quadrature.md), `make crossing_runs` (doc/crossing_runs.md), `make model_records` (the model's tables and records, model/records.md) and `make datasheet` (the datasheet's curves and the jitter estimate). `make flow` runs the OpenROAD flow alone.
 
-The benches and `.ci/run` need ngspice with the kit's OSDI models, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT and the Python packages in requirements.txt (pytest, numpy and matplotlib). `make check`, `make demo` and `make signoff` install those packages into the python3 found first on PATH, which is also the one that runs signoff's post scripts, so a virtual environment placed first on PATH works as well. `.ci/run` installs make, then runs `make check`, `make demo`, `signoff run` on every configuration and prints signoff/pending.
+The benches and `.ci/run` need ngspice with the kit's OSDI models, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow under $FLOW_HOME (default /opt/orfs/flow), the IHP SG13G2 kit under $PDK_ROOT and the Python packages in requirements.txt (pytest, numpy and matplotlib). `make check`, `make demo` and `make signoff` install those packages into the python3 found first on PATH, which is also the one that runs signoff's post scripts, so a virtual environment placed first on PATH works as well. `.ci/run` installs make, then runs `make check`, `make demo`, `signoff run` on every configuration and prints signoff/pending.
 
 ## Sign-off
 

@@ -89,7 +89,7 @@ Printed figures:
 
 ## Trim default
 
-We propose trim_default = 2, the code that gives 503.7 MHz at tt.
+On the cells of that commit the code for 500 MHz at tt was 2. On the drawn core, with the DAC units switched off, it is 5 (508.8 MHz settled, doc/datasheet.md), and trim_default = 5 is defined once in benches/ring.py and in the SNM and jitter decks' defaults.
 
 ## Landing in codes 1 to 14
 
