@@ -109,7 +109,7 @@ Rows that are not met stand on the project's pending list (signoff/pending) with
 
 ![Frequency against code](frequency_code.png)
 
-Frequency against trim code at every corner, extracted core, from the runs of `make datasheet` on commit 69a2be8 (cells, layout and benches of d87eddc; the plot script landed in 204875b). The dots are the trim bench's sweep (1 to 14 ns after release), the rings the settled runs (60 to 80 ns) around the best code. The ring speeds up by 2 to 4% while the bias settles.
+Frequency against trim code at every corner, extracted core, from the runs of `make datasheet` on commit 69a2be8 (cells, layout and benches of d87eddc; the plot script landed in 204875b). The dots are the trim bench's sweep (1 to 14 ns after release), the rings the settled runs (60 to 80 ns) around the best code, and the dashed lines the model from its committed tables (model/tables/, `make model_records`). The ring speeds up by 2 to 4% while the bias settles.
 
 ![Start-up from every preset](startup_presets.png)
 
