@@ -6,11 +6,11 @@ from .edges import crossings
 MIN_SWING = 0.5  # of vdd, over the last period
 
 
-def last_edge(t, v, level, direction, start):
+def last_edge(t, v, level, direction, start, stop=np.inf):
     times = crossings(t, v, level, direction)
-    times = times[times >= start]
+    times = times[(times >= start) & (times <= stop)]
     if times.size == 0:
-        raise MeasureError(f"no {direction} through {level:.3f} V after {start:.4g} s")
+        raise MeasureError(f"no {direction} through {level:.3f} V from {start:.4g} to {stop:.4g} s")
     return times[-1]
 
 
@@ -32,21 +32,24 @@ def follow_delay(t, source, source_edge, out, out_edge, level, start):
 
 
 def stage_delays(t, inverter_input, latch_input, out, vdd, period):
-    """Rising and falling delays (s) of one ring stage over the last period of a run.
+    """Rising and falling delays (s) of one ring stage in a window that ends half a period before the run.
 
     The output rises through the inverter, timed from the falling inverter input before it,
     and falls when the latch input rises, timed from the nearest rising latch input (the
-    fall may lead it). The latest inverter input edge before the output rise must be a fall.
+    fall may lead it). The window stops half a period short of the end, so that the nearest
+    latch input edge lies inside the run. The latest inverter input edge before the output
+    rise must be a fall.
     """
-    start = t[-1] - period
+    start, stop = t[-1] - 1.6 * period, t[-1] - 0.5 * period
     if start <= t[0]:
-        raise MeasureError(f"the run of {t[-1] - t[0]:.4g} s is shorter than one period of {period:.4g} s")
-    swing = np.ptp(out[t >= start])
+        raise MeasureError(f"the run of {t[-1] - t[0]:.4g} s is shorter than 1.6 periods of {period:.4g} s")
+    inside = (t >= start) & (t <= stop)
+    swing = np.ptp(out[inside])
     if swing < MIN_SWING * vdd:
         raise MeasureError(f"the output swings {swing:.3f} V over the last period, under {MIN_SWING:.0%} of {vdd} V")
 
     half = vdd / 2
-    rise = last_edge(t, out, half, "rise", start)
+    rise = last_edge(t, out, half, "rise", start, stop)
     falls = crossings(t, inverter_input, half, "fall")
     rises = crossings(t, inverter_input, half, "rise")
     falls, rises = falls[falls < rise], rises[rises < rise]
@@ -54,7 +57,7 @@ def stage_delays(t, inverter_input, latch_input, out, vdd, period):
         raise MeasureError(f"no inverter input fall before the output rise at {rise:.4g} s")
     if rises.size and rises[-1] > falls[-1]:
         raise MeasureError(f"the output rise at {rise:.4g} s follows an inverter input rise: the stage does not invert")
-    fall = last_edge(t, out, half, "fall", start)
+    fall = last_edge(t, out, half, "fall", start, stop)
     return rise - falls[-1], fall - nearest_edge(t, latch_input, half, "rise", fall)
 
 

@@ -87,3 +87,10 @@ def test_follow_delay():
     assert follow_delay(t, n1, "fall", buffered, "rise", VDD / 2, start) == pytest.approx(150e-12, abs=1e-12)
     with pytest.raises(MeasureError):
         follow_delay(t, n1, "fall", buffered, "rise", VDD / 2, t[-1])
+
+
+def test_fall_at_end_of_run():
+    # n1 falls just before the run ends, and the rise of n3 that it leads lies beyond the end.
+    t, n4, n3, n1 = ring(410e-12, -30e-12)
+    keep = t < 2.5 * PERIOD - 10e-12
+    assert stage_delays(t[keep], n4[keep], n3[keep], n1[keep], VDD, PERIOD)[1] == pytest.approx(-30e-12, abs=1e-12)

@@ -11,15 +11,17 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_sample_skews():
-    stage, buffer = sample_skews(CASES / "model_samples", "ss_cold")
-    assert stage == pytest.approx([-4e-12, 2e-12])
-    assert buffer == pytest.approx([1e-12, -3e-12])
-    assert sample_skews(CASES / "model_samples", "ss_hot")[0].size == 0
+    # Sample 1 has n3 and n2 4 ps early and ph180 1 ps late; sample 2 has them 2 ps late and ph180 3 ps early.
+    # n3 early lengthens the falling delay of n1 and shortens that of n3, so the stage skew is twice the shift.
+    stage, buffer = sample_skews(CASES / "model_samples", "ss_cold", 0.9)
+    assert stage == pytest.approx([8e-12, -4e-12], abs=1e-14)
+    assert buffer == pytest.approx([1e-12, -3e-12], abs=1e-14)
+    assert sample_skews(CASES / "model_samples", "ss_hot", 0.9)[0].size == 0
 
 
-def test_sample_without_skews_fails():
-    with pytest.raises(TableError, match="no skews"):
-        sample_skews(CASES / "model_samples_void", "ss_hot")
+def test_sample_without_stage_run_fails():
+    with pytest.raises(TableError, match="no stage run"):
+        sample_skews(CASES / "model_samples_void", "ss_hot", 0.9)
 
 
 def test_monte_carlo_rows():

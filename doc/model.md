@@ -57,7 +57,13 @@ The planted fault tests/faults/trim_bits_reversed.patch reverses the trim bus at
 
 `make model_records` runs the model bench with the stage sweep and without the ring at the five corners, writes model/tables/ and model/records.md, and with MODEL_SAMPLES=N adds N mismatch samples of the stage at ss_cold and ss_hot for the quadrature error. Every figure in model/records.md is from the model and is marked so, with the transistor figures beside it where one exists: the trim bench's sweep (doc/trim.md, schematic, older cells, so not a check), the SNM bench's 200 samples (doc/monte_carlo.md) and the quadrature bench's 200 samples (doc/monte_carlo_quadrature.md).
 
+The start-up probability from the SNM bench's 200 samples is 1 - 5.3e-6 at ss_cold (margin 32.40 mV, sigma 7.358 mV, 4.40 sigma) and 1 - 1.2e-7 at ss_hot (5.17 sigma), from the model.
+
+The quadrature error comes from 200 mismatch samples of the stage at ss_cold and at ss_hot (`signoff sim signoff/edequa.toml model --corner ss_cold,ss_hot --at ring_run=0 --samples 200` on commit 442b2ab, whose stage deck later commits changed in comments only, extracted core). model/records.py measures each sample's last stage run again with the measure of the commit that adds these figures. The bench's own print of sample 154 at ss_hot read a stage skew of -2325 ps, because it timed a fall at the very end of the run from the partner's rise a period earlier. The window now ends half a period before the end of the run, and the sample reads 10.8 ps. At ss_cold the stage delay sigma is 18.75 ps and the buffer delay sigma 3.74 ps at a period of 2542 ps, which gives a spacing sigma of 2.30 deg and a model error of 3.34 deg mean with 1.46 deg sigma. At ss_hot the model gives 2.40 deg mean with 1.05 deg sigma. The quadrature bench's 200 samples read 2.09 and 1.01 deg at ss_cold and 1.79 and 0.91 deg at ss_hot.
+
 ## Limits
+
+- The model's quadrature error is about 1.6 times the quadrature bench's at ss_cold. The skew between the halves of the stage pair is not one stage's deviation in the ring: each half is fed its own delayed output, so a slow half also delays its own input, and only latch A holds the two halves half a period apart. We have not found the right mapping, so the figure is recorded as the model gives it and no row uses it.
 
 - The loop converges to 0.2% of its period, so its starting period moves td by up to that.
 - CI runs the stage at trim_default only, so the model row does not exercise the interpolation. The records do.
