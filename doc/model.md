@@ -49,7 +49,7 @@ Each row is one run of `signoff sim signoff/edequa.toml model --corner CORNER` o
 | ff_cold | 484.15 | 490.80 | 1.355 | 70.6 | 55.0 |
 | ff_hot | 488.20 | 493.11 | 0.995 | 64.0 | 47.9 |
 
-The model reads the ring slow at every corner. The stage loop is timed within about 20 ns of its release, while its bias still settles (the loop's period falls by about 0.2% a period at ss_cold). The ring is timed after 60 ns.
+The same runs at tt and ss_cold on commit 10ea12d, after the stage measure's window moved, printed the same figures (64.3 and 62.2 CPU s). The model reads the ring slow at every corner. The stage loop is timed within about 20 ns of its release, while its bias still settles (the loop's period falls by about 0.2% a period at ss_cold). The ring is timed after 60 ns.
 
 The planted fault tests/faults/trim_bits_reversed.patch reverses the trim bus at the DAC instance in cells/edequa.spice, so the pins' code 5 reaches the DAC as 10. The DAC and stage benches instantiate bias_dac themselves and do not see it. On a patched copy of commit 442b2ab at tt the ring ran at 620.40 MHz against the model's 502.04 MHz, so the row read 19.078% and failed (68.2 CPU s).
 
