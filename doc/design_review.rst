@@ -295,4 +295,8 @@ The model, its stage and DAC benches, the logic testbench and the OpenROAD flow 
      - The jitter estimate counts the DAC's noise, which reaches every stage at once, as if it were independent at each edge, and leaves out the flicker noise below its 40 to 80 MHz corner.
      - Stated with the figure in the datasheet.
      - benches/jitter.sp and measure/jitter.py with tests/test_measure_jitter.py.
-
+   * - M-7
+     - minor
+     - The model's quadrature error from 200 stage-bench samples is 1.2 to 1.6 times the quadrature bench's (3.34 against 2.09 deg mean at ss_cold). The skew between the two halves of the loop bench may not equal one stage's delay error in the ring.
+     - None found. No row uses the model's quadrature figure, and model/records.md prints both.
+     - make model_records MODEL_SAMPLES=200.

@@ -131,7 +131,7 @@ Design margin diagram of the SNM stage over latch and inverter widths, with the 
 
 The Python model (model/edequa_model.py, doc/model.md) gives f = 1/(4 td(I(code))) from the DAC bench's current against code and the stage bench's delay against current. The stage bench runs one drawn stage with its latch partner on delayed copies of its own outputs, so the stage sees the edge that it makes in the ring. Against the extracted ring at code 5 the model is within 1.0 to 3.4% at every corner (row above). It follows the unsettled sweep closely and reads the settled ring 1 to 3% slow (frequency plot above).
 
-From 200 samples of the SNM margin (schematic), the model gives a start-up probability of 1 - 5.3e-6 at ss_cold and 1 - 1.2e-7 at ss_hot (model/records.md), from the normal tail alone.
+From 200 mismatch samples of the stage bench at each slow corner, the model gives a quadrature error of 3.34 deg mean and 1.46 deg sigma at ss_cold and 2.40 and 1.05 deg at ss_hot, against 2.09 and 1.01 deg, and 1.79 and 0.91 deg, from 200 samples of the quadrature bench on the extracted ring (model/records.md). The model reads 1.2 to 1.6 times high, and the cause was not found. No row uses this figure. From 200 samples of the SNM margin (schematic), the model gives a start-up probability of 1 - 5.3e-6 at ss_cold and 1 - 1.2e-7 at ss_hot (model/records.md), from the normal tail alone.
 
 ## Trim table
 
