@@ -5,22 +5,12 @@ import pytest
 
 from model.edequa_model import TableError
 from model.records import monte_carlo_rows, sample_skews, trim_figures
+from test_measure_stage import PERIOD, VDD, square
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-VDD = 0.9
-PERIOD = 2e-9
-EDGE = 150e-12
 BUFFER = 300e-12
-
-
-def square(t, rise, fall):
-    """A periodic 0 to VDD signal with linear edges of EDGE, crossing VDD/2 at rise and fall (s)."""
-    high = (fall - rise) % PERIOD
-    since = (t - rise) % PERIOD
-    since = np.where(since > high + (PERIOD - high) / 2, since - PERIOD, since)
-    return VDD * np.clip(0.5 + np.minimum(since, high - since) / EDGE, 0, 1)
 
 
 def write_sample(folder, corner, sample, shift, buffer_shift):
