@@ -123,6 +123,13 @@ signoff sim signoff/edequa.toml startup --corner tt
 
 CPU time per bench and the time of a whole run are in doc/cpu.md.
 
+### Release runs
+
+`signoff run --release` accepts no open row. It was tried on each configuration:
+
+- signoff/ring_core.toml, commit 69a2be8 (the drawn core is unchanged since): SIGNOFF PASS, with DRC, LVS, extraction, the core's four rows and the planted via fault passing.
+- signoff/edequa.toml, fresh clone of commit 79774ba, with `-j 5` while a CI run shared the 8-core host: the spec check failed, 28 of 32 items passing. Three rows stand on signoff/pending with their best figures: quadrature_error (3.61 deg at ff_cold, limit 3) and phase_buffer_delay_sigma (2.43 ps at ss_cold, limit 1.5), each with three recorded attempts, and startup_cycles_noise (22.56 cycles at ss_cold with no node noise, limit 20) after one. The fourth, selftest_count, gave no value at ff_cold because its run passed the bench's 30-minute time-out on the shared host. It was met at every corner in the CI run on the host alone. The run was stopped during its fault check, to give the CI run the host, so it printed no verdict line. With the three rows open it cannot end in SIGNOFF PASS, and no release is cut.
+
 ## Reference
 
 Y. Hirakawa, A. Motomura, K. Ota, N. Mimura and K. Nakamura, "A Universal Test Structure for the Direct Measurement of the Design Margin of Even-Stage Ring Oscillators with CMOS Latch", Kyushu Institute of Technology. Section 2 (Design Margin Diagram for ESRO) and section 3.2 (Initial-voltage Preset-able Inverter) are the basis of the SNM stage and the preset driver.
