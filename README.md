@@ -21,7 +21,7 @@ The plot is the ring at tt, 1.2 V, 27 C with the extracted core and the other bl
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a fresh clone, with an empty HOME) of commit 6425322, which ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn core, with exit code 0. Every ring row runs on ring_core extracted from its layout (without the dummy ring's shorted fingers, which carry no current), with the DAC, buffers and loads on their schematics. The SNM stage stays on the schematic by design. The limits are the specification's, and the rows after the model and logic are the project's own.
+The figures below come from the CI run (`.ci/run` on a fresh clone, with an empty HOME) of commit d39a89a, which ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn core, with exit code 0. Every ring row runs on ring_core extracted from its layout (without the dummy ring's shorted fingers, which carry no current), with the DAC, buffers and loads on their schematics. The SNM stage stays on the schematic by design. The model row compares the Python model with the extracted ring, the logic rows run the RTL in Icarus, and the flow rows time the routed self-test logic. The limits are the specification's, and the rows after the flow are the project's own. The datasheet (doc/datasheet.md) gives every row with its corner and netlist.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
@@ -128,7 +128,7 @@ CPU time per bench and the time of a whole run are in doc/cpu.md.
 `signoff run --release` accepts no open row. It was tried on each configuration:
 
 - signoff/ring_core.toml, commit 69a2be8 (the drawn core is unchanged since): SIGNOFF PASS, with DRC, LVS, extraction, the core's four rows and the planted via fault passing.
-- signoff/edequa.toml, fresh clone of commit 79774ba, with `-j 5` while a CI run shared the 8-core host: the spec check failed, 28 of 32 items passing. Three rows stand on signoff/pending with their best figures: quadrature_error (3.61 deg at ff_cold, limit 3) and phase_buffer_delay_sigma (2.43 ps at ss_cold, limit 1.5), each with three recorded attempts, and startup_cycles_noise (22.56 cycles at ss_cold with no node noise, limit 20) after one. The fourth, selftest_count, gave no value at ff_cold because its run passed the bench's 30-minute time-out on the shared host. It was met at every corner in the CI run on the host alone. The run was stopped during its fault check, to give the CI run the host, so it printed no verdict line. With the three rows open it cannot end in SIGNOFF PASS, and no release is cut.
+- signoff/edequa.toml, fresh clone of commit 79774ba, with `-j 5` while a CI run shared the 8-core host: the spec check failed, 28 of 32 items passing. Three rows stand on signoff/pending with their best figures: quadrature_error (3.61 deg at ff_cold, limit 3) and phase_buffer_delay_sigma (2.43 ps at ss_cold, limit 1.5), each with three recorded attempts, and startup_cycles_noise (22.56 cycles at ss_cold with no node noise, limit 20) after one. The fourth, selftest_count, gave no value at ff_cold because its run passed the bench's 30-minute time-out on the shared host. It was met at every corner (98 to 102 counts) in the CI run of commit d39a89a. The run was stopped during its fault check, to give the CI run the host, so it printed no verdict line. With the three rows open it cannot end in SIGNOFF PASS, and no release is cut.
 
 ## Reference
 

@@ -125,6 +125,25 @@ The self-test is the largest share. Its d_cosim run covers the 16 reference peri
 
 The model bench was not part of the CI runs above. One run of `signoff sim signoff/edequa.toml model --corner CORNER` on commit 442b2ab (extracted core, three runs at once on this host, `/usr/bin/time`) took 65.3 CPU s at tt, 65.1 at ss_cold, 57.6 at ss_hot, 70.6 at ff_cold and 64.0 at ff_hot, and the patched copy of its fault 68.2 at tt. The settled ring run at trim_default takes 43 to 55 CPU s of each, the stage loop 10 to 13 and the DAC table about 2. Its row and its fault run at all five corners, so CI spends about 650 CPU s on it.
 
+## Whole CI run with the model, logic and flow
+
+With the model, logic and flow benches and their two faults, the budget is 9,000 CPU s for the whole `.ci/run`. `.ci/run` on a fresh clone of commit d39a89a, in the same way as above, ended with exit code 0, SIGNOFF OPEN for signoff/edequa.toml and SIGNOFF PASS for signoff/ring_core.toml. It took 1 h 22 min 5 s and 22,785 CPU s (user 22,618, system 166). For its first 64 minutes a `signoff run --release` of signoff/edequa.toml with five workers shared the 8-core host, so up to 13 simulations ran at once. The CPU seconds of every simulation grow when the host is oversubscribed, so this figure is not comparable with the runs above, and the split by bench below, taken from the run folders' spans, is larger still.
+
+| Bench | Runs | Span s | Span s a run |
+|---|---:|---:|---:|
+| selftest | 6 | 8,203 | 1,367 |
+| quadrature | 60 | 6,888 | 115 |
+| guard | 7 | 6,325 | 904 |
+| startup | 17 | 5,136 | 302 |
+| trim | 5 | 2,772 | 554 |
+| snm | 77 | 1,496 | 19 |
+| model | 5 | 387 | 77 |
+| flow | 1 | 96 | 96 |
+| phase_buffer | 24 | 18 | 1 |
+| logic | 1 | 2 | 2 |
+
+The fault check took 190 s of wall time for its three faults, of which the model fault reruns the model bench at all five corners. @@CLEAN@@
+
 ## Earlier whole runs
 
 `.ci/run` on a fresh clone of commit 76710ca, with ring_core extracted from the second layout and simulated with its dummies, took 1 h 18 min 46 s and 29,333 CPU s; its self-test runs took 1,300 to 1,650 CPU s each. `signoff run signoff/edequa.toml` on commit dabacac took 31 min 48 s of wall time and 10,343 CPU s on 8 cores. `.ci/run` on a fresh clone of commit 6fb8191 took 29 min 55 s and 10,850 CPU s on an 8-core host, and on commit ce70732 41 min 30 s and 15,757 CPU s on a host that does about 0.7 times the work per CPU second (its snm run took 38 CPU s). The last whole CI run before these changes took 13,256 CPU s.

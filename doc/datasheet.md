@@ -57,7 +57,7 @@ The code is static in use and is found at test. At 1.2 V, tt, 27 C the code that
 
 ## Electrical characteristics
 
-Every figure below names its netlist: extracted means ring_core as extracted from its layout, with the DAC, buffers and tap cells on their schematics. Schematic means every block on its schematic. Model means the Python model (model/edequa_model.py). Ring rows come from the CI run of commit d87eddc (`.ci/run` on a fresh clone, SIGNOFF OPEN, exit code 0), whose cells, layout and ring benches are those of this release. The model row comes from one `signoff sim` run of the model bench at each corner on commit 442b2ab (doc/model.md), the logic rows from `signoff sim signoff/edequa.toml logic` on commit 9620ed9, and the flow rows from `signoff sim signoff/edequa.toml flow` on commit 8d9ca4d, whose self-test RTL is the one released. The limits are the specification's. The corner is where the worst figure was found.
+Every figure below names its netlist: extracted means ring_core as extracted from its layout, with the DAC, buffers and tap cells on their schematics. Schematic means every block on its schematic. Model means the Python model (model/edequa_model.py). Every row comes from the CI run of commit d39a89a (`.ci/run` on a fresh clone with an empty HOME, SIGNOFF OPEN for the IP, SIGNOFF PASS for the drawn core, exit code 0). The limits are the specification's. The corner is where the worst figure was found.
 
 | Parameter | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -192,7 +192,7 @@ The logic is signed off by the kit's stock OpenROAD flow (flow/, doc/flow.md) wi
 | worst hold slack | 0.277 ns | 0.118 ns |
 | detailed-route violations | 0 | |
 
-The slacks are from `signoff sim signoff/edequa.toml flow` on commit 8d9ca4d. The kit has no Liberty below 1.08 V, so at 0.9 V the logic is shown working only in d_cosim, where it runs with the transistor ring at every corner (self-test rows). The self-checking logic bench (doc/logic.md) drives the RTL in Icarus from a behavioural ring at the model's frequency and passes all 67 of its cases, and the reset test finds no unknown output.
+The slacks of both corners are from `signoff sim signoff/edequa.toml flow` on commit 8d9ca4d, whose RTL and flow files are those of the CI run, and the worst of each equals the CI run's. The kit has no Liberty below 1.08 V, so at 0.9 V the logic is shown working only in d_cosim, where it runs with the transistor ring at every corner (self-test rows). The self-checking logic bench (doc/logic.md) drives the RTL in Icarus from a behavioural ring at the model's frequency and passes all 67 of its cases, and the reset test finds no unknown output.
 
 ## Jitter
 
