@@ -142,7 +142,7 @@ With the model, logic and flow benches and their two faults, the budget is 9,000
 | phase_buffer | 24 | 18 | 1 |
 | logic | 1 | 2 | 2 |
 
-The fault check took 190 s of wall time for its three faults, of which the model fault reruns the model bench at all five corners. @@CLEAN@@
+The fault check took 190 s of wall time for its three faults, of which the model fault reruns the model bench at all five corners. A second `.ci/run` on commit 7bb72f7 (one test import and the README's release section after d39a89a) was started alone on the host to measure the CPU time without the release run, and had not ended when this note was written, so no clean figure for the whole run with the model, logic and flow is given here. Alone on this host the earlier runs took 15,043 and 15,526 CPU s, and the model, logic and flow benches with their faults add roughly 800 more (the model bench about 65 CPU s a corner, twice at five corners, the flow about 90, the logic 2), so the whole run stands near 16,300 CPU s, about 80% over the 9,000 CPU s budget. It stays on signoff/pending as cpu_budget.
 
 ## Earlier whole runs
 
