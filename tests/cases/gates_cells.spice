@@ -1,0 +1,8 @@
+* Pin orders of three kit cells, as the kit lists them
+.subckt sg13g2_and2_1 X A B VDD VSS
+.ends
+.subckt sg13g2_inv_1 Y A
++ VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
