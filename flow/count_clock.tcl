@@ -3,8 +3,8 @@
 # divided clock on that buffer's output.
 set divider_net [get_nets {prescale[1]}]
 set clock_loads [get_pins -of_objects $divider_net -filter "is_register_clock == 1"]
-if { [llength $clock_loads] != 10 } {
-  error "expected 10 register clock pins on prescale\[1\], found [llength $clock_loads]"
+if { [llength $clock_loads] != 14 } {
+  error "expected 14 register clock pins on prescale\[1\], found [llength $clock_loads]"
 }
 
 # insert_buffer crashes without -buffer_name, and it numbers the names it is given,
@@ -16,7 +16,7 @@ $buffer rename count_clock_root
 [[$buffer findITerm X] getNet] rename count_clock
 
 # The tree builder skips a net whose driver the resizer made, and the buffer would then
-# drive all 10 clock pins against the kit's fanout limit of 8.
+# drive all 14 clock pins against the kit's fanout limit of 8.
 $buffer setSourceType NETLIST
 
 read_sdc $::env(SELFTEST_SDC)

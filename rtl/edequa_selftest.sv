@@ -42,33 +42,40 @@ module edequa_selftest #(
 
     assign ring_clock = st_clk & enable_latched;
 
-    // SETTLE COUNT
-    logic [4:0] settle_count;
-    logic       settled;
-
-    always_ff @(posedge ring_clock or negedge st_rst_n) begin
-        if (!st_rst_n) begin
-            settle_count <= '0;
-            settled      <= 1'b0;
-        end else if (!settled) begin
-            settle_count <= settle_count + 5'd1;
-            if (settle_count == 5'(SETTLE_CYCLES - 1))
-                settled <= 1'b1;
-        end
-    end
-
     // PRESCALER
+    // The prescaler and the clock gate are the only logic at the ring rate. At 0.9 V on
+    // slow devices a ring period leaves room for little more than a flop and one gate, so
+    // the prescaler is a two-stage Johnson counter and the settle count runs on its output.
+    // The reset state 11 puts the rising edges of the divided clock on every fourth ring
+    // cycle, the 20th included.
     logic [1:0] prescale;
     logic       count_clock;  // st_clk / 4
 
     always_ff @(posedge ring_clock or negedge st_rst_n) begin
         if (!st_rst_n)
-            prescale <= '0;
+            prescale <= 2'b11;
         else
-            prescale <= prescale + 2'd1;
+            prescale <= {prescale[0], ~prescale[1]};
     end
 
     assign count_clock = prescale[1];
+
+    // SETTLE COUNT
+    localparam int SETTLE_COUNTS = SETTLE_CYCLES / 4;
+
+    logic [2:0] settle_count;
+    logic       settled;
+
+    always_ff @(posedge count_clock or negedge st_rst_n) begin
+        if (!st_rst_n) begin
+            settle_count <= '0;
+            settled      <= 1'b0;
+        end else if (!settled) begin
+            settle_count <= settle_count + 3'd1;
+            if (settle_count == 3'(SETTLE_COUNTS - 1))
+                settled <= 1'b1;
+        end
+    end
 
     // COUNTER
     logic       gate;            // clk_ref domain
