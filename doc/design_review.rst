@@ -300,3 +300,8 @@ The model, its stage and DAC benches, the logic testbench and the OpenROAD flow 
      - The model's quadrature error from 200 stage-bench samples is 1.2 to 1.6 times the quadrature bench's (3.34 against 2.09 deg mean at ss_cold). The skew between the two halves of the loop bench may not equal one stage's delay error in the ring.
      - None found. No row uses the model's quadrature figure, and model/records.md prints both.
      - make model_records MODEL_SAMPLES=200.
+   * - M-8
+     - serious
+     - At 0.9 V, ss, the settle counter on the gated ring clock overran a ring period, so healthy slow parts failed the screen.
+     - Settle count on the divided clock, Johnson prescaler.
+     - selftest_gates rows, ss_cold, ss_hot, 27 C.

@@ -50,6 +50,7 @@ The figures below come from the CI run (`.ci/run` on a fresh clone, with an empt
 | Start with pullup_weak high, every corner | 16 | 16 | extracted | met |
 | Cycles to full swing with node noise at 0, 0.3 and 3 times its estimate, slow | 20 | 22.56 (ss_cold, no noise); 2.91 to 7.80 in the other five runs | extracted | not met |
 | Guarded self-test verdict, ss, 0.9 V, 27 C | pass | pass | extracted | met |
+| Self-test settle in gated ring cycles, and ring cycles in each divided period, code 15, ss, 0.9 V, -20, 27 and 85 C | 20, 4 | 20, 4 at all three | extracted, logic synthesised on the kit's cells | met |
 | Peak enable drop, 12 samples, every corner | 20 mV | 18.3 mV (ss_hot) | extracted | met |
 | Phase buffer delay sigma, 12 samples, slow | 1.5 ps | 2.43 ps (ss_cold), 2.32 ps (ss_hot) | schematic | not met |
 
@@ -93,7 +94,7 @@ The guard legs strengthen the latch pull-up as well, so the second step alone wo
 | rtl/ | the self-test logic in SystemVerilog |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the self-test logic (`make flow`, doc/flow.md) |
 | model/ | the Python model of frequency, quadrature error and start-up probability, its tables and records (`make model_records`, doc/model.md) |
-| benches/ | ngspice decks, the command benches (trim, selftest, model, logic, flow), the logic testbenches, the design margin diagram (`make dmd`), the datasheet curves (`make datasheet`) and the crossing corners |
+| benches/ | ngspice decks, the command benches (trim, selftest, selftest_gates, model, logic, flow), the logic testbenches, the design margin diagram (`make dmd`), the datasheet curves (`make datasheet`) and the crossing corners |
 | measure/ | the waveform measurements that the benches call, with their tests in tests/ |
 | sizing/ | the gm/ID and delay tables of the kit's devices (`make tables`), generated |
 | signoff/ | the sign-off configurations (edequa, ring_core), the specification's limits and the pending list |

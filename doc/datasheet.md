@@ -95,6 +95,8 @@ The rows below are the project's own. They bound the guard and pull-up steps on 
 | Phase buffer delay sigma, 12 samples, 0.9 V slow | at most 1.5 ps | 2.43 ps | ss_cold | schematic | not met |
 | Cycles to full swing, node noise at 0, 0.3 and 3 times its estimate | at most 20 | 22.56 (no noise) | ss_cold | extracted | not met |
 | Guarded self-test verdict, ss, 0.9 V, 27 C | pass | pass | ss_cold, 27 C | extracted, logic in d_cosim | met |
+| Self-test settle, gated ring cycles, code 15, ss, 0.9 V, -20, 27 and 85 C | 20 | 20 | | extracted, logic as synthesised on the kit's cells | met |
+| Ring cycles in each divided-clock period, same conditions | 4 | 4 | | extracted, logic as synthesised on the kit's cells | met |
 | Start with pullup_weak high, every corner | 16 | 16 at every corner | | extracted | met |
 | pullup_weak, pull-up removed, in inverter currents | 0.1 to 0.7 | 0.147 to 0.509 | | schematic | met |
 | pullup_weak, RSNM(L) shift, slow | 22 to 60 mV | 26.4 to 41.8 mV | | schematic | met |
@@ -182,17 +184,17 @@ Steps 2 and 3 are shown on transistors by the guard and start-up benches, which 
 
 ## Self-test logic
 
-After st_start the logic waits 20 ring cycles and then counts st_clk divided by 4 over 16 periods of clk_ref, so a part at 500 MHz counts 100. The count saturates at 255, and a watchdog ends a stopped ring's run after 48 clk_ref periods with st_done high and st_pass low. The prescaler's clock is gated by st_start, so the self-test draws no power in mission mode. The sequence is in doc/selftest.md.
+After st_start the logic waits 20 ring cycles and then counts st_clk divided by 4 over 16 periods of clk_ref, so a part at 500 MHz counts 100. The count saturates at 255, and a watchdog ends a stopped ring's run after 48 clk_ref periods with st_done high and st_pass low. The prescaler's clock is gated by st_start, so the self-test draws no power in mission mode. Only the clock gate and the prescaler, a two-stage Johnson counter, run at the ring rate. The settle count runs on the divided clock and the rest on clk_ref. The sequence is in doc/selftest.md.
 
-The logic is signed off by the kit's stock OpenROAD flow (flow/, doc/flow.md) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5% derate, st_clk at 500 MHz and clk_ref at 20 MHz as asynchronous clocks. In the run of commit 8d9ca4d the routed block holds 3,603 um2 of cells at 42% utilisation.
+The logic is signed off by the kit's stock OpenROAD flow (flow/, doc/flow.md) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5% derate, st_clk at 500 MHz and clk_ref at 20 MHz as asynchronous clocks. In the run of commit 52fe662 the routed block holds 3,487 um2 of cells at 41% utilisation.
 
 | Figure | Slow Liberty | Fast Liberty |
 |---|---:|---:|
-| worst setup slack | 0.687 ns | 0.867 ns |
-| worst hold slack | 0.277 ns | 0.118 ns |
+| worst setup slack | 0.692 ns | 0.868 ns |
+| worst hold slack | 0.280 ns | 0.118 ns |
 | detailed-route violations | 0 | |
 
-The slacks of both corners are from `signoff sim signoff/edequa.toml flow` on commit 8d9ca4d, whose RTL and flow files are those of the CI run, and the worst of each equals the CI run's. The kit has no Liberty below 1.08 V, so at 0.9 V the logic is shown working only in d_cosim, where it runs with the transistor ring at every corner (self-test rows). The self-checking logic bench (doc/logic.md) drives the RTL in Icarus from a behavioural ring at the model's frequency and passes all 67 of its cases, and the reset test finds no unknown output.
+The slacks of both corners are from `signoff sim signoff/edequa.toml flow` on commit 52fe662. The kit has no Liberty below 1.08 V, so at 0.9 V the flow signs off nothing. There the ring-clock domain, synthesised by the flow and simulated on the kit's transistor cells with the IP at code 15 driving st_clk, settles after exactly 20 gated ring cycles and divides by exactly 4 at ss with -20, 27 and 85 C (490.0 to 507.1 MHz, selftest_gates bench on commit 52fe662). The count and the reference domain run on 8 ns and 50 ns periods and are shown at 0.9 V only in d_cosim, where the RTL runs with the transistor ring at every corner (self-test rows). The self-checking logic bench (doc/logic.md) drives the RTL in Icarus from a behavioural ring at the model's frequency and passes all 67 of its cases, and the reset test finds no unknown output.
 
 ## Jitter
 
@@ -218,7 +220,7 @@ ring_core is drawn by layout/ring_core.py as four identical stage tiles in a fol
 
 - The DAC, phase buffers and tap cells are simulated on their schematics. Only ring_core is drawn and extracted.
 - There is no feedback amplifier or self-biased block in this IP, so no stability or start-up row of that kind applies. The ring's own start-up is covered by the preset rows above.
-- The kit has no Liberty below 1.08 V, so the self-test logic is signed off by the OpenROAD flow at 1.08 V and above only. At 0.9 V it is shown working in d_cosim on transistors, at every corner (self-test rows).
+- The kit has no Liberty below 1.08 V, so the self-test logic is signed off by the OpenROAD flow at 1.08 V and above only. At 0.9 V the ring-clock domain is shown on the kit's transistor cells at ss, -20, 27 and 85 C, unplaced, with the kit's wire-load estimate and no clock tree. The count and the reference domain are shown there only as functional in d_cosim.
 - The jitter figure is an estimate from `.noise`, as above, and not a periodic noise analysis.
 - Only the rising phase edge is timed. A sampler that needs both edges is not served (pending item phase_falling_edge).
 - The stretch row for start-up at 0.8 V prints no figure, because no trim code runs at 0.8 V, ss, -20 C.

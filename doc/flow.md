@@ -44,7 +44,7 @@ SKIP_CTS_REPAIR_TIMING and a POST_CTS_TCL are not used, because no port budget o
 | ring_clock | output of the AND gate behind the start latch | 2.0 ns | -combinational, master st_clk |
 | count_clock | output of count_clock_root, the buffer after prescale[1] | 8.0 ns | divide by 4 of ring_clock |
 
-The generated clock on the AND gate keeps OpenSTA from tracing the divided clock's latency through the start latch. A generated clock on the prescaler register's own output stops the clock tree builder, so flow/count_clock.tcl inserts a buffer on the clock pins of the ten count-domain registers after synthesis and gives it a fixed name. The SDC creates count_clock once that buffer exists.
+The generated clock on the AND gate keeps OpenSTA from tracing the divided clock's latency through the start latch. A generated clock on the prescaler's own output stops the clock tree builder, so flow/count_clock.tcl inserts a buffer on the clock pins of the fourteen divided-clock registers (the settle count, settled, the gate's two synchronisers and the count) after synthesis and gives it a fixed name. The SDC creates count_clock once that buffer exists.
 
 The ring clocks and clk_ref are asynchronous clock groups.
 
@@ -74,27 +74,27 @@ Each corner is timed in its own openroad session with one Liberty file loaded, s
 
 ## Results
 
-Routed layout with the flow's extracted parasitics, from `signoff sim signoff/edequa.toml flow --corner tt --out build/sim_flow` on commit a979d91.
+Routed layout with the flow's extracted parasitics, from `signoff sim signoff/edequa.toml flow --corner tt --out build/scratch/flowB` on commit 52fe662.
 
 | Corner | Setup slack | Worst setup path | Hold slack | Worst hold path |
 |---|---:|---|---:|---|
-| slow, 1.08 V, 125 C | 0.692 ns | start latch to the AND gate (gating setup) | 0.282 ns | start latch to the AND gate (gating hold) |
-| fast, 1.32 V, -40 C | 0.868 ns | start latch to the AND gate (gating setup) | 0.119 ns | settled_sync[0] to settled_sync[1] (gating hold 0.120 ns) |
+| slow, 1.08 V, 125 C | 0.692 ns | start latch to the AND gate (gating setup) | 0.280 ns | start latch to the AND gate (gating hold) |
+| fast, 1.32 V, -40 C | 0.868 ns | start latch to the AND gate (gating setup) | 0.118 ns | start latch to the AND gate (gating hold) |
 
-The worst register-to-register path at 2 ns is the settle counter (settle_count[0] to settle_count[4], 0.765 ns at slow). The reset recovery paths have 0.868 ns of slack against their 2 ns bound at slow.
+Only the prescaler's two registers run on the 2 ns ring clock. Their worst path is prescale[1] through an inverter to prescale[0], 0.36 ns of data path with 1.415 ns of slack at slow. The reset recovery paths have 0.893 ns of slack against their 2 ns bound at slow.
 
 | Quantity | Value |
 |---|---|
 | route violations | 0 |
-| cells (without fill) | 192, of which 43 sequential and 15 clock buffers |
-| cell area | 3,563 um2 |
-| die | 135.7 um x 135.7 um, core 8,666 um2 |
+| cells (without fill) | 195, of which 42 sequential and 15 clock buffers |
+| cell area | 3,487 um2 |
+| die | 134.2 um x 134.2 um, core 8,491 um2 |
 | slew, capacitance and fanout violations | none at either corner |
-| CPU time of the bench | 82 s for the flow and both timing runs (90 s on commit 33b1a97) |
+| CPU time of the bench | 84 s for the flow and both timing runs |
 
 ## What the flow does not cover
 
-- The kit has no Liberty below 1.08 V. At 0.9 V the logic is shown functional in d_cosim only (the selftest bench), and its timing there is not signed off.
+- The kit has no Liberty below 1.08 V, so the flow signs off no timing at 0.9 V. There the ring-clock domain (clock gate, prescaler and settle count) is shown on the kit's transistor cells at ss, -20, 27 and 85 C by the selftest_gates bench (doc/selftest.md). The count and the reference domain, on 8 ns and 50 ns periods, are shown at 0.9 V only as functional in d_cosim.
 - There is no typical corner and no RC corner. Both Liberty corners use the nominal extraction, and the 5% net derate stands in for RC spread.
 - The GDS is not compared by LVS, and the bench judges only the router's own DRC count. The flow's `make drc` (the platform's minimal KLayout deck) was run once by hand on the GDS of `make flow` with this configuration. It reported 15 items, all density rules (AFil, GFil, Metal1 to Metal5 and their fill rules, TopMetal1 and TopMetal2), each marking the whole die, because the block has no metal fill. Density is judged on the chip that holds the IP.
 - The flow does not time the logic against the analog ring. st_clk is taken as an ideal 500 MHz clock behind an sg13g2_buf_1, with no jitter or duty-cycle error.

@@ -32,7 +32,7 @@ Each case prints one line ending in PASS or FAIL with its reasons, and the testb
 
 ## Cases
 
-f is the model's frequency, 499.5 MHz in the run below. Offsets of st_start are from a clk_ref rising edge.
+f is the model's frequency, 502.1 MHz in the run below. Offsets of st_start are from a clk_ref rising edge.
 
 | Case | Stimulus | Expected count | Expected verdict |
 |---|---|---|---|
@@ -84,17 +84,19 @@ tests/faults/gate_15_periods.patch holds the gate for 15 clk_ref periods instead
 
 ## Results
 
-RTL in Icarus 13.0, from `signoff sim signoff/edequa.toml logic --corner tt --out build/sim_logic` on commit d4c11c1. model/edequa_model.py is not on this branch, so that run took the frequency from a stub outside the repository that returns 499.5 MHz, and TRIM_DEFAULT from a line added to benches/ring.py for the run only. The bench took 1.9 s.
+RTL in Icarus 13.0, from `signoff sim signoff/edequa.toml logic --corner tt --out build/scratch/logicB` on commit 52fe662, with the frequency from model/edequa_model.py at tt and code 5 (502.1 MHz).
 
 | Figure | Value |
 |---|---:|
 | failures | 0 |
 | unknown_outputs | 0 |
 | cases | 67 |
-| healthy count (N = 99.9) | 99 |
-| sweep counts | 100 in 35 steps, 99 in 5 |
+| healthy count (N = 100.4) | 101 |
+| sweep counts | 100 in 21 steps, 101 in 19 |
 | st_done after st_start, healthy sweep | 1088.8 to 1137.5 ns |
 | st_done after st_start, watchdog cases | 2490.0 ns (49.8 periods) |
-| reset test samples | 2451 |
+| reset test samples | 2452 |
 
 The window edges counted exactly 94, 95, 105 and 106, and the guarded cases 12, 8, 7 and 5, each with its expected verdict. slow_ring_watchdog failed on the RTL before commit 41cb0c5, because its count rose from 2 to 3 after st_done (doc/failures/selftest-count-after-watchdog.md).
+
+The bench runs the RTL with no gate delay, so it says nothing of the logic's timing. At 0.9 V the ring-rate part is shown on the kit's transistor cells by the selftest_gates bench (doc/selftest.md).

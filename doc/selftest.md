@@ -2,6 +2,8 @@
 
 The self-test counts ring cycles against the 20 MHz reference, so a tester can screen each part with one digital pin. After st_start the logic lets 20 ring cycles pass, then counts st_clk divided by 4 over 16 periods of clk_ref. A healthy part trimmed to 500 MHz counts 100. The logic is rtl/edequa_selftest.sv.
 
+Only the clock gate and the prescaler run at the ring rate. At 0.9 V on slow devices a ring period leaves room for little more than a flop and one gate, so the prescaler is a two-stage Johnson counter and everything else runs on its output, the divided clock (8 ns at 500 MHz) or clk_ref. The settle is five periods of the divided clock. The prescaler resets to 11, so the divided clock rises on every fourth ring cycle and the settle ends on the 20th.
+
 ## Ports
 
 | Pin | Direction | Function |
@@ -50,6 +52,34 @@ With the bench parameter guard_steps = 1 the second run has guard and st_guard h
 | clock_mhz, clock_guarded_mhz | mean st_clk frequency from st_start to st_done |
 
 The bench fails, and prints no count, when st_done never rises, an output stays at the bridge's unknown level, or the count moves after st_done.
+
+## Ring-clock domain on transistors
+
+d_cosim runs the RTL with no gate delay, and the flow times the block at 1.08 V and above, so neither shows the ring-rate logic at 0.9 V. The selftest_gates bench (benches/selftest_gates.py) runs it on the kit's transistor cells instead:
+
+1. The stock flow's own synthesis (`make synth` with flow/config.mk) gives the gate netlist, without the clock buffers that the flow adds later.
+2. The bench keeps the cells that make ring_clock, settled and prescale[1] with their fan-in cones, back to the input ports and the clk_ref registers. The clk_ref registers are cut and their outputs held at their reset level. Each kept net carries the kit's wire-load estimate for the block's area, and every cell outside the cones loads it by its Liberty pin capacitance.
+3. The whole IP runs at code 15, the fastest ring of the corner, and its st_clk comes through the tap cell as in the top level. The tester finds the trim code from the self-test count, so the logic must count at every code. Reset is released at 10 ns, and st_start rises at 60 ns, once the bias has settled. The run watches 90 ns, at least 40 gated ring cycles.
+
+| Figure | Meaning |
+|---|---|
+| settle_cycles | gated ring cycles from st_start until settled rises, 999 where it never does |
+| divide_cycles | ring cycles in the divided-clock period farthest from 4, 999 where the divided clock has stopped |
+| ring_mhz | st_clk frequency over the watched window |
+
+The own rows selftest_gates_settle and selftest_gates_divide hold the figures to exactly 20 and 4 at ss_cold and ss_hot, and the rows with the suffix _27c at ss, 0.9 V, 27 C. A run with fewer than 40 gated ring cycles, or with settled high at st_start, prints no figure.
+
+Extracted ring core, DAC and buffers on their schematics, logic as synthesised on the kit's cells, from `signoff sim signoff/edequa.toml selftest_gates --corner ss_cold,ss_hot` on commit 52fe662 (19 cells kept). Each run took about 88 CPU s.
+
+| Condition | ring_mhz | settle_cycles | divide_cycles | divided clock after the ring edge |
+|---|---:|---:|---:|---:|
+| ss, 0.9 V, -20 C | 490.0 | 20 | 4 | 0.97 ns |
+| ss, 0.9 V, 27 C | 497.1 | 20 | 4 | 0.93 ns |
+| ss, 0.9 V, 85 C | 507.1 | 20 | 4 | 0.88 ns |
+
+The last column is the delay from a rising edge of ring_clock to the rising edge of the divided clock that it makes. That path is the prescaler's register and the inverter that synthesis places after it, which drives the fourteen clock pins of the divided-clock registers and their estimated wire (39 fF). The Johnson counter's feedback takes the same path, so about 1 ns of the 2 ns period is left for the next register's setup. The gated ring clock swings from rail to rail. A one-off run of the same bench at tt, ff_cold and ff_hot with the RTL of commit 52fe662, where code 15 gives 724, 734 and 745 MHz, also gave 20 and 4.
+
+The count register and the gate's synchronisers run on the divided clock, and the reference domain on clk_ref. The bench does not exercise them, so at 0.9 V their timing is shown only by their periods (8 ns and 50 ns) against paths that the flow times at 1.08 V, and their function in d_cosim.
 
 ## Results
 
