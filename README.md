@@ -2,7 +2,7 @@
 
 Edequa is a four-phase 500 MHz clock generator, hard IP on IHP SG13G2, for the quadrature sampler of a wake-up receiver in a wearable patch that runs from a sagging cell. It is specified for one supply of 0.9 to 1.32 V over -20 to 85 C and is built on sg13_lv devices.
 
-An even ring of four current-starved inverters is held in quadrature by two cross-coupled latches. An even ring can also latch up and never start, so the latches are sized by static-noise-margin design: the stage's read and write margins are measured on a separate bench, and the latch is deliberately asymmetric so that the ring leaves every static state. A 4-bit DAC of switched current units sets the starving current from a 10 uA reference, and four buffers drive the phases into 20 fF of sampler gate. A guard pin strengthens both latches by a fixed step, a pullup_weak pin weakens their pull-ups by another, and a self-test counts ring cycles against a 20 MHz reference, so a tester can screen each part.
+An even ring of four current-starved inverters is held in quadrature by two cross-coupled latches. An even ring can also latch up and never start, so the latches are sized by static-noise-margin design: the stage's read and write margins are measured on a separate bench, and the latch is deliberately asymmetric so that the ring leaves every static state at the five corners of the operating conditions. A 4-bit DAC of switched current units sets the starving current from a 10 uA reference, and four buffers drive the phases into 20 fF of sampler gate. A guard pin strengthens both latches by a fixed step, a pullup_weak pin weakens their pull-ups by another, and a self-test counts ring cycles against a 20 MHz reference, so a tester can screen each part.
 
 ```
    iref  trim[3:0]
@@ -31,7 +31,7 @@ The figures below come from the CI run (`.ci/run` on a fresh clone, with an empt
 | Trim error at the best code | 5% | 2.02% (ss_cold, code 15), 1.84% (ff_cold), 1.76% (tt), 1.38% (ff_hot), 0.28% (ss_hot) | extracted | met |
 | Power at tt, 1.2 V, 27 C, 500 MHz, buffers and loads | 600 uW | 592.7 uW (code 5) | extracted | met |
 | Untrimmed quadrature error, 12 mismatch samples, every corner | 3 deg | 3.61 deg (ff_cold), 3.44 (tt), 3.29 (ss_cold), 3.14 (ff_hot), 2.80 (ss_hot) | extracted | not met |
-| SNM margin sigma over mean, 0.9 V, slow, 30 samples | 0.2 | 0.189 (ss_cold), 0.147 (ss_hot) | schematic | met |
+| SNM margin sigma over mean, 0.9 V, slow | 0.2 | 30 samples: 0.189 (ss_cold), 0.147 (ss_hot); 200 samples (`make monte_carlo`): 0.227 (ss_cold), 0.194 (ss_hot) | schematic | not met at ss_cold over 200 samples |
 | SNM margin, worst of 30 samples, 0.9 V, slow | 0 mV | 23.3 mV (ss_cold) | schematic | met |
 | Start with one guard step, every corner | 16 | 16 at all five corners | extracted | met |
 | States that start with two guard steps, ss, 0.9 V, 27 C | 0 | 0, all 16 halted | extracted | met |
@@ -77,7 +77,7 @@ These are the pins of the analog top level, cells/edequa.spice. The self-test lo
 
 ## Production screen
 
-The tester screens each part in three steps, all at the part's trim code:
+The tester screens each part in three steps, all at the part's trim code. st_rst_n is pulsed low before every self-test run, because after st_done the logic holds its result and ignores st_start until it is reset.
 
 1. Guard, guard2 and pullup_weak low. The tester presets the ring, releases it and runs the self-test. The part passes at 95 to 105 counts, which is 475 to 525 MHz.
 2. Guard and st_guard high. The latches are one guard step stronger, and the part passes when the ring runs above 40 MHz (8 counts). Twice the step halts the ring at ss, 0.9 V, 27 C, so a part whose write margin is under one step fails here.

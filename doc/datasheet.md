@@ -2,7 +2,7 @@
 
 Edequa is a four-phase 500 MHz clock generator in IHP SG13G2, for the quadrature sampler of a wake-up receiver. It runs from one supply of 0.9 to 1.32 V, so it can follow a sagging cell, and it is built on sg13_lv devices only.
 
-An even ring of four current-starved inverters is held in quadrature by two cross-coupled latches. A 4-bit DAC sets the starving current from a 10 uA reference, and four phase buffers drive 20 fF of sampler gate each. The latches are sized by static-noise-margin design so that the ring leaves every static state. A guard pin and a pullup_weak pin shift the latch strength by fixed steps, and an on-chip self-test counts ring cycles against a 20 MHz reference, so a tester can screen each part for its start-up margin.
+An even ring of four current-starved inverters is held in quadrature by two cross-coupled latches. A 4-bit DAC sets the starving current from a 10 uA reference, and four phase buffers drive 20 fF of sampler gate each. The latches are sized by static-noise-margin design so that the ring leaves every static state at the five corners of the operating conditions (tt, and ss and ff at both temperature ends). A guard pin and a pullup_weak pin shift the latch strength by fixed steps, and an on-chip self-test counts ring cycles against a 20 MHz reference, so a tester can screen each part for its start-up margin.
 
 ## Block diagram
 
@@ -53,7 +53,7 @@ An even ring of four current-starved inverters is held in quadrature by two cros
 | Self-test reference clk_ref | | 20 | | MHz |
 | Load on each phase | | 20 | | fF of sampler switch gate, plus one sg13g2_buf_1 |
 
-The code is static in use and is found at test. At 1.2 V, tt, 27 C the code that gives 500 MHz is 5 (trim_default).
+The 5% window holds at the supply and temperature at which the code is found. At a fixed code the frequency follows the supply and temperature and leaves the window over the operating range, so the code must be found again when they move, for example from the self-test count. At 1.2 V, tt, 27 C the code that gives 500 MHz is 5 (trim_default).
 
 ## Electrical characteristics
 
@@ -69,7 +69,7 @@ Every figure below names its netlist: extracted means ring_core as extracted fro
 | Power at 500 MHz with buffers and loads, tt | at most 600 uW | 592.7 uW (code 5) | tt | extracted | met |
 | Untrimmed quadrature error, 12 mismatch samples, every corner | at most 3 deg | 3.61 deg | ff_cold | extracted | not met |
 | Untrimmed quadrature error (stretch) | at most 1 deg | 3.61 deg | ff_cold | extracted | not met, stretch |
-| SNM margin sigma over mean, 30 samples, 0.9 V slow | at most 0.2 | 0.189 | ss_cold | schematic | met |
+| SNM margin sigma over mean, 0.9 V slow | at most 0.2 | 0.189 over the row's 30 samples; 0.227 (ss_cold) and 0.194 (ss_hot) over 200 samples | ss_cold | schematic | not met at ss_cold over 200 samples |
 | SNM margin, worst of 30 samples, 0.9 V slow | at least 0 mV | 23.3 mV | ss_cold | schematic | met |
 | Start with one guard step, every corner | 16 | 16 at every corner | | extracted | met |
 | States that start with two guard steps, ss, 0.9 V, 27 C | 0 | 0 | ss_cold, 27 C | extracted | met |
@@ -168,7 +168,7 @@ Frequency in MHz against code, extracted core, from the runs of `make datasheet`
 
 ## Production screen
 
-The tester screens each part at its trim code in three steps:
+The tester screens each part at its trim code in three steps. st_rst_n is pulsed low before every self-test run, because after st_done the logic holds its result and ignores st_start until it is reset.
 
 1. Guard, guard2 and pullup_weak low. The ring is preset, released and the self-test run. The part passes at 95 to 105 counts (475 to 525 MHz).
 2. Guard and st_guard high. The latches are one guard step stronger, and the part passes when the ring runs above 40 MHz (8 counts). Twice the step halts the ring at ss, 0.9 V, 27 C, so a part whose write margin is under one step fails here.
@@ -221,6 +221,7 @@ ring_core is drawn by layout/ring_core.py as four identical stage tiles in a fol
 - The DAC, phase buffers and tap cells are simulated on their schematics. Only ring_core is drawn and extracted.
 - There is no feedback amplifier or self-biased block in this IP, so no stability or start-up row of that kind applies. The ring's own start-up is covered by the preset rows above.
 - The kit has no Liberty below 1.08 V, so the self-test logic is signed off by the OpenROAD flow at 1.08 V and above only. At 0.9 V the ring-clock domain is shown on the kit's transistor cells at ss, -20, 27 and 85 C, unplaced, with the kit's wire-load estimate and no clock tree. The count and the reference domain are shown there only as functional in d_cosim.
+- Skewed process corners (fs, sf) are not characterised. At fs, 0.9 V, 85 C, code 15, some mismatch samples of the extracted ring were seen to stay latched from preset 1010 to the end of the run.
 - The jitter figure is an estimate from `.noise`, as above, and not a periodic noise analysis.
 - Only the rising phase edge is timed. A sampler that needs both edges is not served (pending item phase_falling_edge).
 - The stretch row for start-up at 0.8 V prints no figure, because no trim code runs at 0.8 V, ss, -20 C.

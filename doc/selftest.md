@@ -11,11 +11,13 @@ Only the clock gate and the prescaler run at the ring rate. At 0.9 V on slow dev
 | st_clk | input | ph0 after its tap cell |
 | clk_ref | input | 20 MHz reference |
 | st_start | input | starts the sequence, and gates the prescaler clock while low |
-| st_rst_n | input | asynchronous reset, active low |
+| st_rst_n | input | asynchronous reset, active low, pulsed before every run |
 | st_guard | input | the guard pin, which selects the guarded verdict |
 | st_count[7:0] | output | count, saturating at 255 |
 | st_done | output | the count and verdict are valid |
 | st_pass | output | verdict |
+
+After st_done the logic holds its count and verdict and ignores st_start until st_rst_n is pulsed low, so st_rst_n is pulsed low before every run. A second run without a reset reports the first run's result again.
 
 ## Verdict
 

@@ -2,6 +2,8 @@
 
 The trim bench sweeps the bias DAC over all 16 codes on the whole IP. It runs cells/edequa.spice (ring core, bias DAC, four phase buffers and four sg13g2_buf_1 tap cells) with the sources and sampler loads of benches/ring_bench.inc. Every code starts from preset 1100, one of the ring's own running states, is released at 1 ns and runs to 14 ns. All codes run in one ngspice process, one after the other.
 
+The 5% window holds at the supply and temperature at which the code is found. At a fixed code the frequency follows the supply and temperature and leaves the window over the operating range, so the code must be found again when they move, for example from the self-test count.
+
 The frequency comes from the rising crossings of n1 at vdd/2. The first rising edge after release is dropped as settling, and at least two whole periods must follow. The power is vdd times the mean supply current over the same whole periods, so it includes the buffers, tap cells, 20 fF sampler loads, the DAC and the reference current. A code that runs below about 300 MHz has too few periods by 14 ns, so it is run again to 30 ns in a second ngspice process. A code that still has fewer than four rising n1 edges after release is taken as not oscillating. It gets frequency 0 and a line on stderr, and it can never be the best code.
 
 The ring speeds up for some tens of nanoseconds after release while the bias settles. The 1.5 pF decoupling on pbias and nbias, against the diodes' 1/gm, gives time constants of several nanoseconds, and we have not traced which node sets the rest. In a self-test trace at tt (schematic, commit 679a61b) the ring ran at 503.5 MHz just after release, 510.4 MHz at 20 ns and 514.8 MHz from 100 ns on. The sweep therefore reads the ring about 2% slow. After the sweep, the sweep's best code and its two neighbours are run again to 80 ns and timed from 60 ns. Further codes are added below or above, one ngspice process at a time, until the best settled code has a settled run on each side, and the best code, its frequency and its power come from those runs. At ss_cold the settled ring is two codes faster than the sweep, so a fixed window of one code each side was not enough. largest_step_pct and f15_over_f0 still come from the sweep.
