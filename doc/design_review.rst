@@ -241,7 +241,7 @@ Two changes after the third layout were reviewed by reading cells/bias_dac.spice
    * - D-1
      - minor
      - A unit that is switched off lets its sink node fall to vss. When its bit rises during operation, that node recharges from the pbias diode, and the bias steps for some nanoseconds before it settles.
-     - None. The code is static in use, and no row trims a running ring.
+     - None. No row trims a running ring.
      - A live trim step was not rerun with the switched units.
    * - D-2
      - medium
