@@ -108,11 +108,18 @@ def tool(name):
     return program
 
 
+def flow_home():
+    home = Path(os.environ.get("FLOW_HOME", ""))
+    if not home.is_absolute() or not (home / "Makefile").is_file():
+        raise BenchError("FLOW_HOME is not set to the stock flow's folder")
+    return home
+
+
 # STOCK FLOW
 
-def run_flow(work, flow_home):
+def run_flow(work, home):
     # lvs is left out on purpose: it fails as installed.
-    command = [tool("make"), "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+    command = [tool("make"), "-C", str(home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                "FLOW_VARIANT=base", f"NUM_CORES={CORES}", "finish"]
     return run(command, work / "flow.log", FLOW_TIMEOUT_S)
 
@@ -145,8 +152,8 @@ report_worst_slack -min -digits 4
 """
 
 
-def time_corner(work, results, corner, flow_home):
-    lib = flow_home / "platforms" / PLATFORM / "lib" / CORNERS[corner]
+def time_corner(work, results, corner, home):
+    lib = home / "platforms" / PLATFORM / "lib" / CORNERS[corner]
     odb = results / "6_final.odb"
     spef = results / "6_final.spef"
     for path in (lib, odb, spef, SDC):
@@ -174,9 +181,7 @@ def design_size(logs):
 
 
 def body():
-    flow_home = Path(os.environ.get("FLOW_HOME", ""))
-    if not flow_home.is_absolute() or not (flow_home / "Makefile").is_file():
-        raise BenchError("FLOW_HOME is not set to the stock flow's folder")
+    home = flow_home()
     work = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
     work = work.resolve()
     for stage in ("logs", "objects", "reports", "results"):
@@ -185,7 +190,7 @@ def body():
     summary = work / "flow_summary.txt"
     summary.unlink(missing_ok=True)
 
-    cpu = run_flow(work, flow_home)
+    cpu = run_flow(work, home)
     tail = Path(PLATFORM) / DESIGN / "base"
     results, reports, logs = (work / stage / tail for stage in ("results", "reports", "logs"))
 
@@ -193,7 +198,7 @@ def body():
 
     texts = {}
     for corner in CORNERS:
-        texts[corner], seconds = time_corner(work, results, corner, flow_home)
+        texts[corner], seconds = time_corner(work, results, corner, home)
         cpu += seconds
     setup, hold, slacks = worst_slacks(texts)
 

@@ -1,18 +1,16 @@
 import json
-import os
 import re
 import sys
 from pathlib import Path
 
 from measure.selftest_gates import measure
 
-from .flow import CONFIG, DESIGN, PLATFORM, run, tool
+from .flow import CONFIG, CORNERS, DESIGN, PLATFORM, flow_home, run, tool
 from .ring import RELEASE_NS, RELTOL, SETTLE_NS, TRAN_STEP, preset_1100, trim_bits
 from .spice import BenchError, main, ngspice, note, setting
 
 ROOT = Path(__file__).resolve().parents[1]
 SUBCKT = "selftest_ring_domain"
-LIBERTY = "sg13g2_stdcell_slow_1p08V_125C.lib"
 
 # The tester finds the trim code from the self-test count, so the logic must count at every
 # code. The top code is the fastest ring that a corner gives.
@@ -38,8 +36,8 @@ PROBES = ("ring_clock", "settled", "prescale[1]")
 # The stock flow's own synthesis, so the cells are those that go to placement, without
 # the clock buffers that the flow adds later.
 
-def synthesise(work, flow_home):
-    command = [tool("make"), "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+def synthesise(work, home):
+    command = [tool("make"), "-C", str(home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                "FLOW_VARIANT=base", "NUM_CORES=1", "synth"]
     cpu = run(command, work / "synth.log", SYNTH_TIMEOUT_S)
     verilog = work / "results" / PLATFORM / DESIGN / "base" / "1_2_yosys.v"
@@ -341,16 +339,14 @@ def bench():
     header = setting("SIGNOFF_HEADER")
     netlist = Path(setting("SIGNOFF_NETLIST"))
     vdd = float(setting("SIGNOFF_VDD"))
-    flow_home = Path(os.environ.get("FLOW_HOME", ""))
-    if not flow_home.is_absolute() or not (flow_home / "Makefile").is_file():
-        raise BenchError("FLOW_HOME is not set to the stock flow's folder")
-    liberty = flow_home / "platforms" / PLATFORM / "lib" / LIBERTY
+    home = flow_home()
+    liberty = home / "platforms" / PLATFORM / "lib" / CORNERS["slow"]
     if not liberty.is_file():
         raise BenchError(f"{liberty} is missing")
 
     work = directory / "synth"
     work.mkdir(parents=True, exist_ok=True)
-    verilog, cpu = synthesise(work, flow_home)
+    verilog, cpu = synthesise(work, home)
     module, seconds = netlist_json(verilog, liberty, work)
     cpu += seconds
 
