@@ -172,9 +172,10 @@ def self_test(code, vdd, guard, directory, header, netlist):
     folder = directory / ("selftest_guarded" if guard else "selftest")
     folder.mkdir(parents=True, exist_ok=True)
     harness = HARNESS.read_text()
-    if "$ROOT" not in harness:
-        raise BenchError(f"{HARNESS.name} no longer names $ROOT/build/rtl")
-    (folder / "selftest_cosim.inc").write_text(harness.replace("$ROOT", str(ROOT)))
+    if f'sim_args=["{VVP.name}"]' not in harness:
+        raise BenchError(f"{HARNESS.name} no longer names {VVP.name} in the run folder")
+    shutil.copy(VVP, folder / VVP.name)
+    shutil.copy(HARNESS, folder / HARNESS.name)
     simulate(folder, selftest_deck(code, vdd, guard, header, netlist), vdd)
     return dict(measure(folder))
 

@@ -18,12 +18,13 @@ ain [%vd(st_clk vss) %vd(clk_ref vss) %vd(st_start vss) %vd(st_rst_n vss)
 * LOGIC
 * Every model delay defaults to 1 ns, half a ring period, so each is set here.
 * ivlng takes the ports in their order in the module and returns the count bus
-* most significant bit first.
+* most significant bit first. ngspice lowercases the deck, this path included, so
+* the compiled logic is copied into the run folder under a lowercase name.
 alogic [d_st_clk d_clk_ref d_st_start d_st_rst_n d_st_guard]
 + [d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0
 + d_done d_pass] selftest_logic
 .model selftest_logic d_cosim simulation="ivlng" delay=10p
-+ sim_args=["$ROOT/build/rtl/edequa_selftest.vvp"]
++ sim_args=["edequa_selftest.vvp"]
 
 * OUTPUT BRIDGES
 aout [d_count0 d_count1 d_count2 d_count3 d_count4 d_count5 d_count6 d_count7

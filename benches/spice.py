@@ -12,7 +12,7 @@ from measure import MeasureError
 FAILURE = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|too many iterations|simulation interrupted|simulation\(s\) aborted|"
     r"simulation aborted|singular matrix|unable to open|d_cosim.*(fail|error)|no such command|"
-    r"undefined parameter",
+    r"undefined parameter|mismatched xspice/co-simulator",
     re.IGNORECASE | re.MULTILINE)
 
 
@@ -50,6 +50,36 @@ def log_failure(text):
     return text[start:end if end >= 0 else None].strip()
 
 
+# A co-simulation whose logic did not load either hangs or runs on without it, so the run
+# is stopped as soon as its log says so.
+COSIM_LOST = re.compile(r"unable to open input file|mismatched xspice/co-simulator (input|output) counts",
+                        re.IGNORECASE)
+POLL_S = 0.5
+
+
+def watch(process, log):
+    """Wait for process, or kill it at the first line of its log that COSIM_LOST matches, and return that line."""
+    seen = ""
+    with open(log, errors="replace") as reader:
+        while True:
+            try:
+                process.wait(timeout=POLL_S)
+                ended = True
+            except subprocess.TimeoutExpired:
+                ended = False
+            seen = seen[-500:] + reader.read()
+            found = COSIM_LOST.search(seen)
+            if found:
+                if not ended:
+                    process.kill()
+                    process.wait()
+                start = seen.rfind("\n", 0, found.start()) + 1
+                end = seen.find("\n", found.end())
+                return seen[start:end if end >= 0 else None].strip()
+            if ended:
+                return None
+
+
 def ngspice(folder, name, deck):
     """Run deck as folder/name.sp in batch mode and return its CPU seconds."""
     program = shutil.which("ngspice")
@@ -61,13 +91,17 @@ def ngspice(folder, name, deck):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:
-        result = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+        process = subprocess.Popen([program, "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        lost = watch(process, log)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if lost:
+        raise BenchError(f"ngspice stopped in {folder.name}/{name}.sp, the co-simulated logic is lost ({lost}); "
+                         f"see {log}")
 
     failure = log_failure(log.read_text(errors="replace"))
-    if result.returncode != 0 or failure:
-        reason = failure or f"exit code {result.returncode}"
+    if process.returncode != 0 or failure:
+        reason = failure or f"exit code {process.returncode}"
         raise BenchError(f"ngspice failed in {folder.name}/{name}.sp ({reason}); see {log}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 

@@ -36,6 +36,12 @@ def test_aborted_transient_fails_with_exit_code_0(tmp_path):
         run_case(tmp_path, "ngspice_timestep")
 
 
+def test_lost_cosimulation_is_stopped_at_once(tmp_path):
+    # ngspice hangs after the logic image fails to load, so the run must be stopped.
+    with pytest.raises(BenchError, match="logic is lost .*Unable to open"):
+        run_case(tmp_path, "ngspice_cosim_missing")
+
+
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BenchError, match="ngspice is not on PATH"):

@@ -12,7 +12,7 @@ from measure.selftest import (count_at, first_rise, logic_level, read_result_tra
 ROOT = Path(__file__).resolve().parents[1]
 HARNESS = ROOT / "benches" / "selftest_cosim.inc"
 CASES = Path(__file__).resolve().parent / "cases"
-VVP_IN_DECK = "$ROOT/build/rtl/edequa_selftest.vvp"
+VVP_IN_DECK = 'sim_args=["edequa_selftest.vvp"]'
 
 COUNT_BITS = [f"count{bit}" for bit in range(8)]
 TRACE_COLUMNS = ["st_start", "done", "pass"] + COUNT_BITS
@@ -57,7 +57,8 @@ def write_deck(folder, build_root, vdd, clock_hz, guard=False, stop_time=STOP_TI
     harness = HARNESS.read_text()
     if VVP_IN_DECK not in harness:
         raise ValueError(f"{HARNESS.name} does not name {VVP_IN_DECK}")
-    (folder / "selftest_cosim.inc").write_text(harness.replace("$ROOT", str(build_root)))
+    shutil.copy(vvp, folder / vvp.name)
+    shutil.copy(HARNESS, folder / HARNESS.name)
 
     # The ring clock starts 0.37 ns late so that its edges never meet clk_ref
     # edges, which would leave the count to the order of simulator events.
@@ -119,6 +120,16 @@ def test_count_at_500mhz(tmp_path, build_root, vdd):
     assert count == 100
     assert passed == 1
     assert 0.95e-6 < duration < 1.25e-6
+
+
+def test_count_in_a_folder_with_capitals(tmp_path, build_root):
+    # ngspice lowercases the deck, so a path with capitals to the logic would not load.
+    folder = tmp_path / "Run-With-Capitals"
+    folder.mkdir()
+    trace = run_cosim(folder, build_root, 1.2, 500e6)
+    duration, count, passed = check_run(trace, 1.2)
+    assert count == 100
+    assert passed == 1
 
 
 def test_count_at_476mhz(tmp_path, build_root):

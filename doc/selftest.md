@@ -38,7 +38,7 @@ A ring that never settles, or never returns the counting gate, is ended by a wat
 
 ## Bench
 
-The selftest bench runs the whole IP on transistors with the logic in d_cosim under Icarus. The logic is built from source by `make rtl` in the bench itself. Every adc_bridge switches at vdd/2 and every bridge delay is 10 ps, because the default 1 ns is half a ring period.
+The selftest bench runs the whole IP on transistors with the logic in d_cosim under Icarus. The logic is built from source by `make rtl` in the bench itself and copied into each run folder, where the deck names it by a lowercase relative path, because ngspice lowercases the deck and would not find a path with capitals. A run whose log says that the logic did not load, or that its port counts do not match, is stopped at once and gives no figure. Every adc_bridge switches at vdd/2 and every bridge delay is 10 ps, because the default 1 ns is half a ring period.
 
 1. A binary search over the trim code in four runs from preset 1100, with the guard off, picks the code nearest 500 MHz. Each run lasts 80 ns and is timed from 60 ns, after the bias has settled.
 2. The self-test then runs at that code from reset until st_done, and 2 ns past it. The count is read 1 ns after st_done rises, and must still hold at the end of the trace.
