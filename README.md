@@ -21,7 +21,7 @@ The plot is the ring at tt, 1.2 V, 27 C with the extracted core and the other bl
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a fresh clone, with an empty HOME) of commit d39a89a, which ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn core, with exit code 0. Every ring row runs on ring_core extracted from its layout (without the dummy ring's shorted fingers, which carry no current), with the DAC, buffers and loads on their schematics. The SNM stage stays on the schematic by design. The model row compares the Python model with the extracted ring, the logic rows run the RTL in Icarus, and the flow rows time the routed self-test logic. The limits are the specification's, and the rows after the flow are the project's own. The datasheet (doc/datasheet.md) gives every row with its corner and netlist.
+The figures below come from the CI run (`.ci/run` on a fresh clone in a folder with capitals, with an empty HOME) of commit 1034531, which ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the drawn core, with exit code 0. Every ring row runs on ring_core extracted from its layout (without the dummy ring's shorted fingers, which carry no current), with the DAC, buffers and loads on their schematics. The SNM stage stays on the schematic by design. The model row compares the Python model with the extracted ring, the logic rows run the RTL in Icarus, and the flow rows time the routed self-test logic. The self-test gate rows simulate the synthesised ring-clock domain of the self-test on the kit's transistor cells, clocked by the extracted ring. The limits are the specification's, and the rows after the flow are the project's own. The datasheet (doc/datasheet.md) gives every row with its corner and netlist.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
@@ -35,10 +35,10 @@ The figures below come from the CI run (`.ci/run` on a fresh clone, with an empt
 | SNM margin, worst of 30 samples, 0.9 V, slow | 0 mV | 23.3 mV (ss_cold) | schematic | met |
 | Start with one guard step, every corner | 16 | 16 at all five corners | extracted | met |
 | States that start with two guard steps, ss, 0.9 V, 27 C | 0 | 0, all 16 halted | extracted | met |
-| Self-test count at the best code, every corner | 95 to 105 | 98 (ss_cold, ff_cold), 99 (ff_hot), 100 (ss_hot), 102 (tt) | extracted | met |
+| Self-test count at the best code, every corner | 95 to 105 | 98 (ss_cold, ff_cold), 99 (ff_hot), 101 (ss_hot), 102 (tt) | extracted | met |
 | Model frequency against the transistors, every corner | 8% | 3.40% (ss_cold), 1.36% (ff_cold), 1.33% (tt), 1.03% (ss_hot), 1.00% (ff_hot) | model against extracted | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 67 cases, 0 | RTL in Icarus | met |
-| Setup and hold slack, slow and fast Liberty, 5% derate; route violations | 0 ns, 0 ns, 0 | 0.687 ns (slow), 0.118 ns (fast), 0 | routed self-test | met |
+| Setup and hold slack, slow and fast Liberty, 5% derate; route violations | 0 ns, 0 ns, 0 | 0.692 ns (slow), 0.118 ns (fast), 0 | routed self-test | met |
 | SNM margin, nominal, every corner | 0 mV | 35.0 mV (ss_hot) to 272.6 mV | schematic | met |
 | One guard step: pull-down and pull-up added, in inverter currents | 0.45 to 0.75, 0.28 to 0.52 | 0.590 to 0.615, 0.359 to 0.417 | schematic | met |
 | One guard step: RSNM(L) shift | 50 to 200 mV | 72.9 to 140.5 mV | schematic | met |

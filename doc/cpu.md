@@ -144,6 +144,26 @@ With the model, logic and flow benches and their two faults, the budget is 9,000
 
 The fault check took 190 s of wall time for its three faults, of which the model fault reruns the model bench at all five corners. A second `.ci/run` on commit 7bb72f7 (one test import and the README's release section after d39a89a) was started alone on the host to measure the CPU time without the release run, and had not ended when this note was written, so no clean figure for the whole run with the model, logic and flow is given here. Alone on this host the earlier runs took 15,043 and 15,526 CPU s, and the model, logic and flow benches with their faults add roughly 800 more (the model bench about 65 CPU s a corner, twice at five corners, the flow about 90, the logic 2), so the whole run stands near 16,300 CPU s, about 80% over the 9,000 CPU s budget. It stays on signoff/pending as cpu_budget.
 
+## Whole CI run with the self-test gate bench
+
+`.ci/run` on a fresh clone of commit 1034531 in /tmp/Edequa-CI.FaBjL1/Main, a folder with capitals, with a copy of the shared documents beside it, an empty HOME and CI=true, ran alone on this 8-core host. It ended with exit code 0, SIGNOFF OPEN for signoff/edequa.toml and SIGNOFF PASS for signoff/ring_core.toml, and took 34 min 58 s of wall time and 12,791 CPU s (user 12,716, system 75, `/usr/bin/time -v`). The spec check reported 1,855 s and the fault check 106 s. That is 42% over the budget of 9,000 CPU s and 5 minutes over the 30 minutes, and it stays on signoff/pending as cpu_budget. The split by bench is each run folder's span, as above, and the spans add up to 12,296 s.
+
+| Bench | Runs | Span s | Span s a run |
+|---|---:|---:|---:|
+| selftest | 6 | 3,635 | 606 |
+| quadrature | 60 | 2,303 | 38 |
+| guard | 7 | 2,168 | 310 |
+| startup | 17 | 2,097 | 123 |
+| trim | 5 | 868 | 174 |
+| snm | 77 | 685 | 9 |
+| selftest_gates | 3 | 262 | 87 |
+| model | 5 | 194 | 39 |
+| flow | 1 | 73 | 73 |
+| phase_buffer | 24 | 11 | 0.5 |
+| logic | 1 | 1 | 1 |
+
+The selftest_gates bench is new in this run. Each of its three runs simulates 150 ns of the whole IP with 19 cells of the self-test on transistors, and the logic costs about as much as the ring. The other benches are those of the run of commit d39a89a. The figures that the README and the datasheet gave from that run came out the same in this one, except the self-test count at ss_hot (101 instead of 100) and the flow's setup slack (0.692 ns instead of 0.687 ns), which follow the change to the logic.
+
 ## Earlier whole runs
 
 `.ci/run` on a fresh clone of commit 76710ca, with ring_core extracted from the second layout and simulated with its dummies, took 1 h 18 min 46 s and 29,333 CPU s; its self-test runs took 1,300 to 1,650 CPU s each. `signoff run signoff/edequa.toml` on commit dabacac took 31 min 48 s of wall time and 10,343 CPU s on 8 cores. `.ci/run` on a fresh clone of commit 6fb8191 took 29 min 55 s and 10,850 CPU s on an 8-core host, and on commit ce70732 41 min 30 s and 15,757 CPU s on a host that does about 0.7 times the work per CPU second (its snm run took 38 CPU s). The last whole CI run before these changes took 13,256 CPU s.

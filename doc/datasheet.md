@@ -57,7 +57,7 @@ The 5% window holds at the supply and temperature at which the code is found. At
 
 ## Electrical characteristics
 
-Every figure below names its netlist: extracted means ring_core as extracted from its layout, with the DAC, buffers and tap cells on their schematics. Schematic means every block on its schematic. Model means the Python model (model/edequa_model.py). Every row comes from the CI run of commit d39a89a (`.ci/run` on a fresh clone with an empty HOME, SIGNOFF OPEN for the IP, SIGNOFF PASS for the drawn core, exit code 0). The limits are the specification's. The corner is where the worst figure was found.
+Every figure below names its netlist: extracted means ring_core as extracted from its layout, with the DAC, buffers and tap cells on their schematics. Schematic means every block on its schematic. Model means the Python model (model/edequa_model.py). Every row comes from the CI run of commit 1034531 (`.ci/run` on a fresh clone with an empty HOME, SIGNOFF OPEN for the IP, SIGNOFF PASS for the drawn core, exit code 0). The limits are the specification's. The corner is where the worst figure was found.
 
 | Parameter | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure below names its netlist: extracted means ring_core as extracted fro
 | Model frequency against the transistors, every corner | at most 8% | 3.40% (model 393.5 MHz, ring 407.3 MHz at code 5) | ss_cold | model against extracted | met |
 | Failed checks of the self-checking logic bench | 0 | 0 of 67 cases | | RTL in Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
-| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.687 ns | slow Liberty | routed self-test | met |
+| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.692 ns | slow Liberty | routed self-test | met |
 | Worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.118 ns | fast Liberty | routed self-test | met |
 | Detailed-route violations | 0 | 0 | | routed self-test | met |
 
