@@ -4,6 +4,7 @@ import numpy as np
 
 from . import MeasureError, VoidRun, run
 from .edges import crossings
+from .selftest import mean_frequency
 from .wavefile import read, read_info, time_axis
 
 RING = "xlogic.ring_clock"
@@ -64,8 +65,7 @@ def measure(directory):
     if ring.size < WATCHED_CYCLES:
         raise VoidRun(f"the gated ring clock rose {ring.size} times after st_start, "
                       f"fewer than the {WATCHED_CYCLES} that a run is judged on")
-    clock = rises("st_clk")
-    frequency = (clock.size - 1) / (clock[-1] - clock[0])
+    frequency = mean_frequency(time, trace["st_clk"], vdd, start, time[-1])
     return [("settle_cycles", str(settle_cycles(ring, rises(SETTLED)))),
             ("divide_cycles", str(divide_cycles(ring, rises(DIVIDED)))),
             ("ring_mhz", f"{frequency / 1e6:.1f}")]
